@@ -1,0 +1,205 @@
+Plan review
+===========
+
+The plan of the library was reviewed before any design work. The first table
+holds the findings of that review (R1 to R9), each with the fix that the plan
+adopted and the test or run that covers it. At this stage only the row
+template and four cells (inv_1, tap_1, fill_1 and fa_cvsl_1) are being built,
+so most tests are named here with the later piece of work that builds them.
+Each test that is not built yet stands as a row in signoff/pending.
+
+Steps refer to the order of work in the plan: 1 for the template and the
+first four cells, 2 for the low-swing study and fa_lscvsl_1, 3 for
+fa_mirror_1 with the compare and leakage benches, 4 for the remaining small
+cells and 5 for mul8.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The 80 % slew point of VDD (0.96 V at tt, 0.864 V at ss) lies above
+       every reduced high level seen in the probes, so no rise slew of
+       fa_lscvsl_1 can be measured. Gates driven by a reduced-swing net pull
+       down with a fraction of their full-swing current, and OpenSTA would be
+       far faster than ngspice on the mul8 path.
+     - high
+     - Every input pin that a reduced-swing net drives in mul8 is
+       characterised with the stated swing as its drive, and its delays and
+       slews are measured within that swing. The mul8 generator keeps these
+       nets on fixed pins. Whether signoff's arcs check serves such pins is
+       tried on fa_lscvsl_1 first, and where it cannot, a 'tool:' row names the
+       project's bench that stands in. If the adder reaches full swing, it is characterised as
+       full-swing and the study's record closes this row.
+     - Not built yet. A two-stage bench (fa_lscvsl_1 into fa_lscvsl_1, and
+       fa_lscvsl_1 into fa_cvsl_1) compares Liberty delays with ngspice at tt
+       and ss, built with fa_lscvsl_1 in step 2. The mul8 path row (within
+       10 % at both corners) comes with mul8 in step 5.
+   * - R2
+     - The diode-connected reference can only charge its node, which idles
+       near VDD and bootstraps above it while switching. A shorted reference
+       pins the node at VDD, which lowers the high level or leaves it, so a
+       row that bounds the high level from above passes more easily under the
+       reference_shorted fault.
+     - high
+     - The swing study decides the row that catches the fault. It is caught
+       only by a design whose reference holds a level below VDD in DC and in
+       the running bench. Otherwise the fault stays in the configuration and
+       is listed with its measured levels. The design is not changed so that
+       the fault is caught.
+     - Not built yet. ``signoff run --only faults`` with the reference_shorted
+       fault, added with fa_lscvsl_1 in step 2.
+   * - R3
+     - buf_2 restores every product bit to full swing, so the
+       restoring_row_low_swing fault leaves P intact. Its only symptom is
+       static current in buf_2 and the parity inputs, which the plan did not
+       measure,
+       and a fault build that re-routes mul8 fails the routed check instead of
+       the named row.
+     - high
+     - An output-region bench, written by the mul8 generator from extracted
+       cells, prints the high level of each net between a product adder and
+       buf_2 and the static current of every full-swing gate on those nets.
+       The fault's build regenerates the netlist only.
+     - Not built yet. The output-region bench and the
+       restoring_row_low_swing fault, which must fail its rows at tt and ss
+       while the clean copy passes, come with mul8 in step 5.
+   * - R4
+     - The stock flow buffers ports, swaps A and B of an adder without A_N
+       and B_N (an illegal input state) and sizes fa_lscvsl_1 into fa_cvsl_1,
+       which share pins and functions. Neither the Icarus run nor the routed
+       LVS sees the rewritten netlist.
+     - high
+     - mul8 is placed and routed as a fixed netlist, with
+       DONT_BUFFER_PORTS, SKIP_PIN_SWAP, SKIP_INCREMENTAL_REPAIR and
+       SKIP_CTS_REPAIR_TIMING set, dont_touch on every instance and net, and a
+       distinct cell_footprint for each cell.
+     - Not built yet. The comparison of the final netlist with the
+       generator's, instance by instance and pin by pin, and the 65,536
+       products on the final netlist come with mul8 in step 5.
+   * - R5
+     - 7x7 tables over every side state at tt and ss come to about 4,400
+       transients. At 0.87 s a run that is 32 minutes on two cores instead of
+       the 20 budgeted, the total reaches 72 minutes, and the fault phase and
+       the output-region bench had no budget row.
+     - high
+     - One ngspice process runs every grid point of an arc with both edges
+       and all outputs. The load axis ends at the cell's real
+       max_capacitance. The build records the core-seconds of every step, and
+       rows were added for the fault phase and the output-region bench.
+     - Not built yet. The build's report of core-seconds per step comes
+       with the characteriser. The whole ``make test`` under
+       ``taskset -c 0,1`` must end within 60 minutes, and it is run at the end
+       of each piece of work.
+   * - R6
+     - An output's ``levels`` bound the high level from below only, so used
+       as the swing limit they fail a healthy reduced-swing cell and pass one
+       that reaches VDD. A running bench of about 0.2 us misses the creep of
+       an idle reference node, so a burst after idle starts from a higher
+       level than the one that was checked.
+     - medium
+     - The limit is split into two numbers. The ``levels`` lowest 1 is the least high level that the
+       next stage needs at ss. The highest high level is a ``[[spec]]``
+       maximum, and leakage of fa_lscvsl_1 is measured in the idle state. The
+       second review (case C3) changed how this maximum is set.
+     - Not built yet. The swing bench of the low-swing study prints the
+       reference node and the output in the running and idle states at tt and
+       ss, and a planted output held at VDD must fail the row. It is built in
+       step 2.
+   * - R7
+     - OpenROAD's tapcell staggers the middle rows at twice the given
+       distance, so passing the column pitch as ``-distance`` leaves cells at
+       odd row starts too far from a tie. The kit's main DRC deck implements
+       LU.b only, so an NWell-side violation passes.
+     - medium
+     - The template module derives the tapcell distance from the staggered
+       pattern, with the vertical offset to the neighbouring row's tie, and a
+       tap_1 stands at each row end. The project runs the kit's LU.a rule on
+       the routed GDS as a check of the project.
+     - Built now for the template. oscvsl/template.py derives the distance
+       and tests/test_template.py covers the derivation. The test on the
+       placed database (farthest site from a tie of each well, row ends
+       included) and the LU.a check, which must fail on a copy with one tap
+       column removed, come with mul8 in step 5.
+   * - R8
+     - With the kit's xschemrc, ``xschem -n -s -q -x`` leaves lvs_netlist
+       and top_is_subckt at 0. The .subckt line is then written as a comment
+       with the devices at top level, and the file goes to simulations/, so
+       extraction and LVS find no subcircuit.
+     - medium
+     - Cells are netlisted with lvs_netlist and top_is_subckt set and the
+       output directed to build/netlist.
+     - Built now. tests/test_schematic.py asserts an active ``.subckt`` line
+       with the pins in the symbol's port order.
+   * - R9
+     - An FO4 load of inv_1 on a reduced high level leaves its PMOS partly
+       on, and the crowbar current is orders of magnitude above the
+       inverter's leakage. The compare table would either book
+       that current to the adder or leave it out unseen.
+     - medium
+     - FO4 loads take their supply from a separate source. The static
+       current of every full-swing gate fed by a reduced-swing net is printed
+       per vector beside the adder's leakage.
+     - Not built yet. The swing bench (step 2) and the compare bench
+       (step 3) print these currents, and one vector is compared with a
+       subthreshold hand calculation within a factor of 2.
+
+Cases of the second review
+--------------------------
+
+A second review of the plan brought four further cases. They came from
+reading the plan and the specification, and nothing was simulated for them.
+The changes that they bring to the plan are described in the note "Changes
+to the plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - failing case
+     - adopted fix
+     - covered by
+   * - C1
+     - The 65,536-product check evaluates true rails only, so it cannot see
+       a wrong complement rail inside mul8. Both rails of an adder input tied
+       low pass the check, yet in silicon they cut every pull-down of the sum
+       tree.
+     - The zero-delay run of mul8, on the generated and on the final
+       netlist, checks at every dual-rail instance that each input pair is
+       complementary on every vector. Any violation is counted in
+       mul8_products.wrong.
+     - Not built yet. Built with mul8 in step 5.
+   * - C2
+     - Low-swing delays have no defined state of the reference node, so
+       Liberty and the path bench can share one optimistic value and still
+       agree within 10 %.
+     - fa_lscvsl_1 is characterised, and the path bench is run, from the
+       settled idle state, the running state and shortly after a supply ramp.
+       Each arc keeps the slowest.
+     - Not built yet. The characterisation of fa_lscvsl_1 comes in step 2
+       and the path bench with mul8 in step 5.
+   * - C3
+     - A swing maximum copied from the measured level lets any level pass,
+       and 100 us of idle is not a settled state.
+     - The ``[[spec]]`` maximum of the low-swing high level is set before the
+       study from the reference's equation 2 (VDD - VTHn, with VTHn from the
+       vth bench) plus a margin stated in the study's note. The idle level is
+       taken from the operating point.
+     - Not built yet. The vth and swing benches of the low-swing study come
+       in step 2.
+   * - C4
+     - A six-transistor xor2_cvsl_1 can only be pass-transistor logic, which
+       its Liberty model cannot describe, because an input driver sees the
+       output load through the pass device.
+     - xor2_cvsl_1 has 8 transistors: two cross-coupled PMOS and a tree of
+       six NMOS to VSS, with every input on gates only.
+     - Not built yet. xor2_cvsl_1 comes in step 4.

@@ -1,0 +1,3 @@
+"""One module a cell: its devices, nets and pins."""
+
+CELLS = ("inv_1", "tap_1", "fill_1", "fa_cvsl_1")

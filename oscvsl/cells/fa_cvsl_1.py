@@ -1,0 +1,59 @@
+"""fa_cvsl_1: static dual-rail CVSL full adder, 18 NMOS and 4 PMOS.
+
+Sum tree: C and C_N at the foot (sx1, sx2), B and B_N above (sy1 = B ^ C,
+sy2 = its complement), A and A_N pull S_N or S down.  Carry tree: B and B_N at
+the foot (cp1, cp2), C and C_N above (cy = B ^ C), A and A_N on cy; CO_N falls
+through B.C or A.cy, CO through B_N.C_N or A_N.cy.  Two cross-coupled PMOS
+pairs hold the rails.  Each tree is one diffusion strip along an Euler path,
+and each PMOS pair sits above the two output columns it drives.
+"""
+
+from oscvsl.layout import CellPlan, Device, Pin, Strip
+
+W_N = 0.5
+W_P = 0.3
+
+# Euler paths chosen for the least overlap of horizontal nets (seven at most)
+CARRY = Strip("n", W_N, [
+    Device("MN15", "C_N", "cp2", "CO"),
+    Device("MN18", "A_N", "CO", "cy"),
+    Device("MN17", "A", "cy", "CO_N"),
+    Device("MN13", "C", "CO_N", "cp1"),
+    Device("MN14", "C_N", "cp1", "cy"),
+    Device("MN16", "C", "cy", "cp2"),
+    Device("MN12", "B_N", "cp2", "VSS"),
+    Device("MN11", "B", "VSS", "cp1"),
+])
+
+SUM = Strip("n", W_N, [
+    Device("MN2", "C_N", "sx2", "VSS"),
+    Device("MN1", "C", "VSS", "sx1"),
+    Device("MN3", "B_N", "sx1", "sy1"),
+    Device("MN5", "B", "sy1", "sx2"),
+    Device("MN6", "B_N", "sx2", "sy2"),
+    Device("MN8", "A", "sy2", "S_N"),
+    Device("MN7", "A_N", "S_N", "sy1"),
+    Device("MN9", "A", "sy1", "S"),
+    Device("MN10", "A_N", "S", "sy2"),
+    Device("MN4", "B", "sy2", "sx1"),
+])
+
+# the carry outputs are diffusion columns 1 and 3, the sum outputs columns 6 and 8
+CARRY_PULLUP = Strip("p", W_P, [
+    Device("MP3", "CO_N", "CO", "VDD"),
+    Device("MP4", "CO", "VDD", "CO_N"),
+], x=0.19 + 1 * 0.51)
+
+SUM_PULLUP = Strip("p", W_P, [
+    Device("MP2", "S", "S_N", "VDD"),
+    Device("MP1", "S_N", "VDD", "S"),
+], x=4.78 + 6 * 0.51)
+
+PLAN = CellPlan(
+    name="fa_cvsl_1",
+    strips=[CARRY, SUM, CARRY_PULLUP, SUM_PULLUP],
+    pins=[Pin(net, None, None) for net in
+          ("A", "A_N", "B", "B_N", "C", "C_N", "S", "S_N", "CO", "CO_N")],
+    trunk_nets=("A", "A_N", "B", "B_N", "C", "C_N"),
+    layers=("Metal1", "Metal2", "Metal3"),
+)

@@ -1,0 +1,867 @@
+"""Placer and wiring helpers shared by every oscvsl cell generator."""
+
+import copy
+import heapq
+import itertools
+import os
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+import klayout.db as db
+
+from oscvsl import template as tp
+
+DBU = 0.001
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "NWell": (31, 0), "prBoundary": (189, 4),
+}
+KEEP_FROM_PCELL = ("Activ", "GatPoly", "Cont")   # Metal1 pads are drawn from the contacts
+
+# RULES (um)
+CONT = 0.16
+CONT_POLY_ENCLOSURE = 0.07
+M1_ENDCAP = 0.05
+WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20}
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
+MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144}
+VIA = 0.19
+VIA_PAD = 0.29                    # 0.05 endcap enclosure on all four sides
+VIA_SPACE = 0.22
+GATE_CONTACT_N_Y = 1.12
+GATE_CONTACT_P_Y = 2.38
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+def _load_kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    python_dir = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    if not os.path.isdir(python_dir):
+        raise RuntimeError(f"no IHP SG13G2 KLayout library under {python_dir}")
+    for path in (python_dir, os.path.join(python_dir, "pycell4klayout-api", "source", "python")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    if db.Library.library_by_name("SG13_dev") is None:
+        raise RuntimeError("SG13_dev was not registered")
+
+
+@dataclass
+class Device:
+    name: str
+    gate: str
+    left: str
+    right: str
+
+
+@dataclass
+class Strip:
+    """Devices in a row sharing diffusion, left to right."""
+    kind: str                      # "n" or "p"
+    width: float
+    devices: list
+    x: float = None                # left edge of the first Activ; placed when None
+    gap_before: float = 0.0
+
+
+@dataclass
+class Pin:
+    net: str
+    track_x: float
+    track_y: float
+    to_x: float = None             # the pad reaches across to this column
+
+
+@dataclass
+class CellPlan:
+    name: str
+    strips: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    shared_gates: list = field(default_factory=list)   # (n device, p device) on one poly
+    trunk_nets: tuple = ()         # NMOS gate nets wired by Metal1 trunks on the horizontal tracks
+    width_sites: int = None
+    layers: tuple = ("Metal1", "Metal2")
+
+
+class CellBuilder:
+    """Draws one cell: devices from the kit's PCells, rails, wells, pins."""
+
+    def __init__(self, name):
+        _load_kit()
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.layout.technology_name = "sg13g2"
+        self.name = name
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*ld) for key, ld in LAYERS.items()}
+        self.net_shapes = []       # (layer, db.Box, net)
+        self.terminals = {}        # net -> list of (layer, db.Box)
+        self.gate_x = {}           # device name -> gate centre
+        self.trunk_boxes = {}
+        self.pin_boxes = []
+        self.late_pins = []        # placed after routing, at a free track crossing
+        self.grid_x0 = None
+        self.width = 0.0
+
+    # DRAWING
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        b = db.Box(um(x0), um(y0), um(x1), um(y1))
+        self.cell.shapes(self.index[layer]).insert(b)
+        if net is not None and layer.startswith("Metal") and "." not in layer:
+            self.net_shapes.append((layer, b, net))
+        return b
+
+    def terminal(self, net, layer, b):
+        self.terminals.setdefault(net, []).append((layer, b))
+
+    def pcell_device(self, kind, x, y, width, length=0.13):
+        model = "nmos" if kind == "n" else "pmos"
+        params = {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": "1"}
+        variant = self.layout.create_cell(model, "SG13_dev", params)
+        if variant is None:
+            raise RuntimeError(f"SG13_dev {model} could not be placed")
+        holder = self.layout.create_cell(f"_{model}")
+        holder.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+        holder.flatten(True)
+        for li in self.layout.layer_indexes():
+            info = self.layout.get_info(li)
+            keep = any(LAYERS[k] == (info.layer, info.datatype) for k in KEEP_FROM_PCELL)
+            if not keep:
+                holder.shapes(li).clear()
+        shift = db.Trans(um(x), um(y))
+        self.cell.insert(db.CellInstArray(holder.cell_index(), shift))
+        self.cell.flatten(True)
+        return variant
+
+    # PLACEMENT
+    def place_strips(self, plan):
+        """Single-finger PCells at the contacted pitch; neighbours share diffusion."""
+        pitch = 0.51
+        diff_len = 0.34
+        cursor = {"n": tp.NMOS_SIDE_MARGIN, "p": tp.PMOS_SIDE_MARGIN}
+        right = 0.0
+        for strip in plan.strips:
+            x = strip.x if strip.x is not None else cursor[strip.kind] + strip.gap_before
+            if self.grid_x0 is None:
+                self.grid_x0 = round((x + 0.15) % GRID_X, 4)
+            x = self.snap_up(x + 0.15) - 0.15    # contact columns on the routing grid
+            if strip.kind == "n":
+                y = tp.NMOS_ACTIVE_BOTTOM
+            else:
+                y = tp.PMOS_ACTIVE_TOP - strip.width
+            for k, dev in enumerate(strip.devices):
+                x0 = x + k * pitch
+                self.pcell_device(strip.kind, x0, y, strip.width)
+                self.gate_x[dev.name] = (strip.kind, x0 + diff_len + 0.065, y, strip.width)
+                for side, net in ((0, dev.left), (1, dev.right)):
+                    cx = x0 + 0.15 + side * pitch
+                    self.diffusion_terminal(net, cx, y, strip.width)
+            end = x + (len(strip.devices) - 1) * pitch + 2 * diff_len + 0.13
+            margin = tp.NMOS_SIDE_MARGIN if strip.kind == "n" else tp.PMOS_SIDE_MARGIN
+            cursor[strip.kind] = end + 0.21
+            right = max(right, end + margin)
+        sites = int(np.ceil(right / tp.SITE_WIDTH - 1e-6))
+        if plan.width_sites is not None:
+            if plan.width_sites < sites:
+                raise ValueError(f"{plan.name}: devices need {sites} sites")
+            sites = plan.width_sites
+        self.width = round(sites * tp.SITE_WIDTH, 3)
+
+    def snap(self, x):
+        return round(self.grid_x0 + round((x - self.grid_x0) / GRID_X) * GRID_X, 4)
+
+    def snap_up(self, x):
+        return round(self.grid_x0 + np.ceil((x - self.grid_x0) / GRID_X - 1e-6) * GRID_X, 4)
+
+    def diffusion_terminal(self, net, cx, y, width):
+        column = db.Box(um(cx - 0.09), um(y), um(cx + 0.09), um(y + width))
+        contacts = [s.bbox() for s in self.cell.shapes(self.index["Cont"]).each()
+                    if column.contains(s.bbox().center())]
+        if not contacts:
+            raise RuntimeError(f"{self.name}: no contact in the diffusion at x={cx:.3f}")
+        bottom = min(c.bottom for c in contacts) * DBU - M1_ENDCAP
+        top = max(c.top for c in contacts) * DBU + M1_ENDCAP
+        b = db.Box(um(cx - 0.08), um(bottom), um(cx + 0.08), um(top))
+        for layer, other, owner in self.net_shapes:
+            if layer == "Metal1" and other == b:
+                if owner != net:
+                    raise ValueError(f"diffusion at x={cx:.3f} is both {owner} and {net}")
+                return
+        self.cell.shapes(self.index["Metal1"]).insert(b)
+        self.net_shapes.append(("Metal1", b, net))
+        self.terminal(net, "Metal1", b)
+
+    def gate_contacts(self, plan):
+        shared = {n: p for n, p in plan.shared_gates}
+        skip = set(shared.values())
+        for strip in plan.strips:
+            for dev in strip.devices:
+                if dev.name in skip or (strip.kind == "n" and dev.gate in plan.trunk_nets):
+                    continue
+                kind, gx, y, width = self.gate_x[dev.name]
+                if dev.name in shared:
+                    _, _, py, _ = self.gate_x[shared[dev.name]]
+                    self.box("GatPoly", gx - 0.065, y + width, gx + 0.065, py)
+                    cy = GATE_CONTACT_N_Y
+                elif kind == "n":
+                    cy = GATE_CONTACT_N_Y
+                else:
+                    cy = GATE_CONTACT_P_Y
+                half = CONT / 2 + CONT_POLY_ENCLOSURE
+                if kind == "n":
+                    self.box("GatPoly", gx - 0.065, y + width, gx + 0.065, cy)
+                else:
+                    self.box("GatPoly", gx - 0.065, cy, gx + 0.065, y)
+                self.box("GatPoly", gx - half, cy - half, gx + half, cy + half)
+                self.box("Cont", gx - CONT / 2, cy - CONT / 2, gx + CONT / 2, cy + CONT / 2)
+                pad = self.box("Metal1", gx - 0.08, cy - CONT / 2 - M1_ENDCAP,
+                               gx + 0.08, cy + CONT / 2 + M1_ENDCAP, dev.gate)
+                self.terminal(dev.gate, "Metal1", pad)
+
+    def trunks(self, plan):
+        """Input nets as Metal1 trunks on the tracks above the NMOS, poly up to each.
+
+        An input whose gates cannot share one track is split between the strips,
+        and the router joins the two pieces.
+        """
+        if not plan.trunk_nets:
+            return
+        gates = {}
+        for strip_index, strip in enumerate(plan.strips):
+            if strip.kind != "n":
+                continue
+            for dev in strip.devices:
+                if dev.gate in plan.trunk_nets:
+                    gates.setdefault(dev.gate, []).append((strip_index, self.gate_x[dev.name][1]))
+        blocked = self._pmos_spans()
+        for splits in _split_choices(sorted(gates)):
+            segments = []
+            for net in sorted(gates):
+                parts = {}
+                for strip_index, x in gates[net]:
+                    parts.setdefault(strip_index if net in splits else 0, []).append(x)
+                segments += [(net, min(xs), max(xs), xs) for xs in parts.values()]
+            tracks = _assign_tracks(segments, TRUNK_TRACKS, blocked)
+            if tracks is not None:
+                break
+        else:
+            raise RuntimeError(f"{self.name}: the input trunks do not fit the tracks")
+        for (net, lo, hi, xs), y in zip(segments, tracks):
+            half = CONT / 2 + CONT_POLY_ENCLOSURE
+            for x in xs:
+                self.box("GatPoly", x - 0.065, tp.NMOS_ACTIVE_BOTTOM, x + 0.065, y)
+                self.box("GatPoly", x - half, y - half, x + half, y + half)
+                self.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+            end = CONT / 2 + M1_ENDCAP
+            trunk = self.box("Metal1", lo - end, y - 0.08, hi + end, y + 0.08, net)
+            self.terminal(net, "Metal1", trunk)
+            self.trunk_boxes.setdefault(net, []).append(trunk)
+
+    def _pmos_spans(self):
+        """x ranges where the PMOS and their gate contacts take the upper tracks."""
+        spans = []
+        for name, (kind, gx, y, width) in self.gate_x.items():
+            if kind == "p":
+                spans.append((gx - 0.255 - 0.08 - 0.18, gx + 0.255 + 0.08 + 0.18))
+        return spans
+
+    # TEMPLATE
+    def rails_and_wells(self):
+        w, h, r = self.width, tp.HEIGHT, tp.RAIL_WIDTH / 2
+        self.box("Metal1", 0, -r, w, r, "VSS")
+        self.box("Metal1", 0, h - r, w, h + r, "VDD")
+        self.box("Metal1.pin", 0, -r, w, r)
+        self.box("Metal1.pin", 0, h - r, w, h + r)
+        self.label("VSS", w / 2, 0)
+        self.label("VDD", w / 2, h)
+        self.box("NWell", 0, tp.NWELL_EDGE, w, h)
+        self.box("pSD", 0, tp.PSD_EDGE, w, h)
+        self.box("prBoundary", 0, 0, w, h)
+
+    def rail_taps(self):
+        """Source diffusions on VSS or VDD strapped straight to their rail."""
+        for net, layer_box in list(self.terminals.items()):
+            if net not in ("VSS", "VDD"):
+                continue
+            for layer, b in layer_box:
+                x0, x1 = b.left * DBU, b.right * DBU
+                if net == "VSS":
+                    self.box("Metal1", x0, 0, x1, b.bottom * DBU, "VSS")
+                else:
+                    self.box("Metal1", x0, b.top * DBU, x1, tp.HEIGHT, "VDD")
+        self.terminals.pop("VSS", None)
+        self.terminals.pop("VDD", None)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["Metal1.text"]).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+    def pins(self, plan):
+        for pin in plan.pins:
+            if pin.net in self.trunk_boxes:
+                self.pin_boxes.append((pin, self.trunk_pin(pin)))
+                continue
+            if pin.track_x is None:
+                self.late_pins.append(pin)
+                continue
+            gx = self.snap(pin.track_x if pin.to_x is None else pin.to_x)
+            x0 = min(pin.track_x, gx) - 0.08
+            x1 = max(pin.track_x, gx) + 0.08
+            y0, y1 = pin.track_y - 0.13, pin.track_y + 0.13
+            if not self.free("Metal1", pin.net, (x0, y0, x1, y1)):
+                raise ValueError(f"{self.name}: pin {pin.net} at ({pin.track_x}, {pin.track_y}) "
+                                 "is too close to another net")
+            b = self.box("Metal1", x0, y0, x1, y1, pin.net)
+            self.terminal(pin.net, "Metal1", b)
+            self.pin_boxes.append((pin, b))
+
+    def trunk_pin(self, pin):
+        """A track crossing on the longest trunk of the net."""
+        trunk = max(self.trunk_boxes[pin.net], key=lambda b: b.width())
+        x0, y0, x1, y1 = _um_box(trunk)
+        inside = [x for x in tp.tracks_x(self.width) if x0 + 0.08 <= x <= x1 - 0.08]
+        if not inside:
+            raise ValueError(f"{self.name}: trunk of {pin.net} covers no vertical track")
+        pin.track_x, pin.track_y = inside[len(inside) // 2], round((y0 + y1) / 2, 3)
+        return trunk
+
+    def free(self, layer, net, box):
+        """True where box keeps its spacing to every other net on layer."""
+        x0, y0, x1, y1 = box
+        if x0 < tp.SHAPE_SIDE_MARGIN[layer] - 1e-9 or x1 > self.width - tp.SHAPE_SIDE_MARGIN[layer] + 1e-9:
+            return False
+        for lyr, b, owner in self.net_shapes:
+            if lyr != layer or owner == net:
+                continue
+            dx = max(b.left * DBU - x1, x0 - b.right * DBU, 0)
+            dy = max(b.bottom * DBU - y1, y0 - b.top * DBU, 0)
+            if dx * dx + dy * dy < SPACE[layer] ** 2 - 1e-9:
+                return False
+        return True
+
+    def finish_pins(self):
+        """Pin shapes cover the whole routed net on Metal1, so the LEF pin is true."""
+        merged = {}
+        for layer, b, net in self.net_shapes:
+            if layer == "Metal1" and net not in ("VSS", "VDD"):
+                merged.setdefault(net, db.Region()).insert(b)
+        for pin, b in self.pin_boxes:
+            region = merged[pin.net].merged()
+            for poly in region.each():
+                if poly.bbox().overlaps(b) or poly.bbox().contains(b.center()):
+                    self.cell.shapes(self.index["Metal1.pin"]).insert(poly)
+            self.label(pin.net, pin.track_x, pin.track_y)
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        for cell in list(self.layout.each_cell()):
+            if cell.cell_index() != self.cell.cell_index():
+                pass
+        keep = db.SaveLayoutOptions()
+        keep.add_cell(self.cell.cell_index())
+        self.layout.write(path, keep)
+
+
+GRID_X = 0.085
+GRID_Y = 0.07
+TRUNK_TRACKS = (1.05, 1.47, 1.89, 2.31, 2.73)
+GREED = 1.5                       # weight on the A* estimate: faster, slightly longer wires
+WINDOW = 16                       # grid columns searched beyond a connection's ends first
+RUN = 6                           # grid steps on a layer between two vias: minimum area and cut spacing
+UPPER_TRACKS = (2.31, 2.73)       # cross the PMOS rows, so kept clear of them
+
+
+def _split_choices(nets):
+    """Sets of nets split between strips, fewest first."""
+    for count in range(len(nets) + 1):
+        for chosen in itertools.combinations(nets, count):
+            yield set(chosen)
+
+
+def _assign_tracks(segments, tracks, blocked):
+    """One track per segment; segments on a track keep Metal1 spacing; upper tracks avoid PMOS."""
+    reach = CONT / 2 + M1_ENDCAP + 0.18 / 2
+    order = sorted(range(len(segments)), key=lambda k: segments[k][1])
+    chosen = [None] * len(segments)
+
+    def fits(k, y):
+        _, lo, hi, _ = segments[k]
+        if y in UPPER_TRACKS and any(lo - reach < b and hi + reach > a for a, b in blocked):
+            return False
+        for other, oy in enumerate(chosen):
+            if oy == y:
+                _, olo, ohi, _ = segments[other]
+                if lo - reach < ohi + reach and olo - reach < hi + reach:
+                    return False
+        return True
+
+    def place(n):
+        if n == len(order):
+            return True
+        k = order[n]
+        for y in tracks:
+            if fits(k, y):
+                chosen[k] = y
+                if place(n + 1):
+                    return True
+                chosen[k] = None
+        return False
+
+    return list(chosen) if place(0) else None
+
+
+
+
+
+class Router:
+    """Negotiated-congestion maze router on a rule-sized grid over Metal1 to Metal3.
+
+    Every net is routed alone first; nets whose wires come within spacing of
+    another net's are ripped up and routed again with the shared places made
+    dearer each round, until no two nets conflict.
+    """
+
+    COST = {"Metal1": (4.0, 4.0), "Metal2": (6.0, 1.0), "Metal3": (1.0, 6.0), "Metal4": (6.0, 1.0)}  # (x step, y step)
+    VIA_COST = 1.0
+    ROUNDS = 60
+
+    def __init__(self, builder, layers):
+        self.b = builder
+        self.layers = list(layers)
+        self.x0 = builder.grid_x0 if builder.grid_x0 is not None else 0.0
+        self.nx = int((builder.width - self.x0) / GRID_X) + 1
+        self.ny = int(tp.HEIGHT / GRID_Y) + 1
+        self.xs = self.x0 + np.arange(self.nx) * GRID_X
+        self.ys = np.arange(self.ny) * GRID_Y
+        shape = (self.ny, self.nx)
+        self.kinds = [(layer, kind) for layer in self.layers for kind in ("wire", "via")]
+        self.cuts = ["Via1", "Via2", "Via3"][:len(self.layers) - 1]
+        self.fixed = {key: np.zeros(shape, dtype=np.int64) for key in self.kinds}
+        self.usage = {key: np.zeros(shape, dtype=np.int32) for key in self.kinds + self.cuts}
+        self.history = {key: np.zeros(shape) for key in self.kinds + self.cuts}
+        self.nets = {}
+        self.routes = {}
+        self.edge = {layer: self._edge_mask(layer) for layer in self.layers}
+        for layer, b, net in builder.net_shapes:
+            if layer in self.layers:
+                for kind in ("wire", "via"):
+                    rows, cols, mask = self._stamp(layer, kind, _um_box(b))
+                    self.fixed[(layer, kind)][rows, cols] |= np.where(mask, self.bit(net), 0)
+
+    def bit(self, net):
+        if net not in self.nets:
+            if len(self.nets) >= 62:
+                raise RuntimeError(f"{self.b.name}: more nets than the router tracks")
+            self.nets[net] = 1 << len(self.nets)
+        return self.nets[net]
+
+    def xy(self, i, j):
+        return self.x0 + i * GRID_X, j * GRID_Y
+
+    def _edge_mask(self, layer):
+        keep_x = tp.SHAPE_SIDE_MARGIN[layer] + WIDTH[layer] / 2 - 1e-6
+        keep_y = WIDTH[layer] / 2 - 1e-6
+        ok_x = (self.xs >= keep_x) & (self.xs <= self.b.width - keep_x)
+        ok_y = (self.ys >= keep_y) & (self.ys <= tp.HEIGHT - keep_y)
+        return ~(ok_y[:, None] & ok_x[None, :])
+
+    def _stamp(self, key, kind, box):
+        """Grid nodes where a wire or via of another net would violate spacing to box."""
+        x0, y0, x1, y1 = box
+        if key in ("Via1", "Via2", "Via3"):
+            half, space = VIA / 2, VIA_SPACE
+        else:
+            half = WIDTH[key] / 2 if kind == "wire" else VIA_PAD / 2
+            space = SPACE[key]
+        reach = space + half
+        i0 = max(int(np.ceil((x0 - reach - self.x0) / GRID_X - 1e-9)), 0)
+        i1 = min(int(np.floor((x1 + reach - self.x0) / GRID_X + 1e-9)), self.nx - 1)
+        j0 = max(int(np.ceil((y0 - reach) / GRID_Y - 1e-9)), 0)
+        j1 = min(int(np.floor((y1 + reach) / GRID_Y + 1e-9)), self.ny - 1)
+        xs, ys = self.xs[i0:i1 + 1], self.ys[j0:j1 + 1]
+        dx = np.maximum(np.maximum(x0 - half - xs, xs - x1 - half), 0)
+        dy = np.maximum(np.maximum(y0 - half - ys, ys - y1 - half), 0)
+        mask = dx[None, :] ** 2 + dy[:, None] ** 2 < space ** 2 - 1e-6
+        return slice(j0, j1 + 1), slice(i0, i1 + 1), mask
+
+    def _blocked(self, net):
+        """Nodes that fixed shapes of other nets forbid, per layer and kind."""
+        other = ~self.bit(net)
+        blocked = {}
+        for key in self.kinds:
+            blocked[key] = (self.fixed[key] & other) != 0
+            blocked[key] |= self.edge[key[0]]
+        return blocked
+
+    def terminal_groups(self, net, blocked):
+        groups = []
+        for layer, b in self.b.terminals.get(net, []):
+            half = WIDTH[layer] / 2
+            x0, y0, x1, y1 = _um_box(b)
+            ii = np.nonzero((self.xs >= x0 + half - 1e-4) & (self.xs <= x1 - half + 1e-4))[0]
+            jj = np.nonzero((self.ys >= y0 + half - 1e-4) & (self.ys <= y1 - half + 1e-4))[0]
+            group = {(layer, int(i), int(j)) for i in ii for j in jj
+                     if not blocked[(layer, "wire")][j, i]}
+            if not group:
+                raise RuntimeError(f"{self.b.name}: terminal of {net} has no legal grid node")
+            groups.append(group)
+        return groups
+
+    # NEGOTIATION
+    def route(self, order):
+        """Routes every net; returns the nets still in conflict (empty when done)."""
+        pressure = 0.5
+        todo = list(order)
+        for _ in range(self.ROUNDS):
+            for net in todo:
+                self._rip(net)
+                self._route_net(net, pressure)
+            clashing = [net for net in order if net in self.routes and self._clashes(net)]
+            missing = [net for net in order if net not in self.routes]
+            if missing:
+                return missing
+            if not clashing:
+                return []
+            for net in clashing:
+                for key, i, j in self.routes[net]["points"]:
+                    self.history[key][j, i] += 1.0
+            pressure *= 1.6
+            todo = clashing
+        return clashing
+
+    def _route_net(self, net, pressure):
+        blocked = self._blocked(net)
+        groups = self.terminal_groups(net, blocked)
+        if len(groups) < 2:
+            self.routes[net] = {"paths": [], "points": [], "stamps": {}}
+            return
+        tree = set(groups[0])
+        pending = [set(g) for g in groups[1:]]
+        paths = []
+        for cut in self.cuts:
+            blocked[cut] = np.zeros((self.ny, self.nx), dtype=bool)
+        while pending:
+            path = self._search(tree, pending, blocked, pressure)
+            if path is None:
+                return
+            self._block_own_cuts(blocked, path)
+            reached = path[-1]
+            for g in groups:
+                if reached in g:
+                    tree |= g
+            pending = [g for g in pending if reached not in g]
+            tree |= set(path)
+            paths.append(path)
+        self._place(net, paths)
+
+    def _block_own_cuts(self, blocked, path):
+        """A later via of the same net keeps cut spacing, or sits on the same spot."""
+        _, cuts = self._shapes([path])
+        for cut, box in cuts:
+            rows, cols, mask = self._stamp(cut, "cut", box)
+            blocked[cut][rows, cols] |= mask
+        for a, b in zip(path, path[1:]):
+            if a[0] != b[0]:
+                lower = min(self.layers.index(a[0]), self.layers.index(b[0]))
+                blocked[self.cuts[lower]][a[2], a[1]] = False
+
+    def _search(self, sources, targets, blocked, pressure):
+        """A* within a window around the ends, then over the whole cell if that fails."""
+        ends = [n[1] for n in sources] + [n[1] for g in targets for n in g]
+        window = (max(min(ends) - WINDOW, 0), min(max(ends) + WINDOW, self.nx - 1))
+        path = self._search_in(sources, targets, blocked, pressure, window)
+        if path is None and window != (0, self.nx - 1):
+            path = self._search_in(sources, targets, blocked, pressure, (0, self.nx - 1))
+        return path
+
+    def _search_in(self, sources, targets, blocked, pressure, window):
+        """A* over (layer, i, j); a layer above Metal1 is left only after RUN steps on it."""
+        target = set().union(*targets)
+        ti = [n[1] for n in target]
+        tj = [n[2] for n in target]
+        lo_i, hi_i, lo_j, hi_j = min(ti), max(ti), min(tj), max(tj)
+
+        def h(i, j):
+            return max(lo_i - i, i - hi_i, 0) + max(lo_j - j, j - hi_j, 0)
+
+        wire_cost, wire_block, via_cost, via_block = [], [], {}, {}
+        for layer in self.layers:
+            key = (layer, "wire")
+            wire_cost.append((pressure * self.usage[key] + self.history[key]).tolist())
+            wire_block.append(blocked[key].tolist())
+        for k in range(len(self.layers) - 1):
+            low, high, cut = (self.layers[k], "via"), (self.layers[k + 1], "via"), self.cuts[k]
+            total = pressure * (self.usage[low] + self.usage[high] + self.usage[cut]) \
+                + self.history[low] + self.history[high] + self.history[cut]
+            stop = blocked[low] | blocked[high]
+            if cut in blocked:
+                stop = stop | blocked[cut]
+            via_cost[k], via_block[k] = total.tolist(), stop.tolist()
+        index = {layer: k for k, layer in enumerate(self.layers)}
+        step_cost = [self.COST[layer] for layer in self.layers]
+        ny, top = self.ny, len(self.layers) - 1
+        left, right = window
+
+        start = [(index[n[0]], n[1], n[2], RUN) for n in sorted(sources)]
+        heap = [(GREED * h(s[1], s[2]), 0.0, s) for s in start]
+        heapq.heapify(heap)
+        came = {s: None for s in start}
+        cost = {s: 0.0 for s in start}
+        goal = {(index[n[0]], n[1], n[2]) for n in target}
+        while heap:
+            _, g, state = heapq.heappop(heap)
+            if g > cost.get(state, 1e18):
+                continue
+            k, i, j, run = state
+            if (k, i, j) in goal:
+                path = [state]
+                while came[path[-1]] is not None:
+                    path.append(came[path[-1]])
+                return [(self.layers[p[0]], p[1], p[2]) for p in reversed(path)]
+            cx, cy = step_cost[k]
+            moves = []
+            more = min(run + 1, RUN)
+            for ni, nj, step in ((i + 1, j, cx), (i - 1, j, cx), (i, j + 1, cy), (i, j - 1, cy)):
+                if left <= ni <= right and 0 <= nj < ny and not wire_block[k][nj][ni]:
+                    moves.append(((k, ni, nj, more), step * (1.0 + wire_cost[k][nj][ni])))
+            if k == 0 or run >= RUN:
+                for nk, pair in ((k - 1, k - 1), (k + 1, k)):
+                    if 0 <= nk <= top and not via_block[pair][j][i]:
+                        moves.append(((nk, i, j, 0), self.VIA_COST * (1.0 + via_cost[pair][j][i])))
+            for nxt, step in moves:
+                ng = g + step
+                if ng < cost.get(nxt, 1e18):
+                    cost[nxt] = ng
+                    came[nxt] = state
+                    heapq.heappush(heap, (ng + GREED * h(nxt[1], nxt[2]), ng, nxt))
+        return None
+
+    def _shapes(self, paths):
+        """Wire boxes, via pads and cuts of a set of paths, in um."""
+        boxes, cuts = [], []
+        for path in paths:
+            for node in path:
+                layer, i, j = node
+                x, y = self.xy(i, j)
+                w = WIDTH[layer] / 2
+                boxes.append((layer, (x - w, y - w, x + w, y + w)))
+            for a, b in zip(path, path[1:]):
+                if a[0] == b[0]:
+                    (x0, y0), (x1, y1) = self.xy(a[1], a[2]), self.xy(b[1], b[2])
+                    w = WIDTH[a[0]] / 2
+                    boxes.append((a[0], (min(x0, x1) - w, min(y0, y1) - w,
+                                         max(x0, x1) + w, max(y0, y1) + w)))
+                else:
+                    x, y = self.xy(a[1], a[2])
+                    lower = min(self.layers.index(a[0]), self.layers.index(b[0]))
+                    p = VIA_PAD / 2
+                    for layer in (a[0], b[0]):
+                        boxes.append((layer, (x - p, y - p, x + p, y + p)))
+                    cuts.append((self.cuts[lower], (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)))
+        return boxes, cuts
+
+    def _place(self, net, paths):
+        boxes, cuts = self._shapes(paths)
+        stamps = {}
+        for layer, box in boxes:
+            for kind in ("wire", "via"):
+                rows, cols, mask = self._stamp(layer, kind, box)
+                full = stamps.setdefault((layer, kind), np.zeros((self.ny, self.nx), dtype=bool))
+                full[rows, cols] |= mask
+        for cut, box in cuts:
+            rows, cols, mask = self._stamp(cut, "cut", box)
+            full = stamps.setdefault(cut, np.zeros((self.ny, self.nx), dtype=bool))
+            full[rows, cols] |= mask
+        for key, full in stamps.items():
+            self.usage[key] += full
+        points = []
+        for path in paths:
+            for a, b in zip(path, path[1:] + [None]):
+                points.append(((a[0], "wire"), a[1], a[2]))
+                if b is not None and a[0] != b[0]:
+                    lower = min(self.layers.index(a[0]), self.layers.index(b[0]))
+                    points += [((a[0], "via"), a[1], a[2]), ((b[0], "via"), a[1], a[2]),
+                               (self.cuts[lower], a[1], a[2])]
+        self.routes[net] = {"paths": paths, "points": points, "stamps": stamps,
+                            "boxes": boxes, "cuts": cuts}
+
+    def _rip(self, net):
+        route = self.routes.pop(net, None)
+        if route:
+            for key, full in route["stamps"].items():
+                self.usage[key] -= full
+
+    def _clashes(self, net):
+        route = self.routes[net]
+        cuts = sorted(set(route.get("cuts", [])))
+        for (ca, a), (cb, b) in itertools.combinations(cuts, 2):
+            if ca == cb:
+                dx = max(a[0] - b[2], b[0] - a[2], 0)
+                dy = max(a[1] - b[3], b[1] - a[3], 0)
+                if dx * dx + dy * dy < VIA_SPACE ** 2 - 1e-9:
+                    return True
+        own = route["stamps"]
+        for key, i, j in route["points"]:
+            mine = own[key][j, i] if key in own else 0
+            if self.usage[key][j, i] - mine > 0:
+                return True
+        return False
+
+    def attach_pin(self, pin):
+        """Reach the nearest free track crossing from the routed net, then draw the pin pad there."""
+        net = pin.net
+        blocked = self._blocked(net)
+        for key in self.kinds:
+            own = self.routes.get(net, {}).get("stamps", {}).get(key)
+            others = self.usage[key] - (own if own is not None else 0)
+            blocked[key] = blocked[key] | (others > 0)
+        for cut in self.cuts:
+            own = self.routes.get(net, {}).get("stamps", {}).get(cut)
+            blocked[cut] = (self.usage[cut] - (own if own is not None else 0)) > 0
+        for path in self.routes.get(net, {}).get("paths", []):
+            self._block_own_cuts(blocked, path)
+        sources = set()
+        for group in self.terminal_groups(net, blocked):
+            sources |= group
+        for path in self.routes.get(net, {}).get("paths", []):
+            sources |= {n for n in path if not blocked[(n[0], "wire")][n[2], n[1]]}
+        candidates = []
+        for x in tp.tracks_x(self.b.width):
+            i = int(round((x - self.x0) / GRID_X))
+            for y in tp.tracks_y():
+                j = int(round(y / GRID_Y))
+                gx, _ = self.xy(i, j)
+                box = (min(x, gx) - 0.08, y - 0.08, max(x, gx) + 0.08, y + 0.08)
+                if 0 <= i < self.nx and not blocked[("Metal1", "wire")][j, i] \
+                        and self._pad_free(net, box):
+                    candidates.append(((x, y), ("Metal1", i, j), box))
+        centre = np.mean([self.xy(n[1], n[2]) for n in sources], axis=0)
+        candidates.sort(key=lambda c: (c[0][0] - centre[0]) ** 2 + (c[0][1] - centre[1]) ** 2)
+        for (x, y), node, box in candidates:
+            path = self._search(sources, [{node}], blocked, 0.0)
+            if path is None:
+                continue
+            route = self.routes.setdefault(net, {"paths": [], "points": [], "stamps": {}})
+            self._rip(net)
+            self._place(net, route["paths"] + [path])
+            self.routes[net]["boxes"].append(("Metal1", box))
+            pin.track_x, pin.track_y = x, y
+            return db.Box(*(um(v) for v in box))
+        raise RuntimeError(f"{self.b.name}: no free track crossing reachable for pin {net}")
+
+    def _pad_free(self, net, box):
+        rows, cols, mask = self._stamp("Metal1", "wire", box)
+        others = self.usage[("Metal1", "wire")][rows, cols]
+        own = self.routes.get(net, {}).get("stamps", {}).get(("Metal1", "wire"))
+        if own is not None:
+            others = others - own[rows, cols]
+        centre_hit = others[mask].any() if mask.any() else False
+        return self.b.free("Metal1", net, box) and not centre_hit
+
+    def draw(self):
+        """Draws the routes; notches narrower than the spacing within one net are filled."""
+        for net, route in self.routes.items():
+            for layer, box in route.get("boxes", []):
+                self.b.box(layer, *box, net)
+            for cut, box in sorted(set(route.get("cuts", []))):
+                self.b.box(cut, *box)
+        per_net = {}
+        for layer, b, net in self.b.net_shapes:
+            if layer in self.layers:
+                per_net.setdefault((net, layer), db.Region()).insert(b)
+        for (net, layer), region in sorted(per_net.items()):
+            grow = um(SPACE[layer] / 2)
+            region.merge()
+            closed = region.sized(grow).sized(-grow)
+            for piece in (closed - region).each():
+                self.b.cell.shapes(self.b.index[layer]).insert(piece)
+                self.b.net_shapes.append((layer, piece.bbox(), net))
+
+    def fix_min_area(self):
+        """Grow Metal islands under the kit's minimum area along a free direction."""
+        for layer in self.layers:
+            per_net = {}
+            for lyr, b, net in self.b.net_shapes:
+                if lyr == layer:
+                    per_net.setdefault(net, db.Region()).insert(b)
+            for net, region in per_net.items():
+                for poly in region.merged().each():
+                    area = poly.area() * DBU * DBU
+                    if area >= MIN_AREA[layer] - 1e-9:
+                        continue
+                    self._grow(layer, net, poly.bbox())
+
+    def _grow(self, layer, net, bbox):
+        """Fill the island's bounding box, stretched along one axis until the area is met."""
+        x0, y0, x1, y1 = _um_box(bbox)
+        short = max(MIN_AREA[layer] - (x1 - x0) * (y1 - y0), 0.0)
+        vertical = _grid_up(short / (x1 - x0))
+        horizontal = _grid_up(short / (y1 - y0))
+        half_v = _grid_up(short / (x1 - x0) / 2)
+        half_h = _grid_up(short / (y1 - y0) / 2)
+        options = [
+            (x0, y0, x1, y1 + vertical), (x0, y0 - vertical, x1, y1),
+            (x0, y0, x1 + horizontal, y1), (x0 - horizontal, y0, x1, y1),
+            (x0, y0 - half_v, x1, y1 + half_v), (x0 - half_h, y0, x1 + half_h, y1),
+        ]
+        for box in options:
+            box = tuple(round(v, 3) for v in box)
+            if self.b.free(layer, net, box):
+                self.b.box(layer, *box, net)
+                return
+        raise RuntimeError(f"{self.b.name}: {net} on {layer} is under minimum area and cannot grow")
+
+
+def _um_box(b):
+    return b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU
+
+
+def _grid_up(length):
+    return round(np.ceil(length / 0.005 + 1e-6) * 0.005, 3)
+
+
+def build(plan, out_dir="build/gds", attempts=3):
+    """Place, wire and write one cell; returns the builder.
+
+    A net that cannot be routed moves to the front of the order and the
+    wiring starts again, a fixed number of times.
+    """
+    order = None
+    for _ in range(attempts):
+        builder = CellBuilder(plan.name)
+        builder.place_strips(plan)
+        builder.gate_contacts(plan)
+        builder.trunks(plan)
+        builder.rails_and_wells()
+        builder.rail_taps()
+        builder.pins(copy.deepcopy(plan))
+        if order is None:
+            order = sorted(builder.terminals, key=lambda n: _net_span(builder, n))
+        router = Router(builder, plan.layers)
+        failed = router.route(order)
+        if not failed:
+            break
+        for net in failed:
+            order.remove(net)
+            order.insert(0, net)
+    else:
+        raise RuntimeError(f"{plan.name}: {', '.join(failed)} still unrouted after {attempts} attempts")
+    for pin in builder.late_pins:
+        builder.pin_boxes.append((pin, router.attach_pin(pin)))
+    router.draw()
+    router.fix_min_area()
+    builder.finish_pins()
+    builder.write(os.path.join(out_dir, f"{plan.name}.gds"))
+    return builder
+
+
+def _net_span(builder, net):
+    xs = [b.center().x for _, b in builder.terminals[net]]
+    return max(xs) - min(xs)

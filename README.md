@@ -1,0 +1,51 @@
+# oscvsl
+
+oscvsl is a small cell library for IHP SG13G2 at 1.2 V. It is built for a datapath group that must pick a full-adder style for array multipliers that sit idle most of the time. We draw three adders on one row template (3.36 um high, 8 tracks): a static dual-rail CVSL adder, the same adder with the low-swing references and series devices of the reference paper, and a single-rail mirror adder. They are compared after extraction with each other and with the kit's cells. An 8x8 array multiplier, placed and routed from oscvsl cells alone, shows the adders in a real block.
+
+The reference is "Design of a Low-Power CVSL Full Adder Using Low-Swing Technique" (Kang and Kim). Its adders are described in Section III.1, its multiplier in Section III.2 and its results in Section IV, Tables 1 to 3. Those results were obtained at 3.3 V in a 0.35 um process, so they are printed beside ours as percentages and are not used as limits.
+
+## Set-up
+
+Two commands are used from the root of the tree:
+
+| command | what it does |
+|---|---|
+| `make` | builds the library's views: netlists, GDS, LEF and extracted netlists |
+| `make test` | runs the unit tests and `signoff run signoff/oscvsl.toml` |
+
+Generated views go to build/, which git ignores. The LEF views are committed in lef/.
+
+## Tools
+
+The project needs the following tools:
+
+- Python 3.11 with the packages in requirements.txt, which include KLayout's Python module
+- xschem, for the schematics and their netlists
+- ngspice 45
+- Magic and netgen, as signoff uses them
+- `signoff`, the sign-off command
+
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
+
+.ci/run installs the Python packages into a venv in .venv and checks that the other tools are on PATH before it calls `make test`.
+
+### Differences from the specification's tool list
+
+- xschem on this machine is 3.4.7.
+- The kit's stdcell library (rev 0.1.4) has no sg13g2_fa_1. The kit row of the adder comparison is therefore a full adder built from kit cells, two sg13g2_xor2_1, one sg13g2_a22oi_1 and one sg13g2_inv_1, with 45.36 um2 of cell area.
+
+## Layout of the tree
+
+| path | contents |
+|---|---|
+| oscvsl/ | Python package with the row template, the placer and the router |
+| oscvsl/cells/ | one layout generator module per cell |
+| xschem/ | schematics and symbols of the cells |
+| signoff/ | sign-off configuration, limits and the list of open items (pending) |
+| lef/ | LEF views of the cells |
+| doc/ | engineering notes and the table of the plan review |
+| tests/ | unit tests, test cases and the deliberate faults that signoff applies |
+
+## Status
+
+The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.

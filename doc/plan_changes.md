@@ -1,0 +1,55 @@
+# Changes to the plan
+
+oscvsl compares three full adders on one row template and shows them in mul8, an 8x8 array multiplier of 42 fa_lscvsl_1 and 14 restoring fa_cvsl_1. A second review of the architecture, made by reading the plan and the specification, brought four cases (C1 to C4). We adopt a fix for each, and the sections below replace the parts of the architecture that they name. Nothing in this note has been simulated or built yet.
+
+## C1 Complement rails in the mul8 product check
+
+The plan checks all 65,536 products and their parity with a zero-delay Icarus run, on the generator's netlist and again on the final netlist after place and route. That run compares P and PAR only. A dual-rail cell model that computes its outputs from the true rails cannot see a wrong complement rail. If both rails of an adder input are tied low, the run still passes, yet in silicon both NMOS of that input's level in the DCVS tree are off. Every pull-down of the sum tree is cut, and S and S_N keep whatever the cross-coupled pair held before.
+
+We now check the rails as well as the result. After each vector of the zero-delay run, at every instance of fa_cvsl_1, fa_lscvsl_1, and2_cvsl_1 and xor2_cvsl_1, each input pair is compared:
+
+| cell | pairs checked |
+|---|---|
+| fa_cvsl_1, fa_lscvsl_1 | (A, A_N), (B, B_N), (C, C_N) |
+| and2_cvsl_1, xor2_cvsl_1 | (A, A_N), (B, B_N) |
+
+A pair whose rails are equal, or that holds X or Z on either rail, is a violation. A vector with any violation is counted in mul8_products.wrong in the same way as a wrong P or PAR, and the existing limit of 0 fails it. The check runs on the generated and on the final netlist. Its test is a copy of the mul8 netlist with one complement rail tied to its true rail, which must give a non-zero count while P and PAR stay correct.
+
+## C2 Reference state of low-swing timing
+
+The plan characterises each arc for every side state that its `when` allows and keeps the slowest, and the path bench must agree with OpenSTA within 10 %. Neither fixes the voltage of the reference nodes of fa_lscvsl_1. That voltage depends on history. It creeps up while the block is idle, bootstraps above VDD while the cell switches (1.26 V in the sized buffer-chain probe) and starts low after power-up, because only its diode charges it. The gate drive of the series NMOS, and with it the pull-up and the high level, follows the reference node. If the characteriser and the path bench start from the same state, they can agree within 10 % while both are optimistic for the state that the block is in.
+
+We now treat the reference state like a side state. Every arc of fa_lscvsl_1 is simulated from three states:
+
+| state | how the deck reaches it |
+|---|---|
+| settled idle | the DC operating point at the arc's input vector (the idle level of C3) |
+| running | after the toggles of the swing study's running bench |
+| after a supply ramp | VDD ramped up, the arc measured shortly after, with the ramp and delay of the swing study's bench |
+
+Each table point keeps the slowest delay and slew of the three. The path bench runs its path from the same three states, with every fa_lscvsl_1 on the path in that state, and the slowest of the three is the ngspice delay that the 10 % row compares with OpenSTA. This triples the transients of fa_lscvsl_1, which must fit the characterisation row of the CI budget. Leakage of fa_lscvsl_1 stays measured in the idle state.
+
+## C3 Upper bound of the low-swing high level
+
+The plan takes the highest high level of fa_lscvsl_1, a `[[spec]]` maximum, as the worse of the running bench and a bench after at least 100 us of idle, and writes it into the specification with the study's record. A maximum copied from the measured level passes whatever level the cell reaches, including VDD. A timed idle bench does not give a settled level either. The idle reference node creeps by about 0.1 V in 1.3 us and 0.2 V in 20 us at 25 C (hand estimate), and nothing stops it at 100 us.
+
+We now set the maximum before the study. At each corner it is VDD - VTHn plus a margin, from equation 2 of the reference (Section II, with n = 1). VTHn comes from the vth bench, at the device sizes and source voltage of fa_lscvsl_1 and at that corner. The margin and its reason are stated in the study's note, and the margin must stay below VTHn, so that an output held at VDD still fails the row. The idle level is taken from the DC operating point, which is the end of the creep, and no timed idle bench sets a limit. The running bench and the level after a supply ramp are held to the same maximum. The `levels` lowest 1 (the least high level that the next stage needs at ss) is unchanged.
+
+## C4 xor2_cvsl_1 with inputs on gates only
+
+The plan gives xor2_cvsl_1 (pins A A_N B B_N, X X_N) 6 transistors. With the two cross-coupled PMOS as the load, four devices cannot form the four two-device pull-down paths of XOR and XNOR, so a 6-transistor cell must pass an input through a source or drain. The driver of that input then sees the output load through the pass device. Its Liberty model, an input capacitance and a delay from input slew and output load, cannot describe that. OpenSTA and the arcs check would then time the parity tree of mul8 wrongly.
+
+We now build xor2_cvsl_1 with 8 transistors, two cross-coupled PMOS and a tree of six NMOS to VSS, with every input on gates only. The pins are unchanged, and X is A XOR B.
+
+| device | type | gate | drain | source |
+|---|---|---|---|---|
+| MP1 | pmos | X_N | X | VDD |
+| MP2 | pmos | X | X_N | VDD |
+| MN1 | nmos | A | n1 | VSS |
+| MN2 | nmos | A_N | n2 | VSS |
+| MN3 | nmos | B | X | n1 |
+| MN4 | nmos | B_N | X_N | n1 |
+| MN5 | nmos | B_N | X | n2 |
+| MN6 | nmos | B | X_N | n2 |
+
+In the cell table of the architecture, xor2_cvsl_1 changes from 6 to 8 transistors, and the project's device-count test covers it in the xschem and extracted netlists. The xor2_b_swapped fault is unchanged, because exchanging B and B_N turns the cell into an XNOR and still fails the logic check.
