@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan of the library was reviewed before any design work. The first table
+The plan of the library went through a design review before any design work. The first table
 holds the findings of that review (R1 to R9), each with the fix that the plan
 adopted and the test or run that covers it. At this stage only the row
 template and four cells (inv_1, tap_1, fill_1 and fa_cvsl_1) are being built,
@@ -203,3 +203,75 @@ to the plan".
      - xor2_cvsl_1 has 8 transistors: two cross-coupled PMOS and a tree of
        six NMOS to VSS, with every input on gates only.
      - Not built yet. xor2_cvsl_1 comes in step 4.
+
+
+Review of the changes to the plan
+---------------------------------
+
+The changes C1 to C4 (doc/plan_changes.md) went to one reviewer who had no
+part in them, with the plan and the note of changes only. The review worked
+cases with hand calculations and a switch-level evaluation of the xor2_cvsl_1 table, and
+simulated nothing. C1 held under the edits tried (a complement tied to its
+true rail, to a constant or to an unrelated net, swapped rails, a floating
+rail, a short) and so did C4 (all four input vectors and both outputs, sneak
+paths, the xor2_b_swapped fault, the device count). The faults below were
+found in C2 and C3, and the revisions in the note of changes adopt the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With the series gate held by a diode, the output sits two drops below
+       VDD (0.632 V in the probe at tt), and the reference_shorted copy one
+       drop below (0.894 V). A maximum of VDD - VTHn + m (0.742 V + m) fails
+       the fault only for m below 0.152 V, yet C3 allowed any m below VTHn
+       and let it be chosen after the levels were seen.
+     - high
+     - m is written as a number per corner when the sizes are frozen, at most
+       half of VTHn - VGS(1 nA); the maximum row is on the must-fail list of
+       reference_shorted; n = 2 for the cell as drawn.
+     - Not built yet: the swing study and the reference_shorted fault with
+       fa_lscvsl_1.
+   * - D2
+     - A running state needs about 20 toggles before every grid point, so
+       three states cost about 14 arc windows a point, not three, which would
+       take most of the CI budget for fa_lscvsl_1 alone.
+     - high
+     - Arcs start from ``.ic`` at the recorded lowest and highest reference
+       node voltages; full three-state decks only at four table corners, held
+       within 2 % by a test.
+     - Not built yet: the characteriser's fa_lscvsl_1 decks and the
+       core-second report.
+   * - D3
+     - Shortly after a supply ramp the reference sits near one drop below VDD
+       and the output near 0.63 V, below 80 % of a 0.9 V stated swing, so the
+       slew never completes and the state would be dropped, leaving the
+       optimistic result.
+     - high
+     - One stated swing per corner, no higher than the lowest state; inputs at
+       the upstream level of the same state; an incomplete measure raises.
+     - Not built yet: a characteriser test with a waveform that stops short
+       of the stated swing.
+   * - D4
+     - Worst-of-states tables at each point add the slowest rise of one state
+       to the slowest fall of another, so OpenSTA can exceed a per-state path
+       bench by more than 10 % (13 % in the worked example) on a sound design.
+     - medium
+     - Per-state Liberty in build/ and one OpenSTA run per state against the
+       path bench in that state; lib/ keeps the worst of states.
+     - Not built yet: the mul8 path bench.
+   * - D5
+     - The maximum named no device, took its inputs from the study it was
+       meant to precede, and could leave no window above the ``levels``
+       lowest 1 at ss; the idle point of a floating node depends on gmin.
+     - medium
+     - VTHn of the series NMOS at the ``levels`` lowest 1; the maximum written
+       when the sizes are frozen; tests on VTHn within 10 mV and on the gap
+       above the ``levels`` lowest 1; the idle point at two gmin values.
+     - Not built yet: the vth bench and the swing study.

@@ -518,9 +518,9 @@ class Router:
     def route(self, order):
         """Routes every net; returns the nets still in conflict (empty when done)."""
         pressure = 0.5
-        todo = list(order)
+        again = list(order)
         for _ in range(self.ROUNDS):
-            for net in todo:
+            for net in again:
                 self._rip(net)
                 self._route_net(net, pressure)
             clashing = [net for net in order if net in self.routes and self._clashes(net)]
@@ -533,7 +533,7 @@ class Router:
                 for key, i, j in self.routes[net]["points"]:
                     self.history[key][j, i] += 1.0
             pressure *= 1.6
-            todo = clashing
+            again = clashing
         return clashing
 
     def _route_net(self, net, pressure):

@@ -53,3 +53,17 @@ We now build xor2_cvsl_1 with 8 transistors, two cross-coupled PMOS and a tree o
 | MN6 | nmos | B | X_N | n2 |
 
 In the cell table of the architecture, xor2_cvsl_1 changes from 6 to 8 transistors, and the project's device-count test covers it in the xschem and extracted netlists. The xor2_b_swapped fault is unchanged, because exchanging B and B_N turns the cell into an XNOR and still fails the logic check.
+
+## Revisions after the review of these changes
+
+A design review of C1 to C4, which worked concrete cases with hand calculations, found five faults in C2 and C3 and none in C1 or C4 (doc/design_review.rst, third table). The rules below replace the parts of C2 and C3 that they name.
+
+C3, margin and fault. The margin above VDD - VTHn is written as a number in signoff/oscvsl.toml, per corner, when the sizes of fa_lscvsl_1 are frozen and before its levels are measured. It is at most half of VTHn - VGS(1 nA) of the series NMOS, about 75 mV at tt (hand estimate). The maximum row is one of the rows that the reference_shorted fault must fail, so a margin that admits the fault fails in CI. The equation's n is taken as 2 for the cell as drawn (diode and series device) and as 1 only for the faulted copy.
+
+C3, which device. VTHn is that of the series NMOS, swept at its own size with its source at the `levels` lowest 1 of that corner. A test holds the vth bench to the VTHn written beside the maximum within 10 mV, and another test requires the maximum to exceed the `levels` lowest 1 by a stated gap at every corner. The idle operating point is computed at gmin 1e-12 S and 1e-15 S, and the reference node must move by less than 10 mV between the two.
+
+C2, cost. The swing study records the lowest and highest voltage of each of the four reference nodes over the idle, running and after-ramp states, per corner. The characteriser starts every arc of fa_lscvsl_1 from `.ic` at the lowest and again at the highest of these, two short decks with no warm-up, and keeps the slower. The full three-state decks run only at the four corner points of one arc's table, and a test fails if the `.ic` result is faster than the three-state one by more than 2 %. fa_lscvsl_1 gets a line of its own in the core-second report.
+
+C2, swing after a ramp. One stated swing per corner is fixed, no higher than the lowest high level of the three states, and every state is measured against it. Reduced-swing inputs are driven at the upstream level of the same state. An after-ramp level below the `levels` lowest 1 is a failure of the swing row, listed in signoff/pending, and a measure that does not complete raises an error instead of being dropped.
+
+C2, path agreement. The characteriser keeps each starting state's tables as a Liberty file of its own in build/, and OpenSTA runs once per state. Each run is compared with the path bench in the same state, within the 10 % of mul8_path_error. lib/ keeps the worst-of-states tables for sign-off.
