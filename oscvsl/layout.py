@@ -14,10 +14,10 @@ from oscvsl import template as tp
 
 DBU = 0.001
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "NWell": (31, 0), "prBoundary": (189, 4),
+    "Metal3": (30, 0), "NWell": (31, 0), "prBoundary": (189, 4),
 }
 KEEP_FROM_PCELL = ("Activ", "GatPoly", "Cont")   # Metal1 pads are drawn from the contacts
 
@@ -25,11 +25,11 @@ KEEP_FROM_PCELL = ("Activ", "GatPoly", "Cont")   # Metal1 pads are drawn from th
 CONT = 0.16
 CONT_POLY_ENCLOSURE = 0.07
 M1_ENDCAP = 0.05
-WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20}
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
-MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144}
+WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
+MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
 VIA = 0.19
-VIA_PAD = 0.29                    # 0.05 endcap enclosure on all four sides
+VIA_PAD = {"Metal1": (0.145, 0.145), "Metal2": (0.145, 0.145), "Metal3": (0.145, 0.145)}  # half sizes: 0.05 um endcaps
 VIA_SPACE = 0.22
 GATE_CONTACT_N_Y = 1.12
 GATE_CONTACT_P_Y = 2.38
@@ -69,7 +69,6 @@ class Strip:
     width: float
     devices: list
     x: float = None                # left edge of the first Activ; placed when None
-    gap_before: float = 0.0
 
 
 @dataclass
@@ -149,7 +148,7 @@ class CellBuilder:
         cursor = {"n": tp.NMOS_SIDE_MARGIN, "p": tp.PMOS_SIDE_MARGIN}
         right = 0.0
         for strip in plan.strips:
-            x = strip.x if strip.x is not None else cursor[strip.kind] + strip.gap_before
+            x = strip.x if strip.x is not None else cursor[strip.kind]
             if self.grid_x0 is None:
                 self.grid_x0 = round((x + 0.15) % GRID_X, 4)
             x = self.snap_up(x + 0.15) - 0.15    # contact columns on the routing grid
@@ -210,11 +209,7 @@ class CellBuilder:
                 if dev.name in shared:
                     _, _, py, _ = self.gate_x[shared[dev.name]]
                     self.box("GatPoly", gx - 0.065, y + width, gx + 0.065, py)
-                    cy = GATE_CONTACT_N_Y
-                elif kind == "n":
-                    cy = GATE_CONTACT_N_Y
-                else:
-                    cy = GATE_CONTACT_P_Y
+                cy = GATE_CONTACT_N_Y if kind == "n" else GATE_CONTACT_P_Y
                 half = CONT / 2 + CONT_POLY_ENCLOSURE
                 if kind == "n":
                     self.box("GatPoly", gx - 0.065, y + width, gx + 0.065, cy)
@@ -335,11 +330,15 @@ class CellBuilder:
     def free(self, layer, net, box):
         """True where box keeps its spacing to every other net on layer."""
         x0, y0, x1, y1 = box
-        if x0 < tp.SHAPE_SIDE_MARGIN[layer] - 1e-9 or x1 > self.width - tp.SHAPE_SIDE_MARGIN[layer] + 1e-9:
+        margin = tp.SHAPE_SIDE_MARGIN[layer] - 1e-9
+        if x0 < margin or x1 > self.width - margin:
             return False
-        for lyr, b, owner in self.net_shapes:
+        if layer != "Metal1" and (y0 < margin or y1 > tp.HEIGHT - margin):
+            return False
+        for lyr, shape, owner in self.net_shapes:
             if lyr != layer or owner == net:
                 continue
+            b = shape.bbox()
             dx = max(b.left * DBU - x1, x0 - b.right * DBU, 0)
             dy = max(b.bottom * DBU - y1, y0 - b.top * DBU, 0)
             if dx * dx + dy * dy < SPACE[layer] ** 2 - 1e-9:
@@ -361,9 +360,6 @@ class CellBuilder:
 
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
-        for cell in list(self.layout.each_cell()):
-            if cell.cell_index() != self.cell.cell_index():
-                pass
         keep = db.SaveLayoutOptions()
         keep.add_cell(self.cell.cell_index())
         self.layout.write(path, keep)
@@ -374,6 +370,7 @@ GRID_Y = 0.07
 TRUNK_TRACKS = (1.05, 1.47, 1.89, 2.31, 2.73)
 GREED = 1.5                       # weight on the A* estimate: faster, slightly longer wires
 WINDOW = 16                       # grid columns searched beyond a connection's ends first
+FAR = (-1, -1)                    # search state: no via within RUN steps
 RUN = 6                           # grid steps on a layer between two vias: minimum area and cut spacing
 UPPER_TRACKS = (2.31, 2.73)       # cross the PMOS rows, so kept clear of them
 
@@ -417,9 +414,6 @@ def _assign_tracks(segments, tracks, blocked):
     return list(chosen) if place(0) else None
 
 
-
-
-
 class Router:
     """Negotiated-congestion maze router on a rule-sized grid over Metal1 to Metal3.
 
@@ -428,7 +422,7 @@ class Router:
     dearer each round, until no two nets conflict.
     """
 
-    COST = {"Metal1": (4.0, 4.0), "Metal2": (6.0, 1.0), "Metal3": (1.0, 6.0), "Metal4": (6.0, 1.0)}  # (x step, y step)
+    COST = {"Metal1": (4.0, 4.0), "Metal2": (6.0, 1.0), "Metal3": (1.0, 6.0)}  # (x step, y step)
     VIA_COST = 1.0
     ROUNDS = 60
 
@@ -442,17 +436,19 @@ class Router:
         self.ys = np.arange(self.ny) * GRID_Y
         shape = (self.ny, self.nx)
         self.kinds = [(layer, kind) for layer in self.layers for kind in ("wire", "via")]
-        self.cuts = ["Via1", "Via2", "Via3"][:len(self.layers) - 1]
+        self.cuts = ["Via1", "Via2"][:len(self.layers) - 1]
         self.fixed = {key: np.zeros(shape, dtype=np.int64) for key in self.kinds}
         self.usage = {key: np.zeros(shape, dtype=np.int32) for key in self.kinds + self.cuts}
         self.history = {key: np.zeros(shape) for key in self.kinds + self.cuts}
         self.nets = {}
         self.routes = {}
-        self.edge = {layer: self._edge_mask(layer) for layer in self.layers}
+        self.edge = {(layer, kind): self._edge_mask(layer, half)
+                     for layer in self.layers
+                     for kind, half in (("wire", (WIDTH[layer] / 2,) * 2), ("via", VIA_PAD[layer]))}
         for layer, b, net in builder.net_shapes:
             if layer in self.layers:
                 for kind in ("wire", "via"):
-                    rows, cols, mask = self._stamp(layer, kind, _um_box(b))
+                    rows, cols, mask = self._stamp(layer, kind, _um_box(b.bbox()))
                     self.fixed[(layer, kind)][rows, cols] |= np.where(mask, self.bit(net), 0)
 
     def bit(self, net):
@@ -465,29 +461,34 @@ class Router:
     def xy(self, i, j):
         return self.x0 + i * GRID_X, j * GRID_Y
 
-    def _edge_mask(self, layer):
-        keep_x = tp.SHAPE_SIDE_MARGIN[layer] + WIDTH[layer] / 2 - 1e-6
-        keep_y = WIDTH[layer] / 2 - 1e-6
-        ok_x = (self.xs >= keep_x) & (self.xs <= self.b.width - keep_x)
-        ok_y = (self.ys >= keep_y) & (self.ys <= tp.HEIGHT - keep_y)
+    def _edge_mask(self, layer, half):
+        """Nodes whose shape would come within half a spacing of the cell's edges.
+
+        Abutted cells and flipped rows bring another cell's metal to the far
+        side of every edge, so each cell keeps half the spacing on its side.
+        """
+        hx, hy = half
+        margin = tp.SHAPE_SIDE_MARGIN[layer] - 1e-6
+        ok_x = (self.xs >= margin + hx) & (self.xs <= self.b.width - margin - hx)
+        ok_y = (self.ys >= margin + hy) & (self.ys <= tp.HEIGHT - margin - hy)
         return ~(ok_y[:, None] & ok_x[None, :])
 
     def _stamp(self, key, kind, box):
         """Grid nodes where a wire or via of another net would violate spacing to box."""
         x0, y0, x1, y1 = box
-        if key in ("Via1", "Via2", "Via3"):
-            half, space = VIA / 2, VIA_SPACE
+        if key in ("Via1", "Via2"):
+            hx = hy = VIA / 2
+            space = VIA_SPACE
         else:
-            half = WIDTH[key] / 2 if kind == "wire" else VIA_PAD / 2
+            hx, hy = (WIDTH[key] / 2,) * 2 if kind == "wire" else VIA_PAD[key]
             space = SPACE[key]
-        reach = space + half
-        i0 = max(int(np.ceil((x0 - reach - self.x0) / GRID_X - 1e-9)), 0)
-        i1 = min(int(np.floor((x1 + reach - self.x0) / GRID_X + 1e-9)), self.nx - 1)
-        j0 = max(int(np.ceil((y0 - reach) / GRID_Y - 1e-9)), 0)
-        j1 = min(int(np.floor((y1 + reach) / GRID_Y + 1e-9)), self.ny - 1)
+        i0 = max(int(np.ceil((x0 - space - hx - self.x0) / GRID_X - 1e-9)), 0)
+        i1 = min(int(np.floor((x1 + space + hx - self.x0) / GRID_X + 1e-9)), self.nx - 1)
+        j0 = max(int(np.ceil((y0 - space - hy) / GRID_Y - 1e-9)), 0)
+        j1 = min(int(np.floor((y1 + space + hy) / GRID_Y + 1e-9)), self.ny - 1)
         xs, ys = self.xs[i0:i1 + 1], self.ys[j0:j1 + 1]
-        dx = np.maximum(np.maximum(x0 - half - xs, xs - x1 - half), 0)
-        dy = np.maximum(np.maximum(y0 - half - ys, ys - y1 - half), 0)
+        dx = np.maximum(np.maximum(x0 - hx - xs, xs - x1 - hx), 0)
+        dy = np.maximum(np.maximum(y0 - hy - ys, ys - y1 - hy), 0)
         mask = dx[None, :] ** 2 + dy[:, None] ** 2 < space ** 2 - 1e-6
         return slice(j0, j1 + 1), slice(i0, i1 + 1), mask
 
@@ -497,7 +498,7 @@ class Router:
         blocked = {}
         for key in self.kinds:
             blocked[key] = (self.fixed[key] & other) != 0
-            blocked[key] |= self.edge[key[0]]
+            blocked[key] |= self.edge[key]
         return blocked
 
     def terminal_groups(self, net, blocked):
@@ -582,7 +583,7 @@ class Router:
         return path
 
     def _search_in(self, sources, targets, blocked, pressure, window):
-        """A* over (layer, i, j); a layer above Metal1 is left only after RUN steps on it."""
+        """A* over (layer, i, j); a layer above Metal1 is left only RUN steps from where it was entered."""
         target = set().union(*targets)
         ti = [n[1] for n in target]
         tj = [n[2] for n in target]
@@ -609,7 +610,7 @@ class Router:
         ny, top = self.ny, len(self.layers) - 1
         left, right = window
 
-        start = [(index[n[0]], n[1], n[2], RUN) for n in sorted(sources)]
+        start = [(index[n[0]], n[1], n[2], FAR) for n in sorted(sources)]
         heap = [(GREED * h(s[1], s[2]), 0.0, s) for s in start]
         heapq.heapify(heap)
         came = {s: None for s in start}
@@ -619,7 +620,7 @@ class Router:
             _, g, state = heapq.heappop(heap)
             if g > cost.get(state, 1e18):
                 continue
-            k, i, j, run = state
+            k, i, j, entry = state
             if (k, i, j) in goal:
                 path = [state]
                 while came[path[-1]] is not None:
@@ -627,14 +628,16 @@ class Router:
                 return [(self.layers[p[0]], p[1], p[2]) for p in reversed(path)]
             cx, cy = step_cost[k]
             moves = []
-            more = min(run + 1, RUN)
             for ni, nj, step in ((i + 1, j, cx), (i - 1, j, cx), (i, j + 1, cy), (i, j - 1, cy)):
                 if left <= ni <= right and 0 <= nj < ny and not wire_block[k][nj][ni]:
-                    moves.append(((k, ni, nj, more), step * (1.0 + wire_cost[k][nj][ni])))
-            if k == 0 or run >= RUN:
+                    # the via that entered this layer is remembered until RUN steps away
+                    far = entry == FAR or abs(ni - entry[0]) + abs(nj - entry[1]) >= RUN
+                    moves.append(((k, ni, nj, FAR if far else entry), step * (1.0 + wire_cost[k][nj][ni])))
+            if k == 0 or entry == FAR:
                 for nk, pair in ((k - 1, k - 1), (k + 1, k)):
                     if 0 <= nk <= top and not via_block[pair][j][i]:
-                        moves.append(((nk, i, j, 0), self.VIA_COST * (1.0 + via_cost[pair][j][i])))
+                        moves.append(((nk, i, j, (i, j) if nk > 0 else FAR),
+                                      self.VIA_COST * (1.0 + via_cost[pair][j][i])))
             for nxt, step in moves:
                 ng = g + step
                 if ng < cost.get(nxt, 1e18):
@@ -661,9 +664,9 @@ class Router:
                 else:
                     x, y = self.xy(a[1], a[2])
                     lower = min(self.layers.index(a[0]), self.layers.index(b[0]))
-                    p = VIA_PAD / 2
                     for layer in (a[0], b[0]):
-                        boxes.append((layer, (x - p, y - p, x + p, y + p)))
+                        hx, hy = VIA_PAD[layer]
+                        boxes.append((layer, (x - hx, y - hy, x + hx, y + hy)))
                     cuts.append((self.cuts[lower], (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)))
         return boxes, cuts
 
@@ -772,17 +775,48 @@ class Router:
                 self.b.box(layer, *box, net)
             for cut, box in sorted(set(route.get("cuts", []))):
                 self.b.box(cut, *box)
-        per_net = {}
-        for layer, b, net in self.b.net_shapes:
-            if layer in self.layers:
-                per_net.setdefault((net, layer), db.Region()).insert(b)
-        for (net, layer), region in sorted(per_net.items()):
-            grow = um(SPACE[layer] / 2)
-            region.merge()
-            closed = region.sized(grow).sized(-grow)
-            for piece in (closed - region).each():
-                self.b.cell.shapes(self.b.index[layer]).insert(piece)
-                self.b.net_shapes.append((layer, piece.bbox(), net))
+        nets = sorted({(net, layer) for layer, _, net in self.b.net_shapes if layer in self.layers})
+        for net, layer in nets:
+            self._heal(net, layer)
+
+    def _net_region(self, net, layer):
+        region = db.Region()
+        for lyr, shape, owner in self.b.net_shapes:
+            if lyr == layer and owner == net:
+                region.insert(shape)
+        return region.merged()
+
+    def _heal(self, net, layer):
+        """Fills notches of one net and widens any neck left thinner than the layer's width."""
+        region = self._net_region(net, layer)
+        grow = um(SPACE[layer] / 2)
+        for piece in (region.sized(grow).sized(-grow) - region).each():
+            self.b.cell.shapes(self.b.index[layer]).insert(piece)
+            self.b.net_shapes.append((layer, piece, net))
+        for _ in range(5):
+            necks = self._net_region(net, layer).width_check(um(WIDTH[layer]))
+            if necks.is_empty():
+                return
+            for pair in necks.each():
+                self.b.box(layer, *self._widened(layer, net, _um_box(pair.bbox())), net)
+        raise RuntimeError(f"{self.b.name}: {net} on {layer} keeps a neck under the minimum width")
+
+    def _widened(self, layer, net, box):
+        """A box grown to the layer's width in each thin direction, around itself."""
+        x0, y0, x1, y1 = box
+        w = WIDTH[layer]
+        options = [(x0, y0, x1, y1)]
+        if y1 - y0 < w:
+            options = [(x0, low, x1, low + w) for low in (y0, (y0 + y1 - w) / 2, y1 - w)]
+        if x1 - x0 < w:
+            options = [(low, b0, low + w, b1) for _, b0, _, b1 in options
+                       for low in (x0, (x0 + x1 - w) / 2, x1 - w)]
+        for option in options:
+            grown = (_grid_down(min(option[0], x0)), _grid_down(min(option[1], y0)),
+                     _grid_up(max(option[2], x1)), _grid_up(max(option[3], y1)))
+            if self.b.free(layer, net, grown):
+                return grown
+        raise RuntimeError(f"{self.b.name}: a notch of {net} on {layer} cannot be filled to full width")
 
     def fix_min_area(self):
         """Grow Metal islands under the kit's minimum area along a free direction."""
@@ -824,7 +858,11 @@ def _um_box(b):
 
 
 def _grid_up(length):
-    return round(np.ceil(length / 0.005 + 1e-6) * 0.005, 3)
+    return round(np.ceil(length / 0.005 - 1e-6) * 0.005, 3)
+
+
+def _grid_down(length):
+    return round(np.floor(length / 0.005 + 1e-6) * 0.005, 3)
 
 
 def build(plan, out_dir="build/gds", attempts=3):
