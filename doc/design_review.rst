@@ -275,3 +275,77 @@ found in C2 and C3, and the revisions in the note of changes adopt the fixes.
        when the sizes are frozen; tests on VTHn within 10 mV and on the gap
        above the ``levels`` lowest 1; the idle point at two gmin values.
      - Not built yet: the vth bench and the swing study.
+
+
+Review of the revisions
+-----------------------
+
+The revisions of C2 and C3 went to a second reviewer with the plan and the
+note of changes only. The review used hand calculations on a subthreshold fit
+to the probe figures of the plan (VTHn 0.458 V, one diode 0.894 V, two diodes
+0.632 V at tt), and simulated nothing. The margin's bound, the VTHn test, the
+``.ic`` extremes for rising arcs, the slew thresholds and the transient count
+held. The faults below were found, and the second revision in the note of
+changes adopts the fixes. The second revision has had no review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - With n = 2 the maximum is VDD - 2 VTHn + m, about 0.26 to 0.29 V at tt
+       and 0.27 to 0.30 V at ss, below every level the cell reaches (0.61 V
+       after a ramp, about 1.0 V idle) and below any usable ``levels`` lowest
+       1, so the row and the gap test fail in every state.
+     - high
+     - One limit, n = 1, for every copy and state; VDD - 2 VTHn printed as a
+       reference figure only.
+     - Not built yet: the vth bench and the schematic swing bench at tt and
+       ss.
+   * - E2
+     - Idle, the drawn cell's reference sits within millivolts of VDD, the
+       same as the shorted copy, and running it bootstraps higher, so any
+       maximum the drawn cell meets the faulted copy meets too; the n switch
+       even gave the fault the looser limit.
+     - high
+     - The maximum row leaves reference_shorted's list; the fault must fail
+       the after-ramp row at a fixed wait, where the drawn cell sits near
+       0.6 V and the shorted copy near 1.0 V.
+     - Not built yet: reference_shorted under ``signoff run`` with
+       fa_lscvsl_1.
+   * - E3
+     - The after-ramp level at ss runs from 0.49 V to 0.80 V with the ramp
+       time and the wait, and a level below the ``levels`` lowest 1 makes
+       every measure of that state raise, so no ss Liberty would be written.
+     - high
+     - Ramp time and wait W written as numbers; the state characterised at
+       W; a level below the lowest 1 is a pending row and a flagged gap, and
+       only other failures raise.
+     - Not built yet: an ss deck 50 mV below the lowest 1 that must write the
+       pending row, and one with a garbled measure that must raise.
+   * - E4
+     - The characteriser's two ``.ic`` states had no counterpart in the path
+       bench's three physical states, the worst-of-states tables met no
+       ngspice run, and a running bench with B = C = 0 never bootstraps the
+       carry references, so falling CO arcs could be optimistic unseen.
+     - medium
+     - Path bench in the two ``.ic`` states and once in the three physical
+       states against lib/; cross-check per output pair, both edges; the
+       running bench must switch both pairs.
+     - Not built yet: a running bench with B = C = 0 that must fail, and the
+       falling CO cross-check.
+   * - E5
+     - At 25 C the idle diode carries about 0.1 pA, so a gmin of 1e-12 S
+       would pull the reference about 84 mV down and fail a sound cell, while
+       a gmin that never reaches the node passes any cell.
+     - medium
+     - The idle level bounded with the reference forced to VDD, and the
+       diode current printed and held to at least 10 times gmin times
+       V(ref).
+     - Not built yet: the operating point at three gmin values and a copy
+       with 1 TOhm from the reference to VSS, which must be flagged.

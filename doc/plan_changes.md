@@ -67,3 +67,14 @@ C2, cost. The swing study records the lowest and highest voltage of each of the 
 C2, swing after a ramp. One stated swing per corner is fixed, no higher than the lowest high level of the three states, and every state is measured against it. Reduced-swing inputs are driven at the upstream level of the same state. An after-ramp level below the `levels` lowest 1 is a failure of the swing row, listed in signoff/pending, and a measure that does not complete raises an error instead of being dropped.
 
 C2, path agreement. The characteriser keeps each starting state's tables as a Liberty file of its own in build/, and OpenSTA runs once per state. Each run is compared with the path bench in the same state, within the 10 % of mul8_path_error. lib/ keeps the worst-of-states tables for sign-off.
+
+## Second revision
+
+A review of the revisions above, made with hand calculations on a subthreshold fit to the plan's probe figures, found five more faults (doc/design_review.rst, fourth table). The rules below replace the revisions that they name. They have not been through a review of their own yet, and signoff/pending says so.
+
+- One limit for every copy and state: the maximum high level is VDD - VTHn + margin (n = 1) at each corner. VDD - 2 VTHn is printed beside the levels as a reference figure only. With n = 2 the maximum would lie below every level that the cell can reach (about 0.26 V at tt against 0.6 V or more).
+- The maximum row is taken off the list of rows that reference_shorted must fail, because the drawn cell's highest level over all states is at least the faulted copy's. The state that separates them is the level after a supply ramp at a fixed wait W: about 0.6 V for the drawn cell against about 1.0 V with the reference shorted (hand estimates at tt). reference_shorted must fail that after-ramp row. No fault patch touches a limit.
+- The ramp time and the wait W are written as numbers in signoff/oscvsl.toml, and W goes into the datasheet as the required wait after power-up. The after-ramp state is characterised at W. If its level at W is below the `levels` lowest 1, a pending row records it and that state is left out of the tables under a stated flag. A measure that fails for any other reason still raises.
+- VTHn's source voltage at tt is the `levels` lowest 1 of ss, the only corner where the plan defines it.
+- The path bench runs from the same two `.ic` states as the characteriser for the per-state comparison, and from the three physical states once against lib/. The `.ic` cross-check covers one arc per output pair (S and CO), both edges. The running bench must switch both output pairs, and each reference node's running maximum must exceed its idle value, or the bench fails.
+- The gmin check is replaced. The idle level is bounded from above with the reference node forced to VDD, and the diode's current at the operating point is printed and must be at least 10 times gmin times V(ref).
