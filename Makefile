@@ -7,7 +7,6 @@ LAYOUT_CODE := oscvsl/layout.py oscvsl/template.py
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 .PHONY: all views netlists gds lef extract unit signoff test report clean
 .DELETE_ON_ERROR:

@@ -269,7 +269,7 @@ class CellBuilder:
         return spans
 
     # TEMPLATE
-    def rails_and_wells(self):
+    def rails(self):
         w, h, r = self.width, tp.HEIGHT, tp.RAIL_WIDTH / 2
         self.box("Metal1", 0, -r, w, r, "VSS")
         self.box("Metal1", 0, h - r, w, h + r, "VDD")
@@ -277,9 +277,12 @@ class CellBuilder:
         self.box("Metal1.pin", 0, h - r, w, h + r)
         self.label("VSS", w / 2, 0)
         self.label("VDD", w / 2, h)
-        self.box("NWell", 0, tp.NWELL_EDGE, w, h)
-        self.box("pSD", 0, tp.PSD_EDGE, w, h)
         self.box("prBoundary", 0, 0, w, h)
+
+    def rails_and_wells(self):
+        self.rails()
+        self.box("NWell", 0, tp.NWELL_EDGE, self.width, tp.HEIGHT)
+        self.box("pSD", 0, tp.PSD_EDGE, self.width, tp.HEIGHT)
 
     def rail_taps(self):
         """Source diffusions on VSS or VDD strapped straight to their rail."""

@@ -21,7 +21,7 @@ NMOS_ACTIVE_BOTTOM = 0.33
 PMOS_ACTIVE_TOP = 3.03
 NMOS_SIDE_MARGIN = 0.19           # N+ Activ to a side edge (pSD.d against a tap's pSD)
 PMOS_SIDE_MARGIN = 0.31           # P+ Activ to a side edge (NW.c, NWell ends at the edge)
-SHAPE_SIDE_MARGIN = {"Metal1": 0.09, "Metal2": 0.105, "Metal3": 0.105, "GatPoly": 0.09}
+SHAPE_SIDE_MARGIN = {"Metal1": 0.09, "Metal2": 0.105, "Metal3": 0.105}
 
 # LATCH-UP (kit rules LU.a and LU.b)
 LATCHUP_UM = 20.0

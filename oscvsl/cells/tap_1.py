@@ -14,18 +14,11 @@ from oscvsl.layout import CONT, M1_ENDCAP, CellBuilder
 def draw(out_dir):
     b = CellBuilder("tap_1")
     b.width = tp.TAP_WIDTH
-    w, h, r = b.width, tp.HEIGHT, tp.RAIL_WIDTH / 2
+    w, h = b.width, tp.HEIGHT
     x0, x1 = tp.TIE_X
     cx = (x0 + x1) / 2
 
-    # rails and boundary
-    b.box("Metal1", 0, -r, w, r, "VSS")
-    b.box("Metal1", 0, h - r, w, h + r, "VDD")
-    b.box("Metal1.pin", 0, -r, w, r)
-    b.box("Metal1.pin", 0, h - r, w, h + r)
-    b.label("VSS", w / 2, 0)
-    b.label("VDD", w / 2, h)
-    b.box("prBoundary", 0, 0, w, h)
+    b.rails()
 
     # wells and implant
     b.box("NWell", 0, tp.NWELL_EDGE, w, h)
