@@ -35,7 +35,7 @@ Each cell module lists its devices as strips of the kit's single-finger sg13_lv_
 
 fa_cvsl_1 uses two NMOS strips (the carry tree, then the sum tree) along the Euler paths with the least overlap of horizontal nets, and each cross-coupled PMOS pair sits above the two output columns it drives. The six inputs are Metal1 trunks on the tracks above the NMOS, with each gate's poly run up to its own trunk and contacted there. Six trunks overlap where the strips meet, there are five tracks, and the upper two are closed where the PMOS pairs stand. A and A_N are therefore each split into two trunks between the strips, and the router joins the pieces.
 
-The rest is wired by the router in oscvsl/layout.py: a maze router on a 0.085 by 0.07 um grid over Metal1 to Metal3 whose spacing, via and minimum-area rules come from the kit's rule values. Nets that come too close are ripped up and routed again with the shared places made dearer each round (negotiated congestion), until no two nets conflict. Pins that have no trunk are reached last, at the nearest free track crossing. The router is deterministic, and fa_cvsl_1 takes about 40 s.
+The rest is wired by the router in oscvsl/layout.py: a maze router on a 0.085 by 0.07 um grid over Metal1 to Metal3 whose spacing, via and minimum-area rules come from the kit's rule values. Nets that come too close are ripped up and routed again with the shared places made dearer each round (negotiated congestion), until no two nets conflict. Pins that have no trunk are reached last, at the nearest free track crossing. The router is deterministic, and fa_cvsl_1 took 39 core-seconds in the CI run of doc/ci_time.md.
 
 fa_cvsl_1 uses Metal2 and Metal3 inside the cell, and its LEF covers them with OBS, so a block router can pass over the cell only above Metal3. Whether mul8 routes with that is seen when it is placed and routed.
 
