@@ -29,7 +29,7 @@ WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
 SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
 MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
 VIA = 0.19
-VIA_PAD = {"Metal1": (0.145, 0.145), "Metal2": (0.145, 0.145), "Metal3": (0.145, 0.145)}  # half sizes: 0.05 um endcaps
+VIA_PAD = 0.29                    # 0.05 endcap enclosure on all four sides
 VIA_SPACE = 0.22
 GATE_CONTACT_N_Y = 1.12
 GATE_CONTACT_P_Y = 2.38
@@ -447,7 +447,7 @@ class Router:
         self.routes = {}
         self.edge = {(layer, kind): self._edge_mask(layer, half)
                      for layer in self.layers
-                     for kind, half in (("wire", (WIDTH[layer] / 2,) * 2), ("via", VIA_PAD[layer]))}
+                     for kind, half in (("wire", WIDTH[layer] / 2), ("via", VIA_PAD / 2))}
         for layer, b, net in builder.net_shapes:
             if layer in self.layers:
                 for kind in ("wire", "via"):
@@ -470,28 +470,27 @@ class Router:
         Abutted cells and flipped rows bring another cell's metal to the far
         side of every edge, so each cell keeps half the spacing on its side.
         """
-        hx, hy = half
-        margin = tp.SHAPE_SIDE_MARGIN[layer] - 1e-6
-        ok_x = (self.xs >= margin + hx) & (self.xs <= self.b.width - margin - hx)
-        ok_y = (self.ys >= margin + hy) & (self.ys <= tp.HEIGHT - margin - hy)
+        keep = tp.SHAPE_SIDE_MARGIN[layer] + half - 1e-6
+        ok_x = (self.xs >= keep) & (self.xs <= self.b.width - keep)
+        ok_y = (self.ys >= keep) & (self.ys <= tp.HEIGHT - keep)
         return ~(ok_y[:, None] & ok_x[None, :])
 
     def _stamp(self, key, kind, box):
         """Grid nodes where a wire or via of another net would violate spacing to box."""
         x0, y0, x1, y1 = box
         if key in ("Via1", "Via2"):
-            hx = hy = VIA / 2
-            space = VIA_SPACE
+            half, space = VIA / 2, VIA_SPACE
         else:
-            hx, hy = (WIDTH[key] / 2,) * 2 if kind == "wire" else VIA_PAD[key]
+            half = WIDTH[key] / 2 if kind == "wire" else VIA_PAD / 2
             space = SPACE[key]
-        i0 = max(int(np.ceil((x0 - space - hx - self.x0) / GRID_X - 1e-9)), 0)
-        i1 = min(int(np.floor((x1 + space + hx - self.x0) / GRID_X + 1e-9)), self.nx - 1)
-        j0 = max(int(np.ceil((y0 - space - hy) / GRID_Y - 1e-9)), 0)
-        j1 = min(int(np.floor((y1 + space + hy) / GRID_Y + 1e-9)), self.ny - 1)
+        reach = space + half
+        i0 = max(int(np.ceil((x0 - reach - self.x0) / GRID_X - 1e-9)), 0)
+        i1 = min(int(np.floor((x1 + reach - self.x0) / GRID_X + 1e-9)), self.nx - 1)
+        j0 = max(int(np.ceil((y0 - reach) / GRID_Y - 1e-9)), 0)
+        j1 = min(int(np.floor((y1 + reach) / GRID_Y + 1e-9)), self.ny - 1)
         xs, ys = self.xs[i0:i1 + 1], self.ys[j0:j1 + 1]
-        dx = np.maximum(np.maximum(x0 - hx - xs, xs - x1 - hx), 0)
-        dy = np.maximum(np.maximum(y0 - hy - ys, ys - y1 - hy), 0)
+        dx = np.maximum(np.maximum(x0 - half - xs, xs - x1 - half), 0)
+        dy = np.maximum(np.maximum(y0 - half - ys, ys - y1 - half), 0)
         mask = dx[None, :] ** 2 + dy[:, None] ** 2 < space ** 2 - 1e-6
         return slice(j0, j1 + 1), slice(i0, i1 + 1), mask
 
@@ -667,9 +666,9 @@ class Router:
                 else:
                     x, y = self.xy(a[1], a[2])
                     lower = min(self.layers.index(a[0]), self.layers.index(b[0]))
+                    p = VIA_PAD / 2
                     for layer in (a[0], b[0]):
-                        hx, hy = VIA_PAD[layer]
-                        boxes.append((layer, (x - hx, y - hy, x + hx, y + hy)))
+                        boxes.append((layer, (x - p, y - p, x + p, y + p)))
                     cuts.append((self.cuts[lower], (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)))
         return boxes, cuts
 
