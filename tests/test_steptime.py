@@ -40,7 +40,10 @@ def test_missing_log_fails(tmp_path):
 
 def test_core_seconds_are_booked(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    code = steptime.main(["spin", "--", sys.executable, "-c", "sum(range(3000000))"])
+    # the child spins for 0.5 s of its own CPU time, which the booking must show
+    spin = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.5: pass"
+    code = steptime.main(["spin", "--", sys.executable, "-c", spin])
     assert code == 0
     step, core, wall, status = (tmp_path / "build" / "steps.tsv").read_text().split()
-    assert step == "spin" and float(core) > 0 and status == "0"
+    assert step == "spin" and status == "0"
+    assert 0.45 <= float(core) < 1.5
