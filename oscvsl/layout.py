@@ -5,6 +5,7 @@ import heapq
 import itertools
 import os
 import sys
+import tempfile
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -49,7 +50,14 @@ def _load_kit():
     for path in (python_dir, os.path.join(python_dir, "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes and deletes fixed file names in the temporary
+    # directory while it loads, so parallel builds each get a directory of their own.
+    with tempfile.TemporaryDirectory(prefix="oscvsl-pycell-") as private:
+        shared, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("SG13_dev was not registered")
 

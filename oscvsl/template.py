@@ -18,10 +18,21 @@ PSD_EDGE = 1.89
 
 # DEVICE ROWS
 NMOS_ACTIVE_BOTTOM = 0.33
+NMOS_ACTIVE_TOP = 1.58            # pSD.j from the pSD edge
+PMOS_ACTIVE_BOTTOM = 2.20         # NW.c inside the NWell edge
 PMOS_ACTIVE_TOP = 3.03
 NMOS_SIDE_MARGIN = 0.19           # N+ Activ to a side edge (pSD.d against a tap's pSD)
 PMOS_SIDE_MARGIN = 0.31           # P+ Activ to a side edge (NW.c, NWell ends at the edge)
 SHAPE_SIDE_MARGIN = {"Metal1": 0.09, "Metal2": 0.105, "Metal3": 0.105}
+
+# LAYERS OF A CELL
+# Wiring is GatPoly and Metal1.  Metal2 runs only as vertical wires centred on
+# the vertical tracks, inside a lane as wide as the Via1 landing pad, and
+# nothing is drawn on Via2, Metal3 or above.
+CELL_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Via1", "Metal2",
+               "NWell", "pSD", "prBoundary")
+LEF_LAYERS = ("Metal1", "Metal2")
+METAL2_LANE = 0.29
 
 # LATCH-UP (kit rules LU.a and LU.b)
 LATCHUP_UM = 20.0
@@ -45,37 +56,6 @@ def tracks_x(width):
     return [round(TRACK_OFFSET_X + k * TRACK_PITCH_X, 3) for k in range(count)]
 
 
-def worst_tie_distance(distance, row_offset, tap_width=3 * SITE_WIDTH):
-    """Farthest diffusion from a tie of its well in a middle row of the tapcell pattern.
-
-    OpenROAD's tapcell puts taps every 2 * distance in the middle rows, the
-    neighbouring rows staggered by distance, and a tap at each row end.  A point
-    u from its own row's nearest tap sees the neighbour's tap at
-    (distance - u) across and row_offset up; the worst point is where the two
-    are equal.  The tap's own width is added because the tie sits inside it.
-    """
-    if distance <= 0 or row_offset < 0:
-        raise ValueError("distance must be positive and row_offset not negative")
-    if row_offset >= distance:
-        worst = distance
-    else:
-        worst = (distance ** 2 + row_offset ** 2) / (2 * distance)
-    return worst + tap_width
-
-
-def tapcell_distance(row_offset, limit=LATCHUP_UM, tap_width=3 * SITE_WIDTH):
-    """Largest site-multiple tapcell -distance whose worst case stays within limit."""
-    if limit <= tap_width:
-        raise ValueError("latch-up limit smaller than the tap itself")
-    sites = int(2 * limit / SITE_WIDTH) + 1
-    while sites > 0:
-        distance = sites * SITE_WIDTH
-        if worst_tie_distance(distance, row_offset, tap_width) <= limit:
-            return round(distance, 3)
-        sites -= 1
-    raise ValueError("no tap distance meets the latch-up limit")
-
-
 # TIES IN tap_1
 # The N+ tie sits in a closed hole of the pSD band, so that no pSD edge of the
 # tap reaches a row boundary where a neighbour row could meet it corner to
@@ -88,17 +68,71 @@ PSD_HOLE = (0.44, 2.46, 1.00, 2.92)   # pSD.l: at least 0.25 um2 enclosed
 PSD_TIE_Y = (0.16, 0.70)          # pSD patch over the substrate tie; 0.32 um from the mirrored one
 
 
-def tap_row_offset():
-    """Vertical reach from the farthest device of a row to the neighbour row's tie.
+# TAP PATTERN
+# OpenROAD's tapcell rounds its pitch down to whole tap widths: tap * floor(d / tap)
+# in the first and last rows, tap * floor(2 d / tap) in the rows between.  There
+# R0 rows start at half that pitch, rounded down to a site, and MX rows at the
+# whole pitch, so the tie columns of two neighbouring rows alternate.  tap_1 also
+# stands at both ends of every row.
+def _nm(value):
+    return int(round(value * 1000))
 
-    Rows flip on MX, so the row sharing the NWell mirrors about y = HEIGHT and
-    the row sharing VSS mirrors about y = 0.  The worse of the two wells is kept.
+
+def tapcell_pitches(distance):
+    """Tap pitch of the first and last rows and of the rows between, for a tapcell -distance."""
+    if distance <= 0:
+        raise ValueError("tap distance must be positive")
+    tap = _nm(TAP_WIDTH)
+    return tap * (_nm(distance) // tap) / 1000, tap * (2 * _nm(distance) // tap) / 1000
+
+
+def tie_column_gap(distance):
+    """Widest step between neighbouring tie columns of a row and the row beside it."""
+    edge, middle = (_nm(pitch) for pitch in tapcell_pitches(distance))
+    site = _nm(SITE_WIDTH)
+    half = site * (middle // 2 // site)
+    return max(edge, half, middle - half) / 1000
+
+
+def tie_offsets():
+    """Height from the farthest diffusion of each well to a tie in its own row and in the row beside it.
+
+    Rows flip on MX, so the row sharing VSS mirrors about y = 0 and the row
+    sharing the NWell mirrors about y = HEIGHT.
     """
-    lowest_pmos = NWELL_EDGE + 0.31
-    highest_nmos = PSD_EDGE - 0.31
-    nwell = (2 * HEIGHT - TIE_NWELL_Y[1]) - lowest_pmos
-    substrate = highest_nmos + TIE_SUBSTRATE_Y[0]
-    return round(max(nwell, substrate), 3)
+    return {
+        "substrate": (NMOS_ACTIVE_TOP - TIE_SUBSTRATE_Y[1], NMOS_ACTIVE_TOP + TIE_SUBSTRATE_Y[0]),
+        "nwell": (TIE_NWELL_Y[0] - PMOS_ACTIVE_BOTTOM, 2 * HEIGHT - TIE_NWELL_Y[1] - PMOS_ACTIVE_BOTTOM),
+    }
 
 
-TAP_DISTANCE = tapcell_distance(tap_row_offset())
+def worst_tie_distance(distance, offsets):
+    """Farthest diffusion from a tie of its own well, the worst of the wells in offsets.
+
+    Between two tie columns a point lies u across from one tie and gap - u from
+    the next.  Where the next one sits in the neighbouring row, the farthest
+    point is where both are equally far; between two ties of its own row it is
+    the middle.
+    """
+    gap = tie_column_gap(distance) - (TIE_X[1] - TIE_X[0])
+    worst = 0.0
+    for own, neighbour in offsets.values():
+        if own < 0 or neighbour < own:
+            raise ValueError(f"tie offsets {own}, {neighbour}: own row must be nearer and not negative")
+        across = min(max((gap ** 2 + neighbour ** 2 - own ** 2) / (2 * gap), gap / 2), gap)
+        worst = max(worst, math.hypot(across, own))
+    return worst
+
+
+def tapcell_distance(offsets, limit=LATCHUP_UM):
+    """Largest site-multiple tapcell -distance whose worst tie distance stays within limit."""
+    sites = int((2 * limit + 2 * TAP_WIDTH) / SITE_WIDTH) + 1
+    while sites > 0:
+        distance = round(sites * SITE_WIDTH, 3)
+        if distance >= TAP_WIDTH and worst_tie_distance(distance, offsets) <= limit:
+            return distance
+        sites -= 1
+    raise ValueError("no tap distance meets the latch-up limit")
+
+
+TAP_DISTANCE = tapcell_distance(tie_offsets())
