@@ -8,6 +8,7 @@ import klayout.db as db
 from oscvsl import lef
 from oscvsl import template as tp
 from oscvsl.layout import LAYERS
+from oscvsl.schematic import symbol_ports
 
 NAMES = {value: key for key, value in LAYERS.items()}
 WIRE_HALF = 80                    # a 0.16 um wire ending on a crossing
@@ -36,25 +37,42 @@ def read_lef(path, cell):
         raise ValueError("MACRO lacks SIZE, ORIGIN or SITE")
     pins = {}
     for name, block in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
-        pins[name] = metal1(block)
+        pins[name] = {}
+        for port in re.findall(r"^\s*PORT\s*$(.*?)^\s*END\s*$", block, re.M | re.S):
+            add_layers(pins[name], port, f"PIN {name}")
+    obs = {}
+    for block in re.findall(r"^\s*OBS\s*$(.*?)^\s*END\s*$", body, re.M | re.S):
+        add_layers(obs, block, "OBS")
     return {"size": tuple(dbu(float(v)) for v in size.groups()),
             "origin": tuple(dbu(float(v)) for v in origin.groups()),
-            "site": site.group(1), "pins": pins}
+            "site": site.group(1), "pins": pins, "obs": obs}
 
 
-def metal1(block):
-    shapes = db.Region()
+def add_layers(layers, block, where):
+    """Shapes of a PORT or OBS block into layers, a Region by layer name."""
+    *statements, rest = block.split(";")
+    if rest.strip():
+        raise ValueError(f"{where}: cannot read {rest.strip()!r}")
     layer = None
-    for keyword, values in re.findall(r"\b(LAYER|RECT|POLYGON)\s+([^;]*);", block):
-        if keyword == "LAYER":
-            layer = values.strip()
-        elif layer == "Metal1":
-            numbers = [dbu(float(v)) for v in values.split()]
-            if keyword == "RECT":
-                shapes.insert(db.Box(*numbers))
-            else:
-                shapes.insert(db.Polygon([db.Point(x, y) for x, y in zip(numbers[0::2], numbers[1::2])]))
-    return shapes.merged()
+    for statement in statements:
+        keyword, *values = statement.split() or [""]
+        try:
+            numbers = [dbu(float(v)) for v in values]
+        except (ValueError, OverflowError):
+            numbers = None
+        if keyword == "LAYER" and len(values) == 1:
+            layer = values[0]
+            layers.setdefault(layer, db.Region())
+        elif layer is None or numbers is None:
+            raise ValueError(f"{where}: cannot read {statement.strip()!r}")
+        elif keyword == "RECT" and len(numbers) == 4:
+            layers[layer].insert(db.Box(*numbers))
+        elif keyword == "POLYGON" and len(numbers) >= 6 and len(numbers) % 2 == 0:
+            layers[layer].insert(db.Polygon([db.Point(x, y) for x, y in zip(numbers[0::2], numbers[1::2])]))
+        else:
+            raise ValueError(f"{where}: cannot read {statement.strip()!r}")
+    for shapes in layers.values():
+        shapes.merge()
 
 
 # GEOMETRY
@@ -85,8 +103,17 @@ def holds_wire_end(shapes, crossings):
     return False
 
 
+def lanes(width, height):
+    """Vertical strips of METAL2_LANE centred on the vertical tracks."""
+    strips = db.Region()
+    half = tp.METAL2_LANE / 2
+    for x in tp.tracks_x(width / 1000):
+        strips.insert(db.Box(dbu(x - half), -REACH, dbu(x + half), height + REACH))
+    return strips
+
+
 # CHECK
-def check_cell(gds_path, lef_path, cell):
+def check_cell(gds_path, lef_path, symbol_path, cell):
     try:
         layout, top = lef.read_gds(gds_path, cell)
         box = lef.boundary(layout, top)
@@ -120,11 +147,30 @@ def check_cell(gds_path, lef_path, cell):
         if view["site"] != tp.SITE_NAME:
             found.append(f"{cell}: LEF SITE {view['site']}, not {tp.SITE_NAME}")
 
+    # PINS OF THE SYMBOL
+    try:
+        gds_pins = {name: db.Region(shapes) for name, shapes in lef.pin_shapes(layout, top).items()}
+    except lef.LefError as err:
+        found.append(f"{cell}: {err}")
+        gds_pins = None
+    try:
+        ports = set(symbol_ports(symbol_path))
+    except ValueError as err:
+        found.append(f"{cell}: symbol {err}")
+        ports = None
+    for source, pins in (("GDS", gds_pins), ("LEF", view["pins"] if view else None)):
+        if ports is None or pins is None:
+            continue
+        for name in sorted(ports - set(pins)):
+            found.append(f"{cell}: {source} lacks pin {name} of the symbol")
+        for name in sorted(set(pins) - ports):
+            found.append(f"{cell}: {source} has pin {name}, which the symbol lacks")
+
     # RAILS
     sources = {layer: lef.region(layout, top, layer) for layer in ("Metal1", "Metal1.pin")}
     if view:
         for net in rails:
-            sources[f"LEF pin {net}"] = view["pins"].get(net, db.Region())
+            sources[f"LEF pin {net}"] = view["pins"].get(net, {}).get("Metal1", db.Region())
     for source, shapes in sources.items():
         for net, centre in rails.items():
             if source.startswith("LEF") and not source.endswith(net):
@@ -136,32 +182,48 @@ def check_cell(gds_path, lef_path, cell):
                              f"{span_text(centre - half, centre + half)}")
 
     # WELLS AND IMPLANTS
-    tie = getattr(tp, "PSD_TIE_Y", None)
     allowed = {"NWell": [(dbu(tp.NWELL_EDGE), dbu(tp.HEIGHT))],
-               "pSD": [(dbu(tp.PSD_EDGE), dbu(tp.HEIGHT))] + ([(dbu(tie[0]), dbu(tie[1]))] if tie else [])}
+               "pSD": [(dbu(tp.PSD_EDGE), dbu(tp.HEIGHT)), (dbu(tp.PSD_TIE_Y[0]), dbu(tp.PSD_TIE_Y[1]))]}
     for layer, spans in allowed.items():
         shapes = lef.region(layout, top, layer)
         for side, x0 in (("left", 0), ("right", width - 1)):
             for span in side_spans(shapes, x0, x0 + 1):
                 if span not in spans:
-                    note = ""
-                    if layer == "pSD" and span[1] <= dbu(tp.PSD_EDGE) and not tie:
-                        note = " (template has no PSD_TIE_Y)"
                     found.append(f"{cell}: {layer} at the {side} edge spans {span_text(*span)}, not "
-                                 f"{' or '.join(span_text(*s) for s in spans)}{note}")
+                                 f"{' or '.join(span_text(*s) for s in spans)}")
 
     # SIGNAL PINS ON TRACKS
     crossings = [(dbu(x), dbu(y)) for x in tp.tracks_x(width / 1000) for y in tp.tracks_y()]
-    try:
-        pins = {("GDS", name): db.Region(shapes) for name, shapes in lef.pin_shapes(layout, top).items()}
-    except lef.LefError as err:
-        found.append(f"{cell}: {err}")
-        pins = {}
+    pins = {("GDS", name): shapes for name, shapes in (gds_pins or {}).items()}
     if view:
-        pins.update({("LEF", name): shapes for name, shapes in view["pins"].items()})
+        for name, layers in view["pins"].items():
+            pins[("LEF", name)] = layers.get("Metal1", db.Region())
     for (source, name), shapes in sorted(pins.items(), key=lambda item: item[0]):
         if name not in rails and not holds_wire_end(shapes, crossings):
             found.append(f"{cell}: {source} pin {name} holds no track crossing 0.08 um inside its shape")
+
+    # LAYERS AND METAL2 LANES
+    strips = lanes(width, height)
+    metal2 = {"GDS": lef.region(layout, top, "Metal2")}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        name = NAMES.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
+        if name not in tp.CELL_LAYERS and not top.begin_shapes_rec(index).at_end():
+            found.append(f"{cell}: GDS draws on {name}, a layer the template does not allow, "
+                         f"at {lef.scaled_box(top.bbox(index))}")
+    if view:
+        blocks = {f"LEF PIN {name}": layers for name, layers in view["pins"].items()}
+        blocks["LEF OBS"] = view["obs"]
+        for source, layers in blocks.items():
+            for name in sorted(set(layers) - set(tp.LEF_LAYERS)):
+                found.append(f"{cell}: {source} names {name}, a layer the template does not allow")
+            metal2[source] = layers.get("Metal2", db.Region())
+    for source, shapes in metal2.items():
+        astray = sorted(((shapes - strips).merged().each()), key=lambda p: (p.bbox().left, p.bbox().bottom))
+        if astray:
+            more = f" and {len(astray) - 1} more places" if len(astray) > 1 else ""
+            found.append(f"{cell}: {source} Metal2 leaves the track lanes at "
+                         f"{lef.scaled_box(astray[0].bbox())}{more}")
 
     # INSIDE THE BOUNDARY
     inside = db.Region(box)
@@ -190,10 +252,12 @@ def main(argv=None):
     parser.add_argument("gds_dir")
     parser.add_argument("lef_dir")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--symbols", default="xschem")
     args = parser.parse_args(argv)
     found = []
     for cell in args.cells:
-        found += check_cell(Path(args.gds_dir) / f"{cell}.gds", Path(args.lef_dir) / f"{cell}.lef", cell)
+        found += check_cell(Path(args.gds_dir) / f"{cell}.gds", Path(args.lef_dir) / f"{cell}.lef",
+                            Path(args.symbols) / f"{cell}.sym", cell)
     for line in found:
         print(line)
     print(f"checked {len(args.cells)} cells against the template: {len(found)} violations")
