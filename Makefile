@@ -2,6 +2,10 @@
 
 PYTHON ?= python3.11
 CELLS := inv_1 tap_1 fill_1 fa_cvsl_1
+# Each invocation of make is one run with its own name, and the PID of make keeps
+# two runs started in one second apart. `make report OSCVSL_RUN=NAME` reports an
+# earlier run.
+export OSCVSL_RUN := $(shell date -u +%Y%m%dT%H%M%SZ-$$PPID)
 STEP := $(PYTHON) -m oscvsl.steptime
 LAYOUT_CODE := oscvsl/layout.py oscvsl/template.py
 

@@ -8,42 +8,116 @@ sys.path.insert(0, str(ROOT))
 
 from oscvsl import steptime  # noqa: E402
 
+EARLY = "20261220T201500Z-1234"
+LATE = "20261220T201500Z-1240"
+
 
 def test_steps_add_up_and_halve(tmp_path):
     log = tmp_path / "steps.tsv"
-    log.write_text("gds\t40.0\t41.0\t0\ngds\t2.0\t1.0\t0\nsignoff\t30.0\t10.0\t0\n")
-    steps = steptime.read(str(log))
+    log.write_text(f"{EARLY}\tgds\t40.0\t41.0\t0\n{EARLY}\tgds\t2.0\t1.0\t0\n{EARLY}\tsignoff\t30.0\t10.0\t0\n")
+    steps = steptime.read(str(log), EARLY)
     assert steps["gds"][:2] == [42.0, 42.0]
-    text = steptime.report(str(log))
+    text = steptime.report(str(log), EARLY)
+    assert text.splitlines()[0] == f"run {EARLY}"
     assert "| gds | 42 | 42 | 21 |" in text
     assert "| total | 72 | 52 | 36 |" in text
 
 
-def test_a_failed_run_is_marked(tmp_path):
+@pytest.mark.parametrize("order", [(EARLY, LATE), (LATE, EARLY)])
+def test_each_run_reports_only_its_own_steps(tmp_path, order):
+    figures = {EARLY: ("40.0", "41.0"), LATE: ("6.0", "4.0")}
     log = tmp_path / "steps.tsv"
-    log.write_text("unit\t1.0\t1.0\t0\nunit\t1.0\t1.0\t2\n")
-    assert "unit (failed)" in steptime.report(str(log))
+    log.write_text("".join(f"{name}\tgds\t{figures[name][0]}\t{figures[name][1]}\t0\n" for name in order))
+    early = steptime.report(str(log), EARLY)
+    late = steptime.report(str(log), LATE)
+    assert early.splitlines()[0] == f"run {EARLY}" and "| total | 40 | 41 | 20 |" in early
+    assert late.splitlines()[0] == f"run {LATE}" and "| total | 6 | 4 | 3 |" in late
 
 
-@pytest.mark.parametrize("text", ["", "gds\t40.0\t41.0\n", "gds\tmany\t41.0\t0\n"])
+def test_two_runs_book_into_one_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    for name, steps in ((EARLY, ["unit"]), (LATE, ["unit", "signoff"])):
+        monkeypatch.setenv(steptime.RUN, name)
+        for step in steps:
+            assert steptime.main([step, "--", sys.executable, "-c", "pass"]) == 0
+    assert steptime.main(["report"]) == 0
+    late = capsys.readouterr().out
+    assert steptime.main(["report", "--run", EARLY]) == 0
+    early = capsys.readouterr().out
+    assert late.startswith(f"run {LATE}\n") and "| signoff |" in late
+    assert early.startswith(f"run {EARLY}\n") and "| signoff |" not in early
+
+
+def test_a_failed_step_is_marked(tmp_path):
+    log = tmp_path / "steps.tsv"
+    log.write_text(f"{EARLY}\tunit\t1.0\t1.0\t0\n{EARLY}\tunit\t1.0\t1.0\t2\n{LATE}\tgds\t1.0\t1.0\t0\n")
+    assert "unit (failed)" in steptime.report(str(log), EARLY)
+    assert "(failed)" not in steptime.report(str(log), LATE)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "gds\t40.0\t41.0\t0\n",
+        f"{EARLY}\tgds\t40.0\t41.0\n",
+        f"{EARLY}\tgds\tmany\t41.0\t0\n",
+        f"{EARLY}\t\t40.0\t41.0\t0\n",
+        f"{EARLY}\tgds\t40.0\t41.0\t0\n{LATE}\tgds\t40.0\t41.0\n",
+    ],
+)
 def test_garbled_or_empty_log_fails(tmp_path, text):
     log = tmp_path / "steps.tsv"
     log.write_text(text)
     with pytest.raises(ValueError):
-        steptime.read(str(log))
+        steptime.read(str(log), EARLY)
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(OSError):
-        steptime.read(str(tmp_path / "none.tsv"))
+        steptime.read(str(tmp_path / "none.tsv"), EARLY)
+
+
+def test_unknown_run_fails(tmp_path, monkeypatch):
+    log = tmp_path / "steps.tsv"
+    log.write_text(f"{EARLY}\tgds\t40.0\t41.0\t0\n")
+    with pytest.raises(ValueError, match=LATE):
+        steptime.read(str(log), LATE)
+    monkeypatch.setenv(steptime.RUN, LATE)
+    with pytest.raises(SystemExit) as failure:
+        steptime.main(["report", str(log)])
+    assert failure.value.code == 1
+
+
+def test_report_without_a_run_fails(tmp_path, monkeypatch):
+    log = tmp_path / "steps.tsv"
+    log.write_text(f"{EARLY}\tgds\t40.0\t41.0\t0\n")
+    monkeypatch.delenv(steptime.RUN, raising=False)
+    with pytest.raises(SystemExit) as failure:
+        steptime.main(["report", str(log)])
+    assert failure.value.code != 0
+
+
+@pytest.mark.parametrize("name", [None, "", "two\twords"])
+def test_booking_without_a_run_fails(tmp_path, monkeypatch, name):
+    monkeypatch.chdir(tmp_path)
+    if name is None:
+        monkeypatch.delenv(steptime.RUN, raising=False)
+    else:
+        monkeypatch.setenv(steptime.RUN, name)
+    with pytest.raises(SystemExit) as failure:
+        steptime.main(["unit", "--", sys.executable, "-c", "pass"])
+    assert failure.value.code != 0
+    assert not (tmp_path / "build").exists()
 
 
 def test_core_seconds_are_booked(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv(steptime.RUN, EARLY)
     # the child spins for 0.5 s of its own CPU time, which the booking must show
     spin = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.5: pass"
     code = steptime.main(["spin", "--", sys.executable, "-c", spin])
     assert code == 0
-    step, core, wall, status = (tmp_path / "build" / "steps.tsv").read_text().split()
-    assert step == "spin" and status == "0"
+    name, step, core, wall, status = (tmp_path / "build" / "steps.tsv").read_text().split()
+    assert name == EARLY and step == "spin" and status == "0"
     assert 0.45 <= float(core) < 1.5
