@@ -244,3 +244,15 @@ def test_worse_well_decides(order):
 def test_bad_tap_inputs_fail(distance, offsets):
     with pytest.raises(ValueError):
         tp.worst_tie_distance(distance, offsets)
+
+
+if __name__ == "__main__":
+    import tempfile
+    with tempfile.TemporaryDirectory() as scratch:
+        print("| diffusion | well | " + " | ".join(f"d = {d:.2f} um" for d in (tp.TAP_DISTANCE,
+                                                                          tp.TAP_DISTANCE + tp.SITE_WIDTH)) + " |")
+        for name in ("envelope", "fa_cvsl_1"):
+            found = [worst_distances(d, "seven rows", name, scratch)
+                     for d in (tp.TAP_DISTANCE, tp.TAP_DISTANCE + tp.SITE_WIDTH)]
+            for well in ("substrate", "nwell"):
+                print(f"| {name} | {well} | " + " | ".join(f"{f[well][0]:.2f} um" for f in found) + " |")
