@@ -1,10 +1,9 @@
 # oscvsl: `make` builds the library's views, `make test` runs the tests and sign-off.
 
 PYTHON ?= python3.11
+export PYTHON
 CELLS := inv_1 tap_1 fill_1 fa_cvsl_1
-# Each invocation of make is one run with its own name, and the PID of make keeps
-# two runs started in one second apart. `make report OSCVSL_RUN=NAME` reports an
-# earlier run.
+# One name for each run of make; make's PID keeps two runs in one second apart.
 export OSCVSL_RUN := $(shell date -u +%Y%m%dT%H%M%SZ-$$PPID)
 STEP := $(PYTHON) -m oscvsl.steptime
 LAYOUT_CODE := oscvsl/layout.py oscvsl/template.py
@@ -21,7 +20,7 @@ views: netlists gds lef
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
+build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh oscvsl/schematic.py oscvsl/cells/__init__.py
 	$(STEP) netlists -- scripts/netlist.sh $*
 
 gds: $(GDS)

@@ -1,8 +1,12 @@
+import argparse
 import re
+import sys
 from collections import Counter
 from pathlib import Path
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+from oscvsl.cells import PHYSICAL
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 RECORD_TAGS = set("vGKVSEFLBPATNC[]")
 ATTRIBUTE = re.compile(r'(\w+)=("(?:[^"\\]|\\.)*"|\S*)')
@@ -12,7 +16,10 @@ def _read(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
-    return path.read_text()
+    try:
+        return path.read_text()
+    except UnicodeDecodeError:
+        raise ValueError(f"{path}: not a text file") from None
 
 
 def _brace_group(text, i, path):
@@ -105,18 +112,24 @@ def symbol_ports(sym_path):
     return ports
 
 
+def _multiplier(text, where):
+    if not re.fullmatch(r"[1-9][0-9]*", text):
+        raise ValueError(f"{where}: m={text} is not a positive integer")
+    return int(text)
+
+
 def count_devices(sch_path):
-    """Instances of the kit's LV MOS symbols in an xschem schematic."""
-    counts = dict.fromkeys(MOS_MODELS, 0)
+    """Instances of the kit's MOS symbols in an xschem schematic, each counted m times."""
+    counts = Counter()
     for tag, fields in _records(sch_path):
         if tag != "C":
             continue
         # symbol reference, x, y, rotation, flip, attributes
-        _placed(sch_path, tag, fields, 4)
+        attributes = _placed(sch_path, tag, fields, 4)
         symbol = Path(fields[0]).name.removesuffix(".sym")
-        if symbol in counts:
-            counts[symbol] += 1
-    return counts
+        if symbol in MOS_MODELS:
+            counts[symbol] += _multiplier(attributes.get("m", "1"), f"{sch_path}: {attributes.get('name')}")
+    return dict(counts)
 
 
 def _subckt(spice_path, cell):
@@ -153,10 +166,11 @@ def subckt_ports(spice_path, cell):
 
 
 def netlist_devices(spice_path, cell, parasitics=False):
-    """M and X lines of the active .subckt CELL, counted by model.
+    """MOS devices of the active .subckt CELL by model, each counted m times.
 
-    With parasitics, two-terminal C and R lines (an extracted netlist's wiring)
-    are passed over; any other line still fails.
+    An M or X line must call one of the kit's MOS models, and ng (gate fingers
+    of one transistor) does not count. With parasitics, two-terminal C and R
+    lines (an extracted netlist's wiring) are passed over; any other line fails.
     """
     counts = Counter()
     for line in _subckt(spice_path, cell)[1]:
@@ -165,11 +179,20 @@ def netlist_devices(spice_path, cell, parasitics=False):
         kind = words[0][0].upper()
         if parasitics and kind in "CR" and len(words) == 4 and len(nodes) == 3 and _number(words[3]):
             continue
-        well_formed = words[1:len(nodes) + 1] == nodes and (
-            (kind == "M" and len(nodes) == 5) or (kind == "X" and len(nodes) >= 2))
-        if not well_formed:
+        if kind not in "MX" or len(nodes) < 2 or words[1:len(nodes) + 1] != nodes:
             raise ValueError(f"{spice_path}: cannot parse device line {line!r}")
-        counts[nodes[-1]] += 1
+
+        model = nodes[-1].lower()
+        if model not in MOS_MODELS:
+            raise ValueError(f"{spice_path}: unknown model {nodes[-1]} in {line!r}")
+        if len(nodes) != 5:
+            raise ValueError(f"{spice_path}: cannot parse device line {line!r}")
+
+        pairs = [word.split("=", 1) for word in words[len(nodes) + 1:]]
+        parameters = {name.lower(): value for name, value in pairs}
+        if len(parameters) != len(pairs):
+            raise ValueError(f"{spice_path}: repeated parameter in {line!r}")
+        counts[model] += _multiplier(parameters.get("m", "1"), f"{spice_path}: {line!r}")
     return dict(counts)
 
 
@@ -179,3 +202,41 @@ def _number(text):
     except ValueError:
         return False
     return True
+
+
+def check_netlist(cell, schematic, symbol, netlist):
+    """Fails unless the netlist has the symbol's ports and the schematic's MOS devices."""
+    drawn = count_devices(schematic)
+    if cell in PHYSICAL and drawn:
+        raise ValueError(f"{schematic}: {cell} is a physical cell but has devices {drawn}")
+    if cell not in PHYSICAL and not drawn:
+        raise ValueError(f"{schematic}: no device of the kit's MOS models ({', '.join(MOS_MODELS)})")
+
+    ports = symbol_ports(symbol)
+    netlisted = subckt_ports(netlist, cell)
+    if netlisted != ports:
+        raise ValueError(f"{netlist}: .subckt {cell} ports {' '.join(netlisted)} differ from "
+                         f"the symbol's {' '.join(ports)}")
+
+    devices = netlist_devices(netlist, cell)
+    if devices != drawn:
+        raise ValueError(f"{netlist}: devices {devices} differ from the schematic's {drawn}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Checks an xschem netlist against its schematic and symbol.")
+    parser.add_argument("cell")
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--symbol", required=True)
+    parser.add_argument("--netlist", required=True)
+    args = parser.parse_args(argv)
+    try:
+        check_netlist(args.cell, args.schematic, args.symbol, args.netlist)
+    except (OSError, ValueError) as error:
+        print(f"schematic: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

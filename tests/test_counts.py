@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -53,3 +55,46 @@ def test_netlist_from_environment(monkeypatch):
     result = subprocess.run([sys.executable, "-m", "oscvsl.counts", "fa_x"], cwd=ROOT,
                             capture_output=True, text=True, env={"PATH": ""})
     assert result.returncode != 0
+
+
+# MODELS AND MULTIPLIERS
+def test_multiplier_counts_and_fingers_do_not():
+    assert netlist_devices(str(CASES / "counts_multiplier.spice"), "fa_x", parasitics=True) == {
+        "sg13_lv_pmos": 2, "sg13_lv_nmos": 1, "sg13_hv_nmos": 1}
+    result = run("fa_x", str(CASES / "counts_multiplier.spice"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "fa_x = 4"
+
+
+def test_resistor_subcircuit_fails():
+    result = run("fa_x", str(CASES / "counts_resistor.spice"))
+    assert result.returncode != 0
+    assert "unknown model rppd" in result.stderr
+
+
+def test_user_subcircuit_fails(tmp_path):
+    netlist = tmp_path / "user.spice"
+    netlist.write_text((CASES / "counts_multiplier.spice").read_text().replace("sg13_hv_nmos", "inv_1"))
+    result = run("fa_x", str(netlist))
+    assert result.returncode != 0
+    assert "unknown model inv_1" in result.stderr
+
+
+@pytest.mark.parametrize("multiplier, total", [("m=1", 3), ("m=3", 5)])
+def test_whole_multiplier_passes(tmp_path, multiplier, total):
+    netlist = tmp_path / "multiplier.spice"
+    text = (CASES / "counts_multiplier.spice").read_text()
+    netlist.write_text(text.replace(" m=2\n", f" {multiplier}\n"))
+    assert netlist.read_text() != text
+    assert counts.count(str(netlist), "fa_x") == total
+
+
+@pytest.mark.parametrize("multiplier", ["m=0", "m=1.5", "m=two", "m=", "m=-1", "m=2 m=2"])
+def test_garbled_multiplier_fails(tmp_path, multiplier):
+    netlist = tmp_path / "multiplier.spice"
+    text = (CASES / "counts_multiplier.spice").read_text()
+    netlist.write_text(text.replace(" m=2\n", f" {multiplier}\n"))
+    assert netlist.read_text() != text
+    result = run("fa_x", str(netlist))
+    assert result.returncode != 0
+    assert "X0" in result.stderr

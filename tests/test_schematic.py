@@ -1,3 +1,5 @@
+import random
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from oscvsl.schematic import count_devices, netlist_devices, subckt_ports, symbol_ports  # noqa: E402
+from oscvsl.schematic import (  # noqa: E402
+    check_netlist, count_devices, main, netlist_devices, subckt_ports, symbol_ports)
 
 CASES = ROOT / "tests" / "cases"
 NMOS = "sg13_lv_nmos"
@@ -21,8 +24,8 @@ PORTS = {
 }
 DEVICES = {
     "inv_1": {NMOS: 1, PMOS: 1},
-    "tap_1": {NMOS: 0, PMOS: 0},
-    "fill_1": {NMOS: 0, PMOS: 0},
+    "tap_1": {},
+    "fill_1": {},
     "fa_cvsl_1": {NMOS: 18, PMOS: 4},
 }
 
@@ -53,9 +56,21 @@ MP4 CO_N CO VDD
 """
 
 
-def run_netlist(cell):
-    return subprocess.run(["bash", str(ROOT / "scripts" / "netlist.sh"), cell],
+def run_netlist(cell, *dirs):
+    return subprocess.run(["bash", str(ROOT / "scripts" / "netlist.sh"), cell, *map(str, dirs)],
                           capture_output=True, text=True)
+
+
+def copy_cell(tmp_path, cell, name):
+    xschem_dir = tmp_path / "xschem"
+    xschem_dir.mkdir(exist_ok=True)
+    for suffix in (".sch", ".sym"):
+        shutil.copy(ROOT / "xschem" / f"{cell}{suffix}", xschem_dir / f"{name}{suffix}")
+    return xschem_dir
+
+
+def check_inv_1(netlist):
+    check_netlist("inv_1", ROOT / "xschem" / "inv_1.sch", ROOT / "xschem" / "inv_1.sym", netlist)
 
 
 @pytest.fixture(scope="session")
@@ -78,9 +93,8 @@ def test_subckt_ports_follow_symbol(cell, netlists):
 
 @pytest.mark.parametrize("cell", PORTS)
 def test_device_counts(cell, netlists):
-    expected = DEVICES[cell]
-    assert count_devices(ROOT / "xschem" / f"{cell}.sch") == expected
-    assert netlist_devices(netlists[cell], cell) == {model: n for model, n in expected.items() if n}
+    assert count_devices(ROOT / "xschem" / f"{cell}.sch") == DEVICES[cell]
+    assert netlist_devices(netlists[cell], cell) == DEVICES[cell]
 
 
 def test_fa_cvsl_1_devices(netlists):
@@ -130,3 +144,100 @@ def test_other_subckt_fails(netlists):
 
 def test_netlist_script_fails_without_schematic():
     assert run_netlist("no_such_cell").returncode != 0
+
+
+# NETLIST CHECK
+def test_netlist_script_writes_elsewhere(tmp_path, netlists):
+    xschem_dir = copy_cell(tmp_path, "inv_1", "inv_1")
+    result = run_netlist("inv_1", xschem_dir, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    written = (tmp_path / "out" / "inv_1.spice").read_text().splitlines()
+    # the first line names the schematic's path
+    assert written[1:] == netlists["inv_1"].read_text().splitlines()[1:]
+
+
+@pytest.mark.parametrize("noise", [
+    lambda seed: seed.randbytes(2000),
+    lambda seed: "".join(seed.choices("CNvKT{}= \n\"ab01", k=2000)).encode(),
+], ids=["bytes", "text"])
+@pytest.mark.parametrize("symbol", [True, False])
+def test_noise_schematic_fails(tmp_path, noise, symbol):
+    xschem_dir = copy_cell(tmp_path, "inv_1", "noise")
+    (xschem_dir / "noise.sch").write_bytes(noise(random.Random(2000)))
+    if not symbol:
+        (xschem_dir / "noise.sym").unlink()
+    result = run_netlist("noise", xschem_dir, tmp_path / "out")
+    assert result.returncode != 0
+    assert "netlist.sh: noise:" in result.stderr
+    assert not (tmp_path / "out" / "noise.spice").exists()
+    with pytest.raises(ValueError, match="noise.sch"):
+        count_devices(xschem_dir / "noise.sch")
+
+
+def test_schematic_without_device_fails(tmp_path):
+    xschem_dir = copy_cell(tmp_path, "tap_1", "empty_1")
+    result = run_netlist("empty_1", xschem_dir, tmp_path / "out")
+    assert result.returncode != 0
+    assert "no device" in result.stderr
+    assert not (tmp_path / "out" / "empty_1.spice").exists()
+
+
+def test_schematic_with_one_device_passes(tmp_path):
+    xschem_dir = copy_cell(tmp_path, "inv_1", "half_1")
+    schematic = xschem_dir / "half_1.sch"
+    lines = schematic.read_text().splitlines(keepends=True)
+    schematic.write_text("".join(line for line in lines if "sg13_lv_pmos.sym" not in line))
+    result = run_netlist("half_1", xschem_dir, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    assert netlist_devices(tmp_path / "out" / "half_1.spice", "half_1") == {NMOS: 1}
+
+
+def test_physical_cell_with_device_fails(tmp_path):
+    xschem_dir = copy_cell(tmp_path, "inv_1", "tap_1")
+    result = run_netlist("tap_1", xschem_dir, tmp_path / "out")
+    assert result.returncode != 0
+    assert "physical cell" in result.stderr
+    assert not (tmp_path / "out" / "tap_1.spice").exists()
+
+
+@pytest.mark.parametrize("ports", ["Y A VDD VSS", "A Y VDD", "A Y VDD VSS B"])
+def test_ports_differing_from_symbol_fail(tmp_path, netlists, ports):
+    netlist = tmp_path / "inv_1.spice"
+    text = netlists["inv_1"].read_text()
+    netlist.write_text(text.replace(".subckt inv_1 A Y VDD VSS\n", f".subckt inv_1 {ports}\n"))
+    assert netlist.read_text() != text
+    with pytest.raises(ValueError, match="differ from the symbol"):
+        check_inv_1(netlist)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("MMP1 Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1\n", ""),
+    ("sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1", "sg13_lv_pmos w=0.8u l=0.13u ng=1 m=2"),
+])
+def test_devices_differing_from_schematic_fail(tmp_path, netlists, old, new):
+    netlist = tmp_path / "inv_1.spice"
+    text = netlists["inv_1"].read_text()
+    netlist.write_text(text.replace(old, new))
+    assert netlist.read_text() != text
+    with pytest.raises(ValueError, match="differ from the schematic"):
+        check_inv_1(netlist)
+
+
+def test_schematic_multiplier_reaches_netlist(tmp_path):
+    xschem_dir = copy_cell(tmp_path, "inv_1", "inv_1")
+    schematic = xschem_dir / "inv_1.sch"
+    schematic.write_text(schematic.read_text().replace("m=1 model=sg13_lv_nmos", "m=2 model=sg13_lv_nmos"))
+    assert count_devices(schematic) == {NMOS: 2, PMOS: 1}
+    result = run_netlist("inv_1", xschem_dir, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+
+    schematic.write_text(schematic.read_text().replace("m=2 model=sg13_lv_nmos", "m=two model=sg13_lv_nmos"))
+    with pytest.raises(ValueError, match="m=two"):
+        count_devices(schematic)
+
+
+def test_check_command(netlists, tmp_path, capsys):
+    arguments = ["--schematic", str(ROOT / "xschem" / "inv_1.sch"), "--symbol", str(ROOT / "xschem" / "inv_1.sym")]
+    assert main(["inv_1", *arguments, "--netlist", str(netlists["inv_1"])]) == 0
+    assert main(["inv_1", *arguments, "--netlist", str(tmp_path / "absent.spice")]) == 1
+    assert "no such file" in capsys.readouterr().err

@@ -1,3 +1,4 @@
 """One module a cell: its devices, nets and pins."""
 
 CELLS = ("inv_1", "tap_1", "fill_1", "fa_cvsl_1")
+PHYSICAL = ("tap_1", "fill_1")  # no devices by design
