@@ -192,9 +192,10 @@ def test_template_pitches_are_tapcells(distance, tmp_dir):
 
 
 # LATCH-UP DISTANCE
+@pytest.mark.parametrize("diffusion", ["envelope", "fa_cvsl_1"])
 @pytest.mark.parametrize("floorplan", FLOORPLANS)
-def test_template_diffusion_meets_latchup(floorplan, tmp_dir):
-    found = worst_distances(tp.TAP_DISTANCE, floorplan, "envelope", tmp_dir)
+def test_diffusion_meets_latchup(floorplan, diffusion, tmp_dir):
+    found = worst_distances(tp.TAP_DISTANCE, floorplan, diffusion, tmp_dir)
     for well, (worst, where) in found.items():
         assert worst <= tp.LATCHUP_UM, (well, worst, where)
 
@@ -202,13 +203,6 @@ def test_template_diffusion_meets_latchup(floorplan, tmp_dir):
 def test_next_site_up_breaks_latchup(tmp_dir):
     found = worst_distances(tp.TAP_DISTANCE + tp.SITE_WIDTH, "seven rows", "envelope", tmp_dir)
     assert max(worst for worst, _ in found.values()) > tp.LATCHUP_UM, found
-
-
-@pytest.mark.parametrize("floorplan", FLOORPLANS)
-def test_fa_cvsl_1_row_meets_latchup(floorplan, tmp_dir):
-    found = worst_distances(tp.TAP_DISTANCE, floorplan, "fa_cvsl_1", tmp_dir)
-    for well, (worst, where) in found.items():
-        assert worst <= tp.LATCHUP_UM, (well, worst, where)
 
 
 def test_template_worst_matches_sampled(tmp_dir):
