@@ -125,10 +125,12 @@ Findings of the first review
        tap_1 stands at each row end. The project runs the kit's LU.a rule on
        the routed GDS as a check of the project.
      - Built now for the template. oscvsl/template.py derives the distance
-       and tests/test_template.py covers the derivation. The test on the
-       placed database (farthest site from a tie of each well, row ends
-       included) and the LU.a check, which must fail on a copy with one tap
-       column removed, come with mul8 in step 5.
+       from tapcell's own pitch rules, and tests/test_taps.py samples the
+       distance to a tie on the pattern that OpenROAD's tapcell writes (row
+       C1 of the table "Repairs of the project's checks"). The test on the
+       placed database of a routed block and the LU.a check on its GDS,
+       which must fail on a copy with one tap column removed, come with the
+       routed block.
    * - R8
      - With the kit's xschemrc, ``xschem -n -s -q -x`` leaves lvs_netlist
        and top_is_subckt at 0. The .subckt line is then written as a comment
@@ -349,3 +351,118 @@ changes adopts the fixes. The second revision has had no review of its own.
        V(ref).
      - Not built yet: the operating point at three gmin values and a copy
        with 1 TOhm from the reference to VSS, which must be flagged.
+
+
+Repairs of the project's checks
+-------------------------------
+
+A read of the landed tree, with a few probes, found checks of the project
+that accepted broken input and tests that could not fail. Each row gives
+what was seen, the repair, and the tests that cover it. Every test named
+here was run on the old code (commit c457146, with the new tests copied in)
+and fails there, most of them because the old code lacks the interface or
+the rule that they test. The rows marked "also found" came up during the
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - repair
+     - covered by
+   * - K1
+     - The tap-distance tests recomputed the worst tie distance with a copy
+       of the template's formula, so no error in the geometric model could
+       fail them. The model itself was not tapcell's. OpenROAD's tapcell
+       rounds its pitches down to whole tap widths and starts the R0 middle
+       rows at half the pitch. Sampled with the functions of
+       tests/test_taps.py on the seven-row floorplan, the old distance of
+       36.96 um left a worst case of 18.34 um, not the 19.97 um derived,
+       and the next site up (37.44 um) still passed with 18.58 um.
+     - oscvsl/template.py models tapcell's pitch rules and the tie's place
+       in the tap, with the own-row and neighbour-row offsets of each well.
+       It derives 39.84 um (worst case 19.78 um).
+     - tests/test_taps.py runs OpenROAD's tapcell on floorplans of seven and
+       eight rows. It compares the template's pitches and widest column step
+       with the placed taps, and samples the template's diffusion envelope
+       and a row of fa_cvsl_1 on a 10 nm grid against the ties of their own
+       wells. 39.84 um passes (19.77 um), 40.32 um fails (20.01 um), and the
+       derived worst case agrees with the sampled one within 5 nm. The
+       placed database and the routed GDS of a block are not covered yet
+       (signoff/pending, plan:check:lu_a).
+   * - K2
+     - scripts/netlist.sh accepted a 2,000-byte random noise.sch and wrote
+       an empty ``.subckt noise``.
+     - The netlist must have the symbol's ports in order and exactly the
+       schematic's MOS devices. Only tap_1 and fill_1 may have none. A
+       failed netlist is removed.
+     - tests/test_schematic.py: test_noise_schematic_fails,
+       test_schematic_without_device_fails (with
+       test_schematic_with_one_device_passes just inside),
+       test_physical_cell_with_device_fails,
+       test_ports_differing_from_symbol_fail,
+       test_devices_differing_from_schematic_fail, test_check_command.
+   * - K3
+     - oscvsl/check_template.py found nothing wrong with an inv_1 LEF whose
+       pin A was deleted, nor with one whose pin A carried a 1.44 by 3.36 um
+       Metal2 sheet.
+     - The pins of the GDS and of the LEF must each be exactly the symbol's.
+       The template names the layers that a cell may draw and that its LEF
+       may name. Metal2 must stay in lanes 0.29 um wide centred on the
+       vertical tracks. The LEF is read in full, and a statement that
+       cannot be read is a finding.
+     - tests/test_template.py: test_pins_follow_symbol,
+       test_gds_pin_label_renamed_fails, test_metal2_lane_on_track (a wire
+       exactly as wide as the lane passes and one moved by 5 nm fails),
+       test_fault_just_past_limit_fails, test_missing_and_garbled_files_fail.
+       fa_cvsl_1 as drawn breaks the layer and lane rules, which
+       test_fa_cvsl_1_breaks_only_layer_rules holds to exactly those
+       findings. It stays a listed miss until the cell is redrawn
+       (signoff/pending, plan:template:fa_cvsl_1).
+   * - K4
+     - check_template.py read the template's pSD tie span through a
+       fallback that existed only so that a test could delete it.
+     - The check reads the template directly.
+     - test_psd_tie_span_comes_from_template runs the check of a copy of
+       the package whose template moves the span, and the copy reports the
+       pSD patch that the real template accepts.
+   * - K5
+     - oscvsl/steptime.py summed every row of build/steps.tsv, so a second
+       ``make test`` in one tree doubled the figures.
+     - Each row carries the name of its run of make, and a report covers
+       one named run.
+     - tests/test_steptime.py: test_each_run_reports_only_its_own_steps (in
+       both orders), test_two_runs_book_into_one_log,
+       test_unknown_run_fails, test_booking_without_a_run_fails,
+       test_garbled_or_empty_log_fails.
+   * - K6
+     - oscvsl/counts.py counted every well-formed X or M line of any model
+       and ignored ``m=``.
+     - Only the kit's MOS models count, each m times. Any other model, and
+       an m that is not a positive integer, fail.
+     - tests/test_counts.py: test_multiplier_counts_and_fingers_do_not,
+       test_resistor_subcircuit_fails, test_user_subcircuit_fails,
+       test_whole_multiplier_passes, test_garbled_multiplier_fails.
+   * - K7
+     - doc/ci_time.md gave figures of an earlier commit, and doc/template.md
+       gave the whole gds step as the time of fa_cvsl_1 alone.
+     - Both notes take their figures from one named clean-clone run.
+     - doc/ci_time.md names its run. No test covers a note.
+   * - K8
+     - Also found. This machine sets PDK=sky130A, and the kit's xschemrc
+       builds its library and model paths from PDK, so xschem sourced
+       another kit's paths and reported an error on every netlist.
+     - netlist.sh runs xschem with PDK=ihp-sg13g2.
+     - The netlists came out byte for byte the same with and without the
+       setting. No test sets another PDK.
+   * - K9
+     - Also found. ``make -j`` failed at random in the gds step, because the
+       kit's PyCell library writes and deletes fixed file names in the
+       temporary directory while it loads.
+     - Each generator loads the library with a temporary directory of its
+       own.
+     - Four generators run at once built all four cells. No test runs the
+       build in parallel.
+

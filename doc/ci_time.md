@@ -1,15 +1,15 @@
 # CI time per step
 
-The table was printed by `make report` (oscvsl.steptime) at the end of `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit dddc2f2 on 2026-12-20, on this 8-core machine held to two cores. Core-seconds are user plus system time of each step's processes. The whole run, with the venv install that is not booked, took 86 s of wall time.
+Every build step runs under `python -m oscvsl.steptime`, which books the user plus system time of the step's processes against the name of its run of make. `make test` ends with the report of its own run. The table below is that report from `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit c91ee70 on 2026-12-20, run 20261220T203722Z-16347, on this 8-core machine held to two cores and with an empty HOME. The whole CI run, with the apt and venv set-up that is not booked, took 118 s of wall time.
 
 | step | core-s | wall-s | core-s over two cores |
 |---|---|---|---|
-| netlists | 0 | 0 | 0 |
-| gds | 39 | 38 | 19 |
-| lef | 0 | 0 | 0 |
-| extract | 3 | 2 | 1 |
-| unit | 2 | 2 | 1 |
-| signoff | 46 | 27 | 23 |
-| total | 91 | 70 | 46 |
+| netlists | 1 | 1 | 0 |
+| gds | 43 | 43 | 21 |
+| lef | 1 | 0 | 0 |
+| extract | 3 | 2 | 2 |
+| unit | 28 | 28 | 14 |
+| signoff | 48 | 28 | 24 |
+| total | 123 | 102 | 62 |
 
-Against the plan's budget, netlists, GDS, LEF and extraction take 0.7 of their 4 core-minutes, and the unit tests and `signoff run` fit their rows. Nearly all of the GDS time is the router on fa_cvsl_1. Characterisation, benches and mul8 are not built yet, so their rows are not measured.
+Against the budget of the plan, the set-up and unit tests take 28 of their 120 core-seconds, netlists, GDS, LEF and extraction take 48 of 240, and `signoff run` takes 48 of 2,400. Of the gds step, 40 core-seconds are the generator of fa_cvsl_1 and nearly all of that is its router. Of the unit tests, about 20 core-seconds are the tap-distance test, which runs OpenROAD's tapcell and samples the tie distance on a fine grid. Characterisation, benches and the routed blocks are not built yet, so their rows are not measured.

@@ -13,6 +13,7 @@ Every oscvsl cell stands on one row template, held in oscvsl/template.py and che
 | NMOS | Activ from y = 0.33 up, at least 0.19 um from a side edge |
 | PMOS | Activ up to y = 3.03, at least 0.31 um from a side edge (NW.c) |
 | pins | Metal1, each covering a free track crossing with 0.08 um to spare |
+| layers | Activ, GatPoly, Cont, Metal1, Via1 and Metal2, with Metal2 only in lanes 0.29 um wide centred on the vertical tracks |
 
 ## Well edge
 
@@ -27,7 +28,27 @@ inv_1 (NMOS 0.5, PMOS 0.8) is drawn on the same edge.
 
 Cells are tapless. tap_1 is three sites wide. Its P+ tie (0.40 by 0.33 um) sits under a full-width pSD patch from y = 0.16 to 0.70, and its N+ tie (0.40 by 0.33 um) sits in a closed hole of the pSD band (0.56 by 0.46 um, pSD.l). The hole keeps every pSD edge of the tap away from the row boundary, where a flipped neighbour row could otherwise meet it corner to corner, and the patch stays 0.32 um from the mirrored patch of a tap in the row below.
 
-OpenROAD's tapcell places the first and last rows at pitch d and the middle rows at 2d, each staggered by d against its neighbours, and the project puts a tap_1 at each row end. A device u from its own row's tap sees the neighbour row's tap at d - u across and r up, so the farthest device lies (d² + r²) / 2d from a tie. With r = 1.91 um (from the highest NMOS to the mirrored substrate tie, the worse of the two wells) and the tap's own 1.44 um added, the template derives d = 36.96 um, whose worst case is 19.97 um against the 20 um of LU.a and LU.b.
+OpenROAD's tapcell (26Q2, as installed here) rounds its pitch down to whole tap widths. The first and last rows get a tap every 1.44 × floor(d / 1.44) um and the rows between every 1.44 × floor(2d / 1.44) um. In those rows an R0 row starts at half that pitch, rounded down to a site, and an MX row at the whole pitch, so the tie columns of two neighbouring rows alternate. tap_1 is also tapcell's endcap, so it stands at both ends of every row.
+
+A device between two tie columns lies u across from one tie and g - u from the next, where g is the widest gap between the facing edges of two tie columns of neighbouring rows. When the next tie stands in the neighbouring row, the farthest device is where both ties are equally far. The vertical offsets are taken from the highest NMOS (y = 1.58, pSD.j) and the lowest PMOS (y = 2.20, NW.c) that the well edge allows.
+
+| well | to the tie of its own row | to the tie of the row beside it |
+|---|---|---|
+| substrate | 0.92 um | 1.91 um (the row sharing VSS) |
+| NWell | 0.34 um | 1.65 um (the row sharing the NWell) |
+
+The template takes the largest site multiple d whose worst case stays within the 20 um of LU.a and LU.b, which is d = 39.84 um. Its pitches are 38.88 um and 79.20 um, the widest column step is 39.84 um, and the worst case is 19.78 um. At the next site up, 40.32 um, it would be 20.02 um.
+
+tests/test_taps.py checks this without the template's formula. It runs OpenROAD's tapcell on empty floorplans of seven and eight rows, 3.6 to 4.3 tap distances long, and places a cell at every free site of every row, both unflipped and flipped in x. Each diffusion is sampled on a 10 nm by 50 nm grid, and its distance to the nearest tie of its own well is measured. An NWell tie serves only the NWell that it stands in. The figures below, for the seven-row floorplan, were printed by `python tests/test_taps.py` on commit fd61c0c.
+
+| diffusion and well | d = 39.84 um | d = 40.32 um |
+|---|---|---|
+| template envelope, substrate | 19.77 um | 20.01 um |
+| template envelope, NWell | 19.75 um | 19.99 um |
+| fa_cvsl_1, substrate | 19.73 um | 19.97 um |
+| fa_cvsl_1, NWell | 19.73 um | 19.97 um |
+
+The envelope fails at the next site up, as the template predicts. fa_cvsl_1 alone would still pass there, because its NMOS stop at y = 0.83. The placed database and the routed GDS of a block are not checked yet. That test and the project's LU.a check come with the routed block.
 
 ## Layout generation
 
@@ -35,13 +56,13 @@ Each cell module lists its devices as strips of the kit's single-finger sg13_lv_
 
 fa_cvsl_1 uses two NMOS strips (the carry tree, then the sum tree) along the Euler paths with the least overlap of horizontal nets, and each cross-coupled PMOS pair sits above the two output columns it drives. The six inputs are Metal1 trunks on the tracks above the NMOS, with each gate's poly run up to its own trunk and contacted there. Six trunks overlap where the strips meet, there are five tracks, and the upper two are closed where the PMOS pairs stand. A and A_N are therefore each split into two trunks between the strips, and the router joins the pieces.
 
-The rest is wired by the router in oscvsl/layout.py: a maze router on a 0.085 by 0.07 um grid over Metal1 to Metal3 whose spacing, via and minimum-area rules come from the kit's rule values. Nets that come too close are ripped up and routed again with the shared places made dearer each round (negotiated congestion), until no two nets conflict. Pins that have no trunk are reached last, at the nearest free track crossing. The router is deterministic, and fa_cvsl_1 took 39 core-seconds in the CI run of doc/ci_time.md.
+The rest is wired by the router in oscvsl/layout.py: a maze router on a 0.085 by 0.07 um grid over Metal1 to Metal3 whose spacing, via and minimum-area rules come from the kit's rule values. Nets that come too close are ripped up and routed again with the shared places made dearer each round (negotiated congestion), until no two nets conflict. Pins that have no trunk are reached last, at the nearest free track crossing. The router is deterministic. In the run of doc/ci_time.md the generator of fa_cvsl_1 took 40 of the 43 core-seconds of the gds step.
 
-fa_cvsl_1 uses Metal2 and Metal3 inside the cell, and its LEF covers them with OBS, so a block router can pass over the cell only above Metal3. Whether mul8 routes with that is seen when it is placed and routed.
+fa_cvsl_1 as drawn uses Metal3, and Metal2 off the vertical tracks, which the template does not allow, because a block router could then pass over the cell only above Metal3. The template check finds both, and the cell stays a listed miss in signoff/pending until it is redrawn for the block router.
 
 ## Areas
 
-From `signoff run signoff/oscvsl.toml` on 2026-12-20 (figures CELL.area_um2 of report.json); the kit cells from the kit's LEF at 3.78 um height.
+From `signoff run signoff/oscvsl.toml` in the clean-clone run of doc/ci_time.md (commit c91ee70, figures CELL.area_um2 of report.json). The kit cells are taken from the kit's LEF at 3.78 um height.
 
 | cell | oscvsl | kit counterpart |
 |---|---|---|
