@@ -388,8 +388,9 @@ repair.
        eight rows. It compares the template's pitches and widest column step
        with the placed taps, and samples the template's diffusion envelope
        and a row of fa_cvsl_1 on a 10 nm grid against the ties of their own
-       wells. 39.84 um passes (19.77 um), 40.32 um fails (20.01 um), and the
-       derived worst case agrees with the sampled one within 5 nm. The
+       wells. In the run named in doc/template.md, 39.84 um passes
+       (19.77 um), 40.32 um fails (20.01 um), and the derived worst case
+       agrees with the sampled one within 5 nm. The
        placed database and the routed GDS of a block are not covered yet
        (signoff/pending, plan:check:lu_a).
    * - K2
