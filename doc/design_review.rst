@@ -400,9 +400,8 @@ repair.
        schematic's MOS devices. Only tap_1 and fill_1 may have none. A
        failed netlist is removed.
      - tests/test_schematic.py: test_noise_schematic_fails,
-       test_schematic_without_device_fails (with
+       test_device_presence_follows_cell_kind (with
        test_schematic_with_one_device_passes just inside),
-       test_physical_cell_with_device_fails,
        test_ports_differing_from_symbol_fail,
        test_devices_differing_from_schematic_fail, test_check_command.
    * - K3

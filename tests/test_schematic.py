@@ -174,12 +174,17 @@ def test_noise_schematic_fails(tmp_path, noise, symbol):
         count_devices(xschem_dir / "noise.sch")
 
 
-def test_schematic_without_device_fails(tmp_path):
-    xschem_dir = copy_cell(tmp_path, "tap_1", "empty_1")
-    result = run_netlist("empty_1", xschem_dir, tmp_path / "out")
+# a signal cell without devices, and a physical cell with them
+@pytest.mark.parametrize("source, name, message", [
+    ("tap_1", "empty_1", "no device"),
+    ("inv_1", "tap_1", "physical cell"),
+])
+def test_device_presence_follows_cell_kind(tmp_path, source, name, message):
+    xschem_dir = copy_cell(tmp_path, source, name)
+    result = run_netlist(name, xschem_dir, tmp_path / "out")
     assert result.returncode != 0
-    assert "no device" in result.stderr
-    assert not (tmp_path / "out" / "empty_1.spice").exists()
+    assert message in result.stderr
+    assert not (tmp_path / "out" / f"{name}.spice").exists()
 
 
 def test_schematic_with_one_device_passes(tmp_path):
@@ -190,14 +195,6 @@ def test_schematic_with_one_device_passes(tmp_path):
     result = run_netlist("half_1", xschem_dir, tmp_path / "out")
     assert result.returncode == 0, result.stderr
     assert netlist_devices(tmp_path / "out" / "half_1.spice", "half_1") == {NMOS: 1}
-
-
-def test_physical_cell_with_device_fails(tmp_path):
-    xschem_dir = copy_cell(tmp_path, "inv_1", "tap_1")
-    result = run_netlist("tap_1", xschem_dir, tmp_path / "out")
-    assert result.returncode != 0
-    assert "physical cell" in result.stderr
-    assert not (tmp_path / "out" / "tap_1.spice").exists()
 
 
 @pytest.mark.parametrize("ports", ["Y A VDD VSS", "A Y VDD", "A Y VDD VSS B"])

@@ -49,4 +49,4 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 
 ## Status
 
-The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction and the LEF and originality checks of `signoff run`. fa_cvsl_1 still draws Metal3 and off-track Metal2, which the project's template check finds, so it is redrawn for the block router next. Their Liberty and Verilog views come next. The row template, the choice of the well edge, the tap distance and the cell areas beside the kit's are in doc/template.md. In the `signoff run` recorded there (commit c91ee70), fa_cvsl_1 takes 35.48 um2 against 45.36 um2 for the kit-cell full adder, and misses the goal of 27 um2. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.
+The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction and the LEF and originality checks of `signoff run`. Their Liberty and Verilog views come next. fa_cvsl_1 still draws Metal3 and off-track Metal2, which the project's template check finds, and it is redrawn for the block router after that. The row template, the choice of the well edge, the tap distance and the cell areas beside the kit's are in doc/template.md. In the `signoff run` recorded there (commit c91ee70), fa_cvsl_1 takes 35.48 um2 against 45.36 um2 for the kit-cell full adder, and misses the goal of 27 um2. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.

@@ -12,4 +12,4 @@ Every build step runs under `python -m oscvsl.steptime`, which books the user pl
 | signoff | 48 | 28 | 24 |
 | total | 123 | 102 | 62 |
 
-Against the budget of the plan, the set-up and unit tests take 28 of their 120 core-seconds, netlists, GDS, LEF and extraction take 48 of 240, and `signoff run` takes 48 of 2,400. Of the gds step, 40 core-seconds are the generator of fa_cvsl_1 and nearly all of that is its router. Of the unit tests, about 20 core-seconds are the tap-distance test, which runs OpenROAD's tapcell and samples the tie distance on a fine grid. Characterisation, benches and the routed blocks are not built yet, so their rows are not measured.
+Against the budget of the plan, the set-up and unit tests take 28 of their 120 core-seconds, netlists, GDS, LEF and extraction take 48 of 240, and `signoff run` takes 48 of 2,400. Of the gds step, 40 core-seconds are the generator of fa_cvsl_1 and nearly all of that is its router. Most of the unit step is the tap-distance test, which runs OpenROAD's tapcell and samples the tie distance on a fine grid. Run alone with pytest on commit 99081d8, it took 22 s. Characterisation, benches and the routed blocks are not built yet, so their rows are not measured.

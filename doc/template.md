@@ -37,7 +37,7 @@ A device between two tie columns lies u across from one tie and g - u from the n
 | substrate | 0.92 um | 1.91 um (the row sharing VSS) |
 | NWell | 0.34 um | 1.65 um (the row sharing the NWell) |
 
-The template takes the largest site multiple d whose worst case stays within the 20 um of LU.a and LU.b, which is d = 39.84 um. Its pitches are 38.88 um and 79.20 um, the widest column step is 39.84 um, and the worst case is 19.78 um. At the next site up, 40.32 um, it would be 20.02 um.
+The template takes the largest site multiple d whose worst case stays within the 20 um of LU.a and LU.b, which is d = 39.84 um. As oscvsl/template.py computes them on commit fd61c0c, its pitches are 38.88 um and 79.20 um, the widest column step is 39.84 um, and the worst case is 19.78 um. At the next site up, 40.32 um, it would be 20.02 um.
 
 tests/test_taps.py checks this without the template's formula. It runs OpenROAD's tapcell on empty floorplans of seven and eight rows, 3.6 to 4.3 tap distances long, and places a cell at every free site of every row, both unflipped and flipped in x. Each diffusion is sampled on a 10 nm by 50 nm grid, and its distance to the nearest tie of its own well is measured. An NWell tie serves only the NWell that it stands in. The figures below, for the seven-row floorplan, were printed by `python tests/test_taps.py` on commit fd61c0c.
 
