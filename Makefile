@@ -8,13 +8,19 @@ export OSCVSL_RUN := $(shell date -u +%Y%m%dT%H%M%SZ-$$PPID)
 STEP := $(PYTHON) -m oscvsl.steptime
 LAYOUT_CODE := oscvsl/layout.py oscvsl/template.py
 
+CORNERS := tt ss
+LIBERTY := build/lib/oscvsl_tt_1p20V_25C.lib build/lib/oscvsl_ss_1p08V_125C.lib
+MODEL_CODE := oscvsl/characterise.py oscvsl/measure.py oscvsl/logic.py $(wildcard oscvsl/cells/*.py) \
+	signoff/oscvsl.limits.toml
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
+RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
 
-.PHONY: all views netlists gds lef extract unit signoff test report clean
+.PHONY: all views netlists gds lef extract models unit signoff test report clean
 .DELETE_ON_ERROR:
 
-all: views extract
+all: views extract models
 
 views: netlists gds lef
 
@@ -38,6 +44,27 @@ extract: build/extracted/.stamp
 
 build/extracted/.stamp: $(GDS) $(NETLISTS) signoff/oscvsl.toml
 	$(STEP) extract -- signoff extract signoff/oscvsl.toml
+	touch $@
+
+# CHARACTERISATION
+models: $(LIBERTY) build/verilog/.stamp
+
+build/char/tt/%.json: build/extracted/.stamp $(MODEL_CODE)
+	$(STEP) characterisation:tt:$* -- $(PYTHON) -m oscvsl.characterise $* tt
+
+# every other corner takes the typical max_capacitance
+build/char/ss/%.json: build/char/tt/%.json
+	$(STEP) characterisation:ss:$* -- $(PYTHON) -m oscvsl.characterise $* ss
+
+build/lib/oscvsl_tt_1p20V_25C.lib: $(CELLS:%=build/char/tt/%.json) oscvsl/liberty.py oscvsl/templates/liberty.lib.j2
+	$(STEP) liberty -- $(PYTHON) -m oscvsl.liberty tt
+
+build/lib/oscvsl_ss_1p08V_125C.lib: $(CELLS:%=build/char/ss/%.json) oscvsl/liberty.py oscvsl/templates/liberty.lib.j2
+	$(STEP) liberty -- $(PYTHON) -m oscvsl.liberty ss
+
+# specify delays come from the typical corner
+build/verilog/.stamp: build/lib/oscvsl_tt_1p20V_25C.lib oscvsl/verilog.py $(CELLS:%=xschem/%.sym)
+	$(STEP) verilog -- $(PYTHON) -m oscvsl.verilog $<
 	touch $@
 
 unit: all

@@ -7,6 +7,8 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 LOG = os.path.join("build", "steps.tsv")
 RUN = "OSCVSL_RUN"  # environment variable naming the run of make
 FIELDS = "run, step, core-s, wall-s, status"
@@ -49,6 +51,62 @@ def read(path, name):
     return runs[name]
 
 
+# CHARACTERISATION PROJECTION
+# the plan's twelve cells: inputs set independently, characterisation states, transistors
+PLANNED = {
+    "fa_cvsl_1": (3, 1, 22), "fa_lscvsl_1": (3, 2, 30), "fa_mirror_1": (3, 1, 28), "inv_1": (1, 1, 2),
+    "tap_1": (0, 1, 0), "fill_1": (0, 1, 0), "and2_cvsl_1": (2, 1, 6), "xor2_cvsl_1": (2, 1, 8),
+    "dr_1": (1, 1, 4), "buf_2": (1, 1, 4), "tiehi_1": (0, 1, 2), "tielo_1": (0, 1, 2),
+}
+CORNERS = ("tt", "ss")
+CHARACTERISATION = "characterisation"
+BUDGET_CORE_S = 24 * 60
+
+
+def weight(cell):
+    """Transient points of a cell, each moving input in every side state, times its transistors."""
+    inputs, states, transistors = PLANNED[cell]
+    return inputs * 2 ** max(inputs - 1, 0) * states * transistors
+
+
+def projection(steps):
+    """Core-seconds of characterisation for every planned cell at every corner, measured or projected.
+
+    A straight line through the measured cells' core-seconds a corner against their weight projects
+    the unbuilt cells; a cell with no transient costs what the dearest such measured cell did."""
+    measured = {}
+    for step, (core, _, _) in steps.items():
+        parts = step.split(":")
+        if parts[0] != CHARACTERISATION:
+            continue
+        if len(parts) != 3 or parts[1] not in CORNERS or parts[2] not in PLANNED:
+            raise ValueError(f"step {step}: expected {CHARACTERISATION}:CORNER:CELL of a planned cell")
+        measured.setdefault(parts[2], {})[parts[1]] = core
+    if not measured:
+        return []
+    for cell, corners in measured.items():
+        if set(corners) != set(CORNERS):
+            raise ValueError(f"{cell} is booked at {sorted(corners)}, not at every corner {list(CORNERS)}")
+    per_corner = {cell: sum(corners.values()) / len(CORNERS) for cell, corners in measured.items()}
+    fitted = [(weight(cell), core) for cell, core in per_corner.items() if weight(cell)]
+    fixed = {cell: core for cell, core in per_corner.items() if not weight(cell)}
+    if len({w for w, _ in fitted}) < 2 or not fixed:
+        raise ValueError("the projection needs two measured cells of unequal weight and one with no transient")
+    slope, intercept = np.polyfit([w for w, _ in fitted], [core for _, core in fitted], 1)
+    if slope <= 0:
+        raise ValueError(f"measured core-seconds do not grow with weight (slope {slope:.3g})")
+    fixed_cell = max(fixed, key=fixed.get)
+    rows = []
+    for cell in PLANNED:
+        if cell in measured:
+            rows.append((cell, sum(measured[cell].values()), "measured"))
+        elif weight(cell):
+            rows.append((cell, max(intercept + slope * weight(cell), 0.0) * len(CORNERS), "projected"))
+        else:
+            rows.append((cell, fixed[fixed_cell] * len(CORNERS), f"as {fixed_cell}"))
+    return rows
+
+
 def report(path, name):
     steps = read(path, name)
     lines = [f"run {name}", "", "| step | core-s | wall-s | core-s over two cores |", "|---|---|---|---|"]
@@ -58,6 +116,14 @@ def report(path, name):
     core = sum(v[0] for v in steps.values())
     wall = sum(v[1] for v in steps.values())
     lines.append(f"| total | {core:.0f} | {wall:.0f} | {core / 2:.0f} |")
+    rows = projection(steps)
+    if rows:
+        lines += ["", f"characterisation of the plan's {len(PLANNED)} cells at {', '.join(CORNERS)}", "",
+                  "| cell | core-s | source |", "|---|---|---|"]
+        lines += [f"| {cell} | {value:.0f} | {source} |" for cell, value, source in rows]
+        total = sum(value for _, value, _ in rows)
+        lines.append(f"| total | {total:.0f} | {total / 2 / 60:.1f} min on two cores, "
+                     f"budget {BUDGET_CORE_S / 2 / 60:.0f} min |")
     return "\n".join(lines)
 
 

@@ -121,3 +121,48 @@ def test_core_seconds_are_booked(tmp_path, monkeypatch):
     name, step, core, wall, status = (tmp_path / "build" / "steps.tsv").read_text().split()
     assert name == EARLY and step == "spin" and status == "0"
     assert 0.45 <= float(core) < 1.5
+
+
+def booked(rows):
+    return "".join(f"{EARLY}\t{step}\t{core}\t{core}\t0\n" for step, core in rows)
+
+
+CHARACTERISED = [("characterisation:tt:inv_1", 1.0), ("characterisation:ss:inv_1", 1.0),
+                 ("characterisation:tt:tap_1", 0.5), ("characterisation:ss:tap_1", 0.5),
+                 ("characterisation:tt:fa_cvsl_1", 264.0), ("characterisation:ss:fa_cvsl_1", 264.0)]
+
+
+def test_projection_fits_a_line_through_the_measured_cells(tmp_path):
+    log = tmp_path / "steps.tsv"
+    log.write_text(booked(CHARACTERISED))
+    rows = {cell: (value, source) for cell, value, source in steptime.projection(steptime.read(str(log), EARLY))}
+    assert len(rows) == 12
+    assert rows["fa_cvsl_1"] == (528.0, "measured")
+    # inv_1 (weight 2, 1 core-s a corner) and fa_cvsl_1 (weight 264, 264): 1.0076 a weight, less 1.015
+    slope = 263.0 / 262.0
+    assert rows["fa_mirror_1"] == (pytest.approx(2 * (1 - 2 * slope + slope * 336)), "projected")
+    assert rows["fa_lscvsl_1"][0] == pytest.approx(2 * (1 - 2 * slope + slope * 720))
+    assert rows["tiehi_1"] == (pytest.approx(1.0), "as tap_1")
+    assert "| total |" in steptime.report(str(log), EARLY).split("characterisation of")[1]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_cells_without_transients_take_the_dearest_in_either_order(tmp_path, order):
+    fill = [("characterisation:tt:fill_1", 3.0), ("characterisation:ss:fill_1", 3.0)]
+    rows = [CHARACTERISED, fill]
+    log = tmp_path / "steps.tsv"
+    log.write_text(booked(rows[order[0]] + rows[order[1]]))
+    found = {cell: (value, source) for cell, value, source in steptime.projection(steptime.read(str(log), EARLY))}
+    assert found["tiehi_1"] == (6.0, "as fill_1")
+
+
+@pytest.mark.parametrize("rows", [CHARACTERISED[:-1], [("characterisation:ff:inv_1", 1.0)] + CHARACTERISED,
+                                  [("characterisation:tt:nand9_1", 1.0)] + CHARACTERISED,
+                                  [("characterisation:tt", 1.0)] + CHARACTERISED, CHARACTERISED[2:],
+                                  CHARACTERISED[:4],
+                                  [(step, 500.0 if "inv_1" in step else core) for step, core in CHARACTERISED]])
+def test_projection_on_incomplete_unknown_or_shrinking_steps_fails(tmp_path, rows):
+    log = tmp_path / "steps.tsv"
+    log.write_text(booked(rows))
+    with pytest.raises(ValueError):
+        steptime.projection(steptime.read(str(log), EARLY))

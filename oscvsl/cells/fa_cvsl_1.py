@@ -10,6 +10,15 @@ and each PMOS pair sits above the two output columns it drives.
 
 from oscvsl.layout import CellPlan, Device, Pin, Strip
 
+# each output in the rails that its own tree reads
+FUNCTIONS = {
+    "S": "A^B^C",
+    "S_N": "A_N^B_N^C_N",
+    "CO": "(A&B)|(A&C)|(B&C)",
+    "CO_N": "(A_N&B_N)|(A_N&C_N)|(B_N&C_N)",
+}
+PAIRS = {"A": "A_N", "B": "B_N", "C": "C_N"}
+
 W_N = 0.5
 W_P = 0.3
 

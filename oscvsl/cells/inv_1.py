@@ -5,6 +5,8 @@ NMOS 0.5/0.13 and PMOS 0.8/0.13 on one poly line.
 
 from oscvsl.layout import CellPlan, Device, Pin, Strip
 
+FUNCTIONS = {"Y": "!A"}
+
 PLAN = CellPlan(
     name="inv_1",
     strips=[

@@ -10,10 +10,10 @@ Two commands are used from the root of the tree:
 
 | command | what it does |
 |---|---|
-| `make` | builds the library's views: netlists, GDS, LEF and extracted netlists |
+| `make` | builds the library's views: netlists, GDS, LEF, extracted netlists, Liberty at tt and ss, and Verilog models |
 | `make test` | runs the unit tests and `signoff run signoff/oscvsl.toml` |
 
-Generated views go to build/, which git ignores. The LEF views are committed in lef/.
+Generated views go to build/, which git ignores. The LEF, Liberty and Verilog views are committed in lef/, lib/ and verilog/, and sign-off holds each to the one just rebuilt.
 
 ## Tools
 
@@ -21,7 +21,8 @@ The project needs the following tools:
 
 - Python 3.11 with the packages in requirements.txt, which include KLayout's Python module
 - xschem, for the schematics and their netlists
-- ngspice 45
+- ngspice 45, for the characteriser
+- Icarus Verilog (iverilog and vvp), for the test of the Verilog models
 - Magic and netgen, as signoff uses them
 - OpenROAD, whose tapcell the tap-distance test runs
 - `signoff`, the sign-off command
@@ -44,9 +45,11 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 | xschem/ | schematics and symbols of the cells |
 | signoff/ | sign-off configuration, limits and the list of open items (pending) |
 | lef/ | LEF views of the cells |
+| lib/ | Liberty, one file a corner |
+| verilog/ | Verilog models with specify blocks |
 | doc/ | engineering notes and the table of the plan review |
 | tests/ | unit tests, test cases and the deliberate faults that signoff applies |
 
 ## Status
 
-The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction and the LEF and originality checks of `signoff run`. Their Liberty and Verilog views come next. fa_cvsl_1 still draws Metal3 and off-track Metal2, which the project's template check finds, and it is redrawn for the block router after that. The row template, the choice of the well edge, the tap distance and the cell areas beside the kit's are in doc/template.md. In the `signoff run` recorded there (commit c91ee70), fa_cvsl_1 takes 35.48 um2 against 45.36 um2 for the kit-cell full adder, and misses the goal of 27 um2. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.
+The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 still draws Metal3 and off-track Metal2, which the project's template check finds, and it is redrawn for the block router after that. The row template, the choice of the well edge, the tap distance and the cell areas beside the kit's are in doc/template.md. In the `signoff run` recorded there (commit c91ee70), fa_cvsl_1 takes 35.48 um2 against 45.36 um2 for the kit-cell full adder, and misses the goal of 27 um2. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.

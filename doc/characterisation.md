@@ -1,0 +1,56 @@
+# Characterisation, Liberty and Verilog
+
+The Liberty and Verilog views of the cells come from simulation of the netlists that `signoff extract` writes into build/extracted, which are the netlists that signoff's own models checks simulate. `make` characterises every cell at each locked corner (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C), writes one Liberty file a corner into build/lib and the Verilog models into build/verilog. The committed copies in lib/ and verilog/ are held to the rebuilt ones by `[[rebuilt]]`.
+
+## Simulation
+
+oscvsl/characterise.py runs ngspice 45 with the corner's section of the kit's cornerMOSlv.lib and the PSP103 OSDI model. Every ngspice process has its own folder under build/char/CORNER/CELL and one thread. For each input that can move on its own (a single-rail input, or the true rail of a pair with its complement moving the other way), one process covers every side state of the other inputs, all 49 points of the grid, both edges and all outputs. The options are `klu method=gear reltol=1e-3 trtol=1`.
+
+Each edge is its own transient from the operating point. In a first version the fall edge followed the rise edge in one transient, and at ss the inner nodes of the CVSL trees still held the charge of the first edge. The fall delays came out 7 % shorter than from the operating point, which is also where a multiplier that has sat idle starts.
+
+| item | value |
+|---|---|
+| slew index | the kit's, 18.6 ps to 2.5074 ns, 20 to 80 % of the full swing, driven as straight ramps |
+| load index | 1 fF, then 0.078, 0.13, 0.216, 0.36, 0.6 and 1.0 of max_capacitance, as the kit's index |
+| delay | 50 % of the input rail that names the arc to 50 % of the output |
+| side states | every legal state that the arc's `when` allows, the slowest kept at each grid point |
+| window | 1.5 ramps plus 4 worst output transitions at that load plus 0.2 ns; every output must start at its level and end within 2 % of VDD from its rail, or the run fails |
+| pin capacitance | charge that the input's source delivers over the window, over VDD; the mean over the grid, with its range |
+| internal energy | supply energy over the window, less the static power over the window and C VDD^2 for each output that rises |
+| leakage_power | power from the supply and the input drivers at the operating point of every legal input state; cell_leakage_power is the mean |
+
+max_capacitance is the load at which the worst output transition at the fastest slew reaches the top of the slew index, 2.5074 ns, so that no output drives a slew beyond the tables. It is found at tt on loads of 2 fF to 2.048 pF, four times apart, run two at a time until the limit is passed, interpolated linearly and rounded down to 1 fF. The other corners take the typical value, as the kit's libraries do, and run only their least and greatest load to size their windows.
+
+An input edge of fa_cvsl_1 switches up to four outputs and always moves both rails of its pair. Its internal energy is therefore shared equally among the outputs that switch and between the two rails, so that a power analysis that adds every arc whose pin toggled counts each event once.
+
+## Dual-rail pins in Liberty
+
+Every rail is a pin of its own, and every arc has a timing group of its own, one for each timing sense.
+
+- Functions are written in the rails that each output's own tree reads: S = A^B^C and CO = (A&B)|(A&C)|(B&C) in the true rails, S_N = A_N^B_N^C_N and CO_N = (A_N&B_N)|(A_N&C_N)|(B_N&C_N) in the complement rails. Under the legal states these are the same functions.
+- An arc from a complement rail is timed from the same transient as the arc from its true rail, with the delay taken from the complement rail's own 50 % point.
+- `when` names the true rails of the other pairs only, for example `(!B&C) | (B&!C)` for the arcs from A to CO. The side states are the legal states that satisfy it. sdf_cond carries the same condition in Verilog form.
+- The signoff configuration states the legal states as `(A ^ A_N) & (B ^ B_N) & (C ^ C_N)`.
+
+This form was settled with `signoff run --only liberty,logic,arcs`. In the whole `signoff run` of the clean-clone CI run named in doc/ci_time.md, liberty (whose items include OpenSTA and Yosys reading both files) passed 42 of 42 items, logic 21 of 21 and arcs 633 of 633, at tt and ss.
+
+## Verilog
+
+oscvsl/verilog.py reads the tt Liberty file back with liberty-parser and writes one module a cell, without supply ports, as the kit's models are. Each output is a continuous assignment of its Liberty function, and each timing group becomes one module path with its polarity and its condition, for example `if ((B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)) (A +=> CO) = (rise, fall);`. The rise and fall delays are the cell_rise and cell_fall entries at the second slew (96.6 ps) and the second load of the typical tables.
+
+## Results
+
+From the Liberty files of the same run, which equal the committed ones:
+
+| cell | corner | max_capacitance | input capacitance | worst delay at 96.6 ps and the second load | leakage, least to greatest state |
+|---|---|---|---|---|---|
+| inv_1 | tt | 443 fF | 2.44 fF | 185 ps (A to Y) | 24 to 56 pW |
+| inv_1 | ss | 443 fF | 2.35 fF | 269 ps | 78 to 339 pW |
+| fa_cvsl_1 | tt | 42 fF | 4.1 to 6.8 fF | 1.37 ns (C to S) | 190 to 211 pW |
+| fa_cvsl_1 | ss | 42 fF | 4.0 to 6.7 fF | 4.54 ns (C to S_N) | 709 to 764 pW |
+
+fa_cvsl_1 at its first sizes is slow from its C inputs, which sit at the foot of both trees, and at ss its worst output transition is 5.9 ns even into 1 fF. That is more than twice the top of the slew index, so a timer extrapolates the tables of whatever it drives. The sizing study that comes next is listed in signoff/pending until it is done.
+
+## Cost
+
+The step-time report books each cell and corner as its own step and projects the plan's twelve cells from the four built ones. A straight line through the measured core-seconds of inv_1 and fa_cvsl_1 against their transient points times transistors gives the unbuilt cells, with fa_lscvsl_1 at twice its points for its two reference states. doc/ci_time.md holds the report of the clean-clone CI run.
