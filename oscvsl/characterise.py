@@ -31,10 +31,10 @@ SIZING_GUESS = (2.0, 50.0)         # transition guess for the sizing windows: ns
 # TRANSIENT
 START_NS = 0.1
 MARGIN_NS = 0.2
-SETTLE_TRANSITIONS = 4      # 20-80 % transitions after the ramp before the next edge
+SETTLE_TRANSITIONS = 3      # worst 20-80 % transitions after the ramp to the end of the window
 SETTLED = 0.02              # share of VDD from the rail at the end of an edge's window
 STEP_SHARE = 5              # steps at least across the slower of input ramp and output transition
-STEP_LIMITS_NS = (0.001, 1.0)
+STEP_LIMITS_NS = (0.001, 10.0)
 OPTIONS = "klu method=gear reltol=1e-3 trtol=1 chgtol=1e-16"   # local-error control tighter than the default 7
 
 
@@ -284,29 +284,35 @@ def worst_transition(results):
 
 
 def worst_transitions(logic, ports, corner_, netlist, work, jobs, loads):
-    """Worst output transition in ns at each load, at the fastest slew."""
+    """Worst output transition in ns of each moving input at each load, at the fastest slew."""
     grid = [(0, j, SLEWS_NS[0], load, SIZING_GUESS[0] + SIZING_GUESS[1] * load)
             for j, load in enumerate(loads)]
     worst = {}
     with ThreadPoolExecutor(jobs) as pool:
-        runs = [pool.submit(run_group, logic, ports, corner_, netlist, Path(work) / "sizing", pin, grid,
-                            f"sizing {corner_['name']}") for pin in logic.free_inputs]
-        for run in runs:
-            for j, value in worst_transition(run.result()).items():
-                worst[j] = max(worst.get(j, 0.0), value * 1e9)
-    return [worst[j] for j in range(len(loads))]
+        runs = {pin: pool.submit(run_group, logic, ports, corner_, netlist, Path(work) / "sizing", pin, grid,
+                                 f"sizing {corner_['name']}") for pin in logic.free_inputs}
+        for pin, run in runs.items():
+            found = worst_transition(run.result())
+            worst[pin] = [found[j] * 1e9 for j in range(len(loads))]
+    return worst
 
 
 def transition_curve(logic, ports, corner_, netlist, work, jobs, stages=SIZING_LOADS_PF):
-    """Loads and the running maximum of their worst transitions, stage by stage until one reaches
-    MAX_TRANSITION_NS, so that a weak cell is not run into the largest loads."""
-    loads, worst = [], []
+    """Loads and, for each moving input, the running maximum of its worst transitions, stage by stage
+    until one reaches MAX_TRANSITION_NS, so that a weak cell is not run into the largest loads."""
+    loads, worst = [], {}
     for stage in stages:
         loads += list(stage)
-        worst += worst_transitions(logic, ports, corner_, netlist, work, jobs, stage)
-        if max(worst) >= MAX_TRANSITION_NS:
+        for pin, values in worst_transitions(logic, ports, corner_, netlist, work, jobs, stage).items():
+            worst.setdefault(pin, []).extend(values)
+        if max(max(values) for values in worst.values()) >= MAX_TRANSITION_NS:
             break
-    return loads, np.maximum.accumulate(worst).tolist()
+    return loads, {pin: np.maximum.accumulate(values).tolist() for pin, values in worst.items()}
+
+
+def cell_curve(curves):
+    """The worst of the moving inputs' curves, load by load."""
+    return np.max(np.array(list(curves.values())), axis=0).tolist()
 
 
 def transition_at(loads, curve, load_pf):
@@ -488,24 +494,27 @@ def characterise(cell, corner_name, extracted=ROOT / "build" / "extracted", work
 
     # the typical corner finds max_capacitance; the others only need their windows up to it
     if corner_name == "tt":
-        sizing_loads, curve = transition_curve(logic, ports, corner_, netlist, work, jobs)
-        largest = max_capacitance(sizing_loads, curve)
+        sizing_loads, curves = transition_curve(logic, ports, corner_, netlist, work, jobs)
+        largest = max_capacitance(sizing_loads, cell_curve(curves))
     else:
         largest = typical_max_capacitance(typical, cell)
-        sizing_loads, curve = transition_curve(logic, ports, corner_, netlist, work, jobs,
-                                               [(LEAST_LOAD_PF, largest)])
+        sizing_loads, curves = transition_curve(logic, ports, corner_, netlist, work, jobs,
+                                                [(LEAST_LOAD_PF, largest)])
     loads = loads_pf(largest)
-    grid = [(i, j, slew, load, transition_at(sizing_loads, curve, load)) for i, slew in enumerate(SLEWS_NS)
-            for j, load in enumerate(loads)]
+
+    # each moving input's windows follow its own transitions
+    def grid(pin):
+        return [(i, j, slew, load, transition_at(sizing_loads, curves[pin], load))
+                for i, slew in enumerate(SLEWS_NS) for j, load in enumerate(loads)]
 
     with ThreadPoolExecutor(jobs) as pool:
-        runs = {pin: pool.submit(run_group, logic, ports, corner_, netlist, work, pin, grid, corner_name)
+        runs = {pin: pool.submit(run_group, logic, ports, corner_, netlist, work, pin, grid(pin), corner_name)
                 for pin in logic.free_inputs}
         results = {pin: run.result() for pin, run in runs.items()}
     record.update({
         "inputs": logic.inputs, "outputs": logic.outputs, "functions": logic.functions,
         "slews": list(SLEWS_NS), "loads": loads, "max_capacitance": largest,
-        "sizing": {"loads": list(sizing_loads), "worst_transition": curve},
+        "sizing": {"loads": list(sizing_loads), "worst_transition": curves},
         "pins": capacitances(logic, results, corner_["vdd"]),
         "arcs": tables(logic, results, SLEWS_NS, loads),
         "internal_power": energies(logic, results, SLEWS_NS, loads),

@@ -121,12 +121,18 @@ def test_sizing_stops_at_the_first_stage_that_reaches_the_limit(monkeypatch, lim
 
     def fake(logic, ports, corner, netlist, work, jobs, loads):
         stages.append(loads)
-        return [ch.MAX_TRANSITION_NS * load / limit_at for load in loads]
+        return {"A": [ch.MAX_TRANSITION_NS * load / limit_at for load in loads], "B": [0.0 for _ in loads]}
 
     monkeypatch.setattr(ch, "worst_transitions", fake)
-    loads, curve = ch.transition_curve(None, None, None, None, None, 1)
+    loads, curves = ch.transition_curve(None, None, None, None, None, 1)
     assert len(stages) == runs and loads == LOADS[:2 * runs]
-    assert curve == sorted(curve)
+    assert curves["A"] == sorted(curves["A"]) and ch.cell_curve(curves) == curves["A"]
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_cell_curve_takes_the_worst_input_at_each_load_in_either_order(order):
+    curves = {"A": [1.0, 5.0, 2.0], "B": [3.0, 4.0, 6.0]}
+    assert ch.cell_curve({pin: curves[pin] for pin in order}) == [3.0, 5.0, 6.0]
 
 
 def test_loads_must_rise():

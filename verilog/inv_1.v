@@ -7,7 +7,7 @@ module inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A -=> Y) = (0.1852, 0.1682);
+    (A -=> Y) = (0.1853, 0.1682);
   endspecify
 endmodule
 `endcelldefine
