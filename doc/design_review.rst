@@ -95,10 +95,13 @@ Findings of the first review
        and all outputs. The load axis ends at the cell's real
        max_capacitance. The build records the core-seconds of every step, and
        rows were added for the fault phase and the output-region bench.
-     - Not built yet. The build's report of core-seconds per step comes
-       with the characteriser. The whole ``make test`` under
-       ``taskset -c 0,1`` must end within 60 minutes, and it is run at the end
-       of each piece of work.
+     - The characteriser runs one ngspice process per moving input, with
+       every side state, grid point, edge and output, and max_capacitance
+       ends the load axis. In the clean-clone CI run of ce71942 under
+       ``taskset -c 0,1`` the whole ``make test`` took 480 core-s, 240 s on
+       two cores. Its report projects the characterisation of the twelve
+       cells at 12.4 min on two cores against a row of 12, a miss that stands
+       in signoff/pending (plan:budget:characterisation).
    * - R6
      - An output's ``levels`` bound the high level from below only, so used
        as the swing limit they fail a healthy reduced-swing cell and pass one

@@ -6,7 +6,7 @@ The Liberty and Verilog views of the cells come from simulation of the netlists 
 
 oscvsl/characterise.py runs ngspice 45 with the corner's section of the kit's cornerMOSlv.lib and the PSP103 OSDI model. Every ngspice process has its own folder under build/char/CORNER/CELL and one thread. For each input that can move on its own (a single-rail input, or the true rail of a pair with its complement moving the other way), one process covers every side state of the other inputs, all 49 points of the grid, both edges and all outputs. The options are `klu method=gear reltol=1e-3 trtol=1`.
 
-Each edge is its own transient from the operating point. In a first version the fall edge followed the rise edge in one transient, and at ss the inner nodes of the CVSL trees still held the charge of the first edge. The fall delays came out 7 % shorter than from the operating point, which is also where a multiplier that has sat idle starts.
+Each edge is its own transient from the operating point. In a first version the fall edge followed the rise edge in one transient, and at ss the inner nodes of the CVSL trees still held the charge of the first edge. In `signoff run --only liberty,logic,arcs` on that version, three fall delays of fa_cvsl_1 at ss were 7 % shorter than signoff's from the operating point, which is also where a multiplier that has sat idle starts.
 
 | item | value |
 |---|---|
@@ -14,12 +14,12 @@ Each edge is its own transient from the operating point. In a first version the 
 | load index | 1 fF, then 0.078, 0.13, 0.216, 0.36, 0.6 and 1.0 of max_capacitance, as the kit's index |
 | delay | 50 % of the input rail that names the arc to 50 % of the output |
 | side states | every legal state that the arc's `when` allows, the slowest kept at each grid point |
-| window | 1.5 ramps plus 4 worst output transitions at that load plus 0.2 ns; every output must start at its level and end within 2 % of VDD from its rail, or the run fails |
+| window | 1.5 ramps, plus 3 times the moving input's worst output transition at that load in its sizing runs, plus 0.2 ns; every output must start at its level and end within 2 % of VDD from its rail, or the run fails |
 | pin capacitance | charge that the input's source delivers over the window, over VDD; the mean over the grid, with its range |
 | internal energy | supply energy over the window, less the static power over the window and C VDD^2 for each output that rises |
 | leakage_power | power from the supply and the input drivers at the operating point of every legal input state; cell_leakage_power is the mean |
 
-max_capacitance is the load at which the worst output transition at the fastest slew reaches the top of the slew index, 2.5074 ns, so that no output drives a slew beyond the tables. It is found at tt on loads of 2 fF to 2.048 pF, four times apart, run two at a time until the limit is passed, interpolated linearly and rounded down to 1 fF. The other corners take the typical value, as the kit's libraries do, and run only their least and greatest load to size their windows.
+max_capacitance is the load at which the worst output transition at the fastest slew reaches the top of the slew index, 2.5074 ns, so that at tt no output drives a slew beyond the tables. It is found at tt on loads of 2 fF to 2.048 pF, four times apart, run two at a time until the limit is passed, interpolated linearly and rounded down to 1 fF. The other corners take the typical value, as the kit's libraries do for sg13g2_inv_1, and run only their least and greatest load to size their windows.
 
 An input edge of fa_cvsl_1 switches up to four outputs and always moves both rails of its pair. Its internal energy is therefore shared equally among the outputs that switch and between the two rails, so that a power analysis that adds every arc whose pin toggled counts each event once.
 
@@ -27,7 +27,7 @@ An input edge of fa_cvsl_1 switches up to four outputs and always moves both rai
 
 Every rail is a pin of its own, and every arc has a timing group of its own, one for each timing sense.
 
-- Functions are written in the rails that each output's own tree reads: S = A^B^C and CO = (A&B)|(A&C)|(B&C) in the true rails, S_N = A_N^B_N^C_N and CO_N = (A_N&B_N)|(A_N&C_N)|(B_N&C_N) in the complement rails. Under the legal states these are the same functions.
+- Functions are written in the rails that each output's own tree reads: S = A^B^C and CO = (A&B)|(A&C)|(B&C) in the true rails, S_N = A_N^B_N^C_N and CO_N = (A_N&B_N)|(A_N&C_N)|(B_N&C_N) in the complement rails. Under the legal states S_N and CO_N are the complements of S and CO.
 - An arc from a complement rail is timed from the same transient as the arc from its true rail, with the delay taken from the complement rail's own 50 % point.
 - `when` names the true rails of the other pairs only, for example `(!B&C) | (B&!C)` for the arcs from A to CO. The side states are the legal states that satisfy it. sdf_cond carries the same condition in Verilog form.
 - The signoff configuration states the legal states as `(A ^ A_N) & (B ^ B_N) & (C ^ C_N)`.
@@ -53,4 +53,4 @@ fa_cvsl_1 at its first sizes is slow from its C inputs, which sit at the foot of
 
 ## Cost
 
-The step-time report books each cell and corner as its own step and projects the plan's twelve cells from the four built ones. A straight line through the measured core-seconds of inv_1 and fa_cvsl_1 against their transient points times transistors gives the unbuilt cells, with fa_lscvsl_1 at twice its points for its two reference states. doc/ci_time.md holds the report of the clean-clone CI run.
+The step-time report books each cell and corner as its own step. In the clean-clone CI run of commit ce71942 (doc/ci_time.md), held to two cores, fa_cvsl_1 took 122 core-s at tt and 160 at ss, and the three other cells 3 core-s together. In ngspice's own count on the deck of input A at ss, each transient of fa_cvsl_1 took about 590 Newton iterations of its 22 PSP devices, a seventh of them in the operating point. Neither a longer time step in the idle tail nor windows cut to 0.4 of their length saved more than 5 % of them. The report projects the plan's twelve cells at 12.4 minutes on two cores, 3 % over the row of the budget, and signoff/pending carries that miss.
