@@ -8,14 +8,12 @@ export OSCVSL_RUN := $(shell date -u +%Y%m%dT%H%M%SZ-$$PPID)
 STEP := $(PYTHON) -m oscvsl.steptime
 LAYOUT_CODE := oscvsl/layout.py oscvsl/template.py
 
-CORNERS := tt ss
 LIBERTY := build/lib/oscvsl_tt_1p20V_25C.lib build/lib/oscvsl_ss_1p08V_125C.lib
 MODEL_CODE := oscvsl/characterise.py oscvsl/measure.py oscvsl/logic.py $(wildcard oscvsl/cells/*.py) \
 	signoff/oscvsl.limits.toml
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
-RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
 
 .PHONY: all views netlists gds lef extract models unit signoff test report clean
 .DELETE_ON_ERROR:

@@ -68,7 +68,7 @@ def kit_paths():
 
 # NETLIST
 def read_netlist(path, cell, ports):
-    """The extracted subcircuit, checked for the cell's ports and at least one device or none for no logic."""
+    """The extracted netlist, checked for a subcircuit of the cell with the symbol's ports."""
     path = Path(path)
     if not path.exists():
         raise CharacteriseError(f"{path}: extracted netlist is missing; run `make extract`")
@@ -119,13 +119,10 @@ def run_ngspice(folder, deck_lines, expect):
     return folder
 
 
-def source_lines(logic, vdd, moving=None, state=None):
+def source_lines(logic, vdd, moving=()):
+    """Supplies, and a source at 0 V for every input that does not move; alter sets the state."""
     lines = [f"VDD VDD 0 {vdd:g}", "VSS VSS 0 0"]
-    for pin in logic.inputs:
-        if moving and pin in moving:
-            continue
-        level = vdd if state and state.get(pin) else 0
-        lines.append(f"V{pin} {pin} 0 {level:g}")
+    lines += [f"V{pin} {pin} 0 0" for pin in logic.inputs if pin not in moving]
     return lines
 
 
@@ -250,7 +247,7 @@ def side_key(state, sides):
     return "".join("1" if state[pin] else "0" for pin in sides)
 
 
-def run_group(logic, ports, corner_, netlist, work, pin, grid, jobs_label):
+def run_group(logic, ports, corner_, netlist, work, pin, grid, label):
     """Runs and measures every point of one moving input; returns {(state key, i, j): edges}."""
     vdd = corner_["vdd"]
     partner = logic.complements.get(pin)
@@ -262,7 +259,7 @@ def run_group(logic, ports, corner_, netlist, work, pin, grid, jobs_label):
         for i, j, slew, load, transition in grid:
             points.append((f"s{key}_{i}_{j}", state, slew, load, transition))
     folder = Path(work) / f"{pin}"
-    deck = edge_deck(logic, ports, corner_, netlist, pin, points, f"{logic.name} {pin} {jobs_label}")
+    deck = edge_deck(logic, ports, corner_, netlist, pin, points, f"{logic.name} {pin} {label}")
     run_ngspice(folder, deck, [f"{name}_{edge}.raw" for name, *_ in points for edge, _ in EDGES])
     results = {}
     for name, state, slew, load, transition in points:
@@ -391,8 +388,11 @@ def energies(logic, results, slews, loads):
                         direction = "rise" if switched["rising"] else "fall"
                         sums[direction][i, j] += edge["internal"] / len(edge["outputs"]) / len(rails)
                         counts[direction][i, j] += 1
-                if counts["rise"].min() == 0 or counts["fall"].min() == 0:
+                if not counts["rise"].any() and not counts["fall"].any():
                     continue
+                if counts["rise"].min() == 0 or counts["fall"].min() == 0:
+                    raise CharacteriseError(f"{logic.name}: {output} switches from {rail} at some grid "
+                                            f"points and not at others")
                 power.setdefault(output, {})[rail] = {
                     f"{direction}_power": (sums[direction] / counts[direction] * 1e12).tolist()
                     for direction in ("rise", "fall")}

@@ -51,9 +51,12 @@ def load(results, corner, cells):
         if record.get("cell") != cell or record.get("corner", {}).get("name") != corner:
             raise LibertyError(f"{path}: holds {record.get('cell')} at {record.get('corner')}, not {cell} at {corner}")
         if "arcs" in record:
-            if list(record["slews"]) != list(SLEWS_NS):
-                raise LibertyError(f"{path}: slew index differs from the kit's")
-            values = [state["value"] for state in record["leakage"]]
+            try:
+                if list(record["slews"]) != list(SLEWS_NS):
+                    raise LibertyError(f"{path}: slew index differs from the kit's")
+                values = [float(state["value"]) for state in record["leakage"]]
+            except (KeyError, TypeError, ValueError) as error:
+                raise LibertyError(f"{path}: cannot read {error}") from None
             if not values:
                 raise LibertyError(f"{path}: no leakage states")
             record["cell_leakage"] = sum(values) / len(values)
@@ -66,8 +69,12 @@ def render(records, corner):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = environment.get_template(TEMPLATE)
-    return template.render(name=library_name(corner), corner=corner, cells=records, slews=SLEWS_NS,
-                           default_loads=DEFAULT_LOADS, fmt=fmt, row=row, sdf=sdf)
+    try:
+        return template.render(name=library_name(corner), corner=corner, cells=records, slews=SLEWS_NS,
+                               default_loads=DEFAULT_LOADS, fmt=fmt, row=row, sdf=sdf)
+    except (jinja2.UndefinedError, KeyError, TypeError, ValueError) as error:
+        raise LibertyError(f"results of {', '.join(r['cell'] for r in records)} at {corner['name']}: "
+                           f"{error}") from None
 
 
 def write(corner_name, results=ROOT / "build" / "char", out=ROOT / "build" / "lib", cells=CELLS):

@@ -328,3 +328,39 @@ def test_garbled_or_wrong_leakage_output_fails(tmp_path, monkeypatch, text):
     monkeypatch.setattr(ch, "run_ngspice", fake)
     with pytest.raises(ch.CharacteriseError):
         ch.leakage(logic, inv_ports(), ch.corner("tt"), netlist, tmp_path)
+
+
+# ENERGY BOOKKEEPING
+def edge(outputs, internal=1e-15):
+    return {"outputs": {name: {"rising": rising} for name, rising in outputs.items()}, "internal": internal,
+            "charges": {}}
+
+
+def test_event_energy_is_shared_among_outputs_and_rails():
+    logic = cell_logic("fa_cvsl_1")
+    runs = {("00", 0, 0): {"rise": edge({"S": True, "S_N": False}, 4e-15),
+                           "fall": edge({"S": False, "S_N": True}, 2e-15)}}
+    power = ch.energies(logic, {"A": runs}, [0.1], [0.001])
+    # 4 fJ over two outputs and two rails
+    assert power["S"]["A"]["rise_power"] == [[pytest.approx(1e-3)]]
+    assert power["S_N"]["A_N"]["fall_power"] == [[pytest.approx(1e-3)]]
+    assert power["S"]["A_N"]["fall_power"] == [[pytest.approx(0.5e-3)]]
+    assert "CO" not in power
+
+
+def test_output_that_switches_at_only_some_points_fails():
+    logic = cell_logic("inv_1")
+    runs = {("", 0, 0): {"rise": edge({"Y": False}), "fall": edge({"Y": True})},
+            ("", 0, 1): {"rise": edge({}), "fall": edge({"Y": True})}}
+    with pytest.raises(ch.CharacteriseError, match="some grid points"):
+        ch.energies(logic, {"A": runs}, [0.1], [0.001, 0.002])
+
+
+@pytest.mark.parametrize("drop", ["leakage", "pins", "max_capacitance"])
+def test_results_missing_a_section_fail(tmp_path, drop):
+    (tmp_path / "tt").mkdir()
+    record = json.loads(built(RESULTS / "tt" / "inv_1.json").read_text())
+    del record[drop]
+    (tmp_path / "tt" / "inv_1.json").write_text(json.dumps(record))
+    with pytest.raises(lib.LibertyError):
+        lib.render(lib.load(tmp_path, "tt", ["inv_1"]), ch.corner("tt"))
