@@ -97,10 +97,11 @@ Findings of the first review
        rows were added for the fault phase and the output-region bench.
      - The characteriser runs one ngspice process per moving input, with
        every side state, grid point, edge and output, and max_capacitance
-       ends the load axis. In the clean-clone CI run of ce71942 under
-       ``taskset -c 0,1`` the whole ``make test`` took 480 core-s, 240 s on
+       ends the load axis. In the clean-clone CI run of 82800cf under
+       ``taskset -c 0,1`` the whole ``make test`` took 430 core-s, 215 s on
        two cores. Its report projects the characterisation of the twelve
-       cells at 12.4 min on two cores against a row of 12, a miss that stands
+       cells at 10.9 min on two cores against a row of 12, and the runs of
+       two earlier commits at 12.4 and 13.1 min. That missing margin stands
        in signoff/pending (plan:budget:characterisation).
    * - R6
      - An output's ``levels`` bound the high level from below only, so used

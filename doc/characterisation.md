@@ -32,7 +32,7 @@ Every rail is a pin of its own, and every arc has a timing group of its own, one
 - `when` names the true rails of the other pairs only, for example `(!B&C) | (B&!C)` for the arcs from A to CO. The side states are the legal states that satisfy it. sdf_cond carries the same condition in Verilog form.
 - The signoff configuration states the legal states as `(A ^ A_N) & (B ^ B_N) & (C ^ C_N)`.
 
-This form was settled with `signoff run --only liberty,logic,arcs`. In the whole `signoff run` of the clean-clone CI run named in doc/ci_time.md, liberty (whose items include OpenSTA and Yosys reading both files) passed 42 of 42 items, logic 21 of 21 and arcs 633 of 633, at tt and ss.
+This form was settled with `signoff run --only liberty,logic,arcs`. In the whole `signoff run` of the clean-clone CI run of ce71942 (doc/ci_time.md), liberty (whose items include OpenSTA and Yosys reading both files) passed 42 of 42 items, logic 21 of 21 and arcs 633 of 633, at tt and ss.
 
 ## Verilog
 
@@ -40,7 +40,7 @@ oscvsl/verilog.py reads the tt Liberty file back with liberty-parser and writes 
 
 ## Results
 
-From the Liberty files of the same run, which equal the committed ones:
+From the Liberty files of the clean-clone CI run of ce71942, which equal the committed ones:
 
 | cell | corner | max_capacitance | input capacitance | worst delay at 96.6 ps and the second load | leakage, least to greatest state |
 |---|---|---|---|---|---|
@@ -53,4 +53,4 @@ fa_cvsl_1 at its first sizes is slow from its C inputs, which sit at the foot of
 
 ## Cost
 
-The step-time report books each cell and corner as its own step. In the clean-clone CI run of commit ce71942 (doc/ci_time.md), held to two cores, fa_cvsl_1 took 122 core-s at tt and 160 at ss, and the three other cells 3 core-s together. In ngspice's own count on the deck of input A at ss, each transient of fa_cvsl_1 took about 590 Newton iterations of its 22 PSP devices, a seventh of them in the operating point. Neither a longer time step in the idle tail nor windows cut to 0.4 of their length saved more than 5 % of them. The report projects the plan's twelve cells at 12.4 minutes on two cores, 3 % over the row of the budget, and signoff/pending carries that miss.
+The step-time report books each cell and corner as its own step. In the clean-clone CI run of commit 82800cf (doc/ci_time.md), held to two cores, fa_cvsl_1 took 133 core-s at tt and 115 at ss, and the three other cells 4 core-s together. In ngspice's own count on the deck of input A at ss, each transient of fa_cvsl_1 took about 590 Newton iterations of its 22 PSP devices, a seventh of them in the operating point. Neither a longer time step in the idle tail nor windows cut to 0.4 of their length saved more than 5 % of them. The report projects the plan's twelve cells at 10.9 minutes on two cores against a row of 12, and earlier runs of nearly the same code at up to 13.1, so signoff/pending carries the missing margin.
