@@ -110,10 +110,10 @@ class CellLogic:
     pairs: dict = field(default_factory=dict)   # true rail: complement rail
 
     def __post_init__(self):
-        self.trees = {output: parse(self.functions[output]) for output in self.outputs}
         missing = set(self.outputs) - set(self.functions)
         if missing:
             raise LogicError(f"{self.name}: outputs {sorted(missing)} have no function")
+        self.trees = {output: parse(self.functions[output]) for output in self.outputs}
         for output, tree in self.trees.items():
             unknown = names(tree) - set(self.inputs)
             if unknown:

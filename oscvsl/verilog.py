@@ -42,8 +42,10 @@ def entry(group, table, lib_path, where):
     tables = group.get_groups(table)
     if len(tables) != 1:
         raise VerilogError(f"{lib_path}: {where} has {len(tables)} {table} tables")
-    values = tables[0].get_array("values")
-    return float(values[ENTRY[0]][ENTRY[1]])
+    try:
+        return float(tables[0].get_array("values")[ENTRY[0]][ENTRY[1]])
+    except (IndexError, TypeError, ValueError) as error:
+        raise VerilogError(f"{lib_path}: {where} {table} has no entry {ENTRY} ({error})") from None
 
 
 def module(cell, liberty_cell, lib_path, xschem=ROOT / "xschem"):

@@ -50,6 +50,11 @@ def test_precedence_and_operators():
                     assert evaluate(tree, values) == (((not a) and b) or (c != d))
 
 
+def test_output_without_a_function_fails():
+    with pytest.raises(LogicError, match="no function"):
+        CellLogic("x", ["A"], ["Y", "Z"], {"Y": "!A"})
+
+
 def test_function_reading_a_non_input_fails():
     with pytest.raises(LogicError):
         CellLogic("x", ["A"], ["Y"], {"Y": "!B"})
@@ -297,6 +302,17 @@ def test_liberty_without_the_cell_fails(tmp_path):
     text = built(LIBS["tt"]).read_text().replace("cell (inv_1)", "cell (inv_2)")
     (tmp_path / "x.lib").write_text(text)
     with pytest.raises(vl.VerilogError, match="no cell inv_1"):
+        vl.write(tmp_path / "x.lib", tmp_path / "out", ["inv_1"])
+
+
+def test_table_too_small_for_the_entry_fails(tmp_path):
+    text = built(LIBS["tt"]).read_text()
+    start = text.index("values", text.index("cell_rise", text.index("cell (inv_1)")))
+    end = text.index(");", start)
+    # every row of inv_1's first cell_rise table cut to its first value
+    rows = re.sub(r'"([^",]*),[^"]*"', r'"\1"', text[start:end])
+    (tmp_path / "x.lib").write_text(text[:start] + rows + text[end:])
+    with pytest.raises(vl.VerilogError, match="no entry"):
         vl.write(tmp_path / "x.lib", tmp_path / "out", ["inv_1"])
 
 
