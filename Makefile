@@ -15,7 +15,7 @@ MODEL_CODE := oscvsl/characterise.py oscvsl/measure.py oscvsl/logic.py $(wildcar
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists gds lef extract models unit signoff test report clean
+.PHONY: all views netlists gds lef extract models unit signoff test report sizing clean
 .DELETE_ON_ERROR:
 
 all: views extract models
@@ -64,6 +64,12 @@ build/lib/oscvsl_ss_1p08V_125C.lib: $(CELLS:%=build/char/ss/%.json) oscvsl/liber
 build/verilog/.stamp: build/lib/oscvsl_tt_1p20V_25C.lib oscvsl/verilog.py $(CELLS:%=xschem/%.sym)
 	$(STEP) verilog -- $(PYTHON) -m oscvsl.verilog $<
 	touch $@
+
+# SIZING STUDY, outside CI: the size grid of fa_cvsl_1 on the schematic netlists
+SIZING_JOBS ?= 4
+
+sizing: $(NETLISTS) oscvsl/sizing.py
+	$(STEP) sizing -- $(PYTHON) -m oscvsl.sizing sweep --jobs $(SIZING_JOBS)
 
 unit: all
 	$(STEP) unit -- $(PYTHON) -m pytest -q tests

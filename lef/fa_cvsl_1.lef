@@ -19,6 +19,10 @@ MACRO fa_cvsl_1
     PORT
       LAYER Metal1 ;
         POLYGON 7.605 0.97 7.605 1.13 7.655 1.13 7.655 1.32 7.23 1.32 7.23 1.39 7.03 1.39 7.03 1.325 6.74 1.325 6.74 1.615 6.89 1.615 6.89 1.62 7.39 1.62 7.39 1.48 7.815 1.48 7.815 1.13 8.885 1.13 8.885 0.97 ;
+        POLYGON 1.485 1.39 1.485 1.55 1.62 1.55 1.62 1.9 2.045 1.9 2.045 1.97 2.81 1.97 2.81 2.04 2.915 2.04 2.915 2.105 3.205 2.105 3.205 1.815 2.97 1.815 2.97 1.81 2.205 1.81 2.205 1.74 1.78 1.74 1.78 1.39 ;
+      LAYER Metal2 ;
+        POLYGON 6.74 1.325 6.74 1.615 6.785 1.615 6.785 2.935 6.74 2.935 6.74 3.225 7.03 3.225 7.03 2.935 6.985 2.935 6.985 1.615 7.03 1.615 7.03 1.325 ;
+        POLYGON 2.915 1.815 2.915 2.105 2.96 2.105 2.96 2.865 2.915 2.865 2.915 3.155 3.205 3.155 3.205 2.865 3.16 2.865 3.16 2.105 3.205 2.105 3.205 1.815 ;
     END
   END A
   PIN A_N
@@ -27,6 +31,10 @@ MACRO fa_cvsl_1
     PORT
       LAYER Metal1 ;
         POLYGON 9.545 1.325 9.545 1.39 8.115 1.39 8.115 1.55 9.545 1.55 9.545 1.615 9.835 1.615 9.835 1.325 ;
+        RECT 0.96 1.39 1.25 1.705 ;
+      LAYER Metal2 ;
+        POLYGON 9.545 1.325 9.545 1.615 9.59 1.615 9.59 1.885 9.545 1.885 9.545 2.175 9.835 2.175 9.835 1.885 9.79 1.885 9.79 1.615 9.835 1.615 9.835 1.325 ;
+        POLYGON 0.96 1.395 0.96 1.685 1.215 1.685 1.215 1.965 1.505 1.965 1.505 1.675 1.46 1.675 1.46 1.44 1.25 1.44 1.25 1.395 ;
     END
   END A_N
   PIN B
@@ -58,7 +66,13 @@ MACRO fa_cvsl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 0.705 0.45 0.995 0.775 ;
         POLYGON 0.45 1.675 0.45 1.965 0.515 1.965 0.515 2.23 0.16 2.23 0.16 2.445 0.11 2.445 0.11 2.735 0.4 2.735 0.4 2.67 0.6 2.67 0.6 2.88 0.77 2.88 0.77 3.01 0.93 3.01 0.93 2.72 0.76 2.72 0.76 2.3 0.675 2.3 0.675 1.965 0.74 1.965 0.74 1.675 ;
+        POLYGON 1.535 2.25 1.535 2.53 2.32 2.53 2.32 2.595 2.61 2.595 2.61 2.305 2.32 2.305 2.32 2.37 1.695 2.37 1.695 2.25 ;
+      LAYER Metal2 ;
+        POLYGON 0.705 0.485 0.705 0.95 0.58 0.95 0.58 1.02 0.495 1.02 0.495 1.675 0.45 1.675 0.45 1.965 0.74 1.965 0.74 1.675 0.695 1.675 0.695 1.22 0.78 1.22 0.78 1.15 0.95 1.15 0.95 0.775 0.995 0.775 0.995 0.485 ;
+        POLYGON 2.32 2.305 2.32 2.595 2.365 2.595 2.365 2.865 2.32 2.865 2.32 3.155 2.61 3.155 2.61 2.865 2.565 2.865 2.565 2.595 2.61 2.595 2.61 2.305 ;
+        RECT 0.11 2.445 0.4 3.155 ;
     END
   END CO
   PIN CO_N
@@ -66,7 +80,12 @@ MACRO fa_cvsl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 1.725 0.45 2.015 0.775 ;
+        RECT 0.96 2.21 1.25 2.525 ;
         POLYGON 2.81 2.65 2.81 2.79 2.015 2.79 2.015 2.725 1.725 2.725 1.725 3.015 2.015 3.015 2.015 2.95 2.97 2.95 2.97 2.81 3.68 2.81 3.68 2.65 ;
+      LAYER Metal2 ;
+        POLYGON 1.725 0.485 1.725 0.775 1.77 0.775 1.77 1.115 1.725 1.115 1.725 1.405 2.015 1.405 2.015 1.115 1.97 1.115 1.97 0.775 2.015 0.775 2.015 0.485 ;
+        POLYGON 0.875 2.235 0.875 2.525 0.92 2.525 0.92 3.04 1.005 3.04 1.005 3.18 1.715 3.18 1.715 3.11 1.97 3.11 1.97 3.015 2.015 3.015 2.015 2.725 1.725 2.725 1.725 2.91 1.515 2.91 1.515 2.98 1.205 2.98 1.205 2.525 1.25 2.525 1.25 2.235 ;
     END
   END CO_N
   PIN C_N
@@ -82,7 +101,12 @@ MACRO fa_cvsl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        POLYGON 8.93 0.45 8.93 0.71 8.95 0.71 8.95 0.775 9.24 0.775 9.24 0.485 9.09 0.485 9.09 0.45 ;
         POLYGON 9.035 2.165 9.035 2.455 9.325 2.455 9.325 2.39 9.44 2.39 9.44 2.23 9.325 2.23 9.325 2.165 ;
+        RECT 8.015 2.235 8.325 2.53 ;
+        RECT 8.865 2.7 9.155 3.015 ;
+      LAYER Metal2 ;
+        POLYGON 8.95 0.485 8.95 0.775 8.995 0.775 8.995 1.08 9.08 1.08 9.08 2.165 9.035 2.165 9.035 2.63 8.995 2.63 8.995 2.7 8.91 2.7 8.91 2.725 8.865 2.725 8.865 2.84 8.26 2.84 8.26 2.525 8.305 2.525 8.305 2.235 8.015 2.235 8.015 2.525 8.06 2.525 8.06 3.04 9.11 3.04 9.11 3.015 9.155 3.015 9.155 2.9 9.195 2.9 9.195 2.83 9.28 2.83 9.28 2.455 9.325 2.455 9.325 2.165 9.28 2.165 9.28 0.88 9.24 0.88 9.24 0.485 ;
     END
   END S
   PIN S_N
@@ -90,7 +114,12 @@ MACRO fa_cvsl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 7.845 0.45 8.135 0.775 ;
+        POLYGON 8.525 2.165 8.525 2.455 8.59 2.455 8.59 2.46 8.675 2.46 8.675 2.51 8.835 2.51 8.835 2.25 8.815 2.25 8.815 2.165 ;
         POLYGON 7.36 2.65 7.36 2.81 7.4 2.81 7.4 2.88 7.42 2.88 7.42 2.945 7.655 2.945 7.655 2.95 7.91 2.95 7.91 3.01 8.07 3.01 8.07 2.75 7.815 2.75 7.815 2.72 7.71 2.72 7.71 2.655 7.56 2.655 7.56 2.65 ;
+      LAYER Metal2 ;
+        POLYGON 7.845 0.485 7.845 0.775 7.89 0.775 7.89 1.325 7.845 1.325 7.845 1.465 7.42 1.465 7.42 1.755 7.465 1.755 7.465 2.655 7.42 2.655 7.42 2.945 7.71 2.945 7.71 2.655 7.665 2.655 7.665 1.755 7.71 1.755 7.71 1.665 7.98 1.665 7.98 1.615 8.135 1.615 8.135 1.325 8.09 1.325 8.09 0.775 8.135 0.775 8.135 0.485 ;
+        POLYGON 8.525 1.535 8.525 1.825 8.57 1.825 8.57 2.165 8.525 2.165 8.525 2.455 8.815 2.455 8.815 2.165 8.77 2.165 8.77 1.825 8.815 1.825 8.815 1.535 ;
     END
   END S_N
   PIN VDD
@@ -125,21 +154,10 @@ MACRO fa_cvsl_1
       RECT 8.355 0.415 8.645 0.73 ;
       POLYGON 9.46 0.415 9.46 0.45 9.44 0.45 9.44 0.71 9.6 0.71 9.6 0.705 9.75 0.705 9.75 0.415 ;
       POLYGON 10.14 0.415 10.14 0.45 9.95 0.45 9.95 0.71 10.11 0.71 10.11 0.705 10.43 0.705 10.43 0.415 ;
-      RECT 0.705 0.45 0.995 0.775 ;
       RECT 1.215 0.45 1.505 0.775 ;
-      RECT 1.725 0.45 2.015 0.775 ;
       RECT 3.255 0.45 3.545 0.775 ;
       POLYGON 5.87 0.45 5.87 0.555 5.72 0.555 5.72 0.845 6.01 0.845 6.01 0.78 6.03 0.78 6.03 0.45 ;
       RECT 6.825 0.45 7.115 0.775 ;
-      RECT 7.845 0.45 8.135 0.775 ;
-      POLYGON 8.93 0.45 8.93 0.71 8.95 0.71 8.95 0.775 9.24 0.775 9.24 0.485 9.09 0.485 9.09 0.45 ;
-      RECT 0.96 1.39 1.25 1.705 ;
-      POLYGON 1.485 1.39 1.485 1.55 1.62 1.55 1.62 1.9 2.045 1.9 2.045 1.97 2.81 1.97 2.81 2.04 2.915 2.04 2.915 2.105 3.205 2.105 3.205 1.815 2.97 1.815 2.97 1.81 2.205 1.81 2.205 1.74 1.78 1.74 1.78 1.39 ;
-      POLYGON 8.525 2.165 8.525 2.455 8.59 2.455 8.59 2.46 8.675 2.46 8.675 2.51 8.835 2.51 8.835 2.25 8.815 2.25 8.815 2.165 ;
-      RECT 0.96 2.21 1.25 2.525 ;
-      RECT 8.015 2.235 8.325 2.53 ;
-      POLYGON 1.535 2.25 1.535 2.53 2.32 2.53 2.32 2.595 2.61 2.595 2.61 2.305 2.32 2.305 2.32 2.37 1.695 2.37 1.695 2.25 ;
-      RECT 8.865 2.7 9.155 3.015 ;
       RECT 1.28 2.75 1.44 3.21 ;
       RECT 8.42 2.75 8.58 3.21 ;
     LAYER Metal2 ;
@@ -155,24 +173,12 @@ MACRO fa_cvsl_1
       POLYGON 6.825 0.415 6.825 0.775 6.87 0.775 6.87 1.08 7.07 1.08 7.07 0.775 7.115 0.775 7.115 0.415 ;
       RECT 8.355 0.415 8.645 1.125 ;
       POLYGON 10.14 0.415 10.14 0.705 10.185 0.705 10.185 2.585 10.14 2.585 10.14 2.875 10.43 2.875 10.43 2.585 10.385 2.585 10.385 0.705 10.43 0.705 10.43 0.415 ;
-      POLYGON 0.705 0.485 0.705 0.95 0.58 0.95 0.58 1.02 0.495 1.02 0.495 1.675 0.45 1.675 0.45 1.965 0.74 1.965 0.74 1.675 0.695 1.675 0.695 1.22 0.78 1.22 0.78 1.15 0.95 1.15 0.95 0.775 0.995 0.775 0.995 0.485 ;
       POLYGON 1.215 0.485 1.215 0.915 1.26 0.915 1.26 1.15 1.46 1.15 1.46 0.915 1.505 0.915 1.505 0.485 ;
-      POLYGON 1.725 0.485 1.725 0.775 1.77 0.775 1.77 1.115 1.725 1.115 1.725 1.405 2.015 1.405 2.015 1.115 1.97 1.115 1.97 0.775 2.015 0.775 2.015 0.485 ;
-      POLYGON 7.845 0.485 7.845 0.775 7.89 0.775 7.89 1.325 7.845 1.325 7.845 1.465 7.42 1.465 7.42 1.755 7.465 1.755 7.465 2.655 7.42 2.655 7.42 2.945 7.71 2.945 7.71 2.655 7.665 2.655 7.665 1.755 7.71 1.755 7.71 1.665 7.98 1.665 7.98 1.615 8.135 1.615 8.135 1.325 8.09 1.325 8.09 0.775 8.135 0.775 8.135 0.485 ;
-      POLYGON 8.95 0.485 8.95 0.775 8.995 0.775 8.995 1.08 9.08 1.08 9.08 2.165 9.035 2.165 9.035 2.63 8.995 2.63 8.995 2.7 8.91 2.7 8.91 2.725 8.865 2.725 8.865 2.84 8.26 2.84 8.26 2.525 8.305 2.525 8.305 2.235 8.015 2.235 8.015 2.525 8.06 2.525 8.06 3.04 9.11 3.04 9.11 3.015 9.155 3.015 9.155 2.9 9.195 2.9 9.195 2.83 9.28 2.83 9.28 2.455 9.325 2.455 9.325 2.165 9.28 2.165 9.28 0.88 9.24 0.88 9.24 0.485 ;
       POLYGON 3.765 0.555 3.765 0.845 3.81 0.845 3.81 1.115 3.765 1.115 3.765 1.405 4.055 1.405 4.055 1.115 4.01 1.115 4.01 0.845 4.055 0.845 4.055 0.555 ;
       POLYGON 5.72 0.555 5.72 0.845 5.765 0.845 5.765 1.465 5.72 1.465 5.72 1.755 6.01 1.755 6.01 1.465 5.965 1.465 5.965 0.845 6.01 0.845 6.01 0.555 ;
-      POLYGON 6.74 1.325 6.74 1.615 6.785 1.615 6.785 2.935 6.74 2.935 6.74 3.225 7.03 3.225 7.03 2.935 6.985 2.935 6.985 1.615 7.03 1.615 7.03 1.325 ;
-      POLYGON 9.545 1.325 9.545 1.615 9.59 1.615 9.59 1.885 9.545 1.885 9.545 2.175 9.835 2.175 9.835 1.885 9.79 1.885 9.79 1.615 9.835 1.615 9.835 1.325 ;
-      POLYGON 0.96 1.395 0.96 1.685 1.215 1.685 1.215 1.965 1.505 1.965 1.505 1.675 1.46 1.675 1.46 1.44 1.25 1.44 1.25 1.395 ;
       POLYGON 6.23 1.465 6.23 1.755 6.275 1.755 6.275 2.445 6.23 2.445 6.23 2.735 6.52 2.735 6.52 2.445 6.475 2.445 6.475 1.755 6.52 1.755 6.52 1.465 ;
-      POLYGON 8.525 1.535 8.525 1.825 8.57 1.825 8.57 2.165 8.525 2.165 8.525 2.455 8.815 2.455 8.815 2.165 8.77 2.165 8.77 1.825 8.815 1.825 8.815 1.535 ;
       POLYGON 3.425 1.675 3.425 1.965 3.47 1.965 3.47 2.375 3.425 2.375 3.425 2.665 3.715 2.665 3.715 2.375 3.67 2.375 3.67 1.965 3.715 1.965 3.715 1.675 ;
-      POLYGON 2.915 1.815 2.915 2.105 2.96 2.105 2.96 2.865 2.915 2.865 2.915 3.155 3.205 3.155 3.205 2.865 3.16 2.865 3.16 2.105 3.205 2.105 3.205 1.815 ;
       RECT 5.04 1.955 5.33 2.665 ;
-      POLYGON 0.875 2.235 0.875 2.525 0.92 2.525 0.92 3.04 1.005 3.04 1.005 3.18 1.715 3.18 1.715 3.11 1.97 3.11 1.97 3.015 2.015 3.015 2.015 2.725 1.725 2.725 1.725 2.91 1.515 2.91 1.515 2.98 1.205 2.98 1.205 2.525 1.25 2.525 1.25 2.235 ;
-      POLYGON 2.32 2.305 2.32 2.595 2.365 2.595 2.365 2.865 2.32 2.865 2.32 3.155 2.61 3.155 2.61 2.865 2.565 2.865 2.565 2.595 2.61 2.595 2.61 2.305 ;
-      RECT 0.11 2.445 0.4 3.155 ;
     LAYER Metal3 ;
       POLYGON 2.365 0.11 2.365 0.18 0.4 0.18 0.4 0.135 0.11 0.135 0.11 0.425 0.4 0.425 0.4 0.38 2.565 0.38 2.565 0.31 3.215 0.31 3.215 0.38 3.255 0.38 3.255 0.495 3.545 0.495 3.545 0.205 3.5 0.205 3.5 0.18 3.415 0.18 3.415 0.11 ;
       POLYGON 7.335 0.345 7.335 0.635 7.625 0.635 7.625 0.59 9.46 0.59 9.46 0.635 9.75 0.635 9.75 0.345 9.46 0.345 9.46 0.39 7.625 0.39 7.625 0.345 ;

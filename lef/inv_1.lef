@@ -18,7 +18,7 @@ MACRO inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.64 0.99 0.8 1.6 ;
+        RECT 0.64 0.97 0.8 1.55 ;
     END
   END A
   PIN VDD
@@ -44,7 +44,7 @@ MACRO inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.895 0.45 0.895 0.78 0.98 0.78 0.98 1.76 0.895 1.76 0.895 3.01 1.055 3.01 1.055 2.02 1.28 2.02 1.28 1.76 1.14 1.76 1.14 0.62 1.055 0.62 1.055 0.45 ;
+        POLYGON 0.895 0.45 0.895 0.71 1.12 0.71 1.12 2.23 0.895 2.23 0.895 3.01 1.055 3.01 1.055 2.39 1.31 2.39 1.31 0.55 1.055 0.55 1.055 0.45 ;
     END
   END Y
   OBS

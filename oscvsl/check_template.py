@@ -13,6 +13,11 @@ from oscvsl.schematic import symbol_ports
 NAMES = {value: key for key, value in LAYERS.items()}
 WIRE_HALF = 80                    # a 0.16 um wire ending on a crossing
 REACH = 10000                     # window around rails and side edges
+ACCESS = 2                        # free track crossings of a signal pin
+
+# Via1_XY of the kit: half sizes of its landings, either Metal1 one will do
+LANDINGS = {"Metal2": ((100, 145),), "Metal1": ((145, 105), (105, 145))}
+SPACING = {"Metal2": 210, "Metal1": 180}
 
 
 def dbu(value):
@@ -95,12 +100,41 @@ def side_spans(shapes, x0, x1):
     return sorted((p.bbox().bottom, p.bbox().top) for p in inside.merged().each())
 
 
-def holds_wire_end(shapes, crossings):
+def clearance(box, others, spacing):
+    """Distance from box to the nearest of others, or None when all keep spacing."""
+    shape = db.Region(box)
+    if not shape.interacting(others).is_empty():
+        return 0
+    return min((pair.distance() for pair in shape.separation_check(others, spacing).each()), default=None)
+
+
+def landing_fault(x, y, others):
+    """Why a Via1 on the crossing (x, y) would come too near another net, or None."""
+    for layer, halves in LANDINGS.items():
+        gaps = [clearance(db.Box(x - w, y - h, x + w, y + h), others[layer], SPACING[layer]) for w, h in halves]
+        if None in gaps:
+            continue
+        if max(gaps) == 0:
+            return f"the Via1's {layer} landing touches another net's {layer}"
+        return f"the Via1's {layer} landing comes within {lef.um(max(gaps))} um of another net's {layer}"
+    return None
+
+
+def pin_access(shapes, others, crossings):
+    """Free crossings of a pin and the first reason that a crossing inside it is not free."""
+    free, reason = 0, None
     for x, y in crossings:
         end = db.Region(db.Box(x - WIRE_HALF, y - WIRE_HALF, x + WIRE_HALF, y + WIRE_HALF))
-        if (end - shapes).is_empty():
-            return True
-    return False
+        if not (end - shapes).is_empty():
+            continue
+        fault = landing_fault(x, y, others)
+        if fault is None:
+            free += 1
+        elif reason is None:
+            reason = f"at ({lef.um(x)}, {lef.um(y)}) {fault}"
+    if reason is None:
+        reason = f"no {'other ' if free else ''}crossing lies 0.08 um inside its shape"
+    return free, reason
 
 
 def lanes(width, height):
@@ -149,7 +183,8 @@ def check_cell(gds_path, lef_path, symbol_path, cell):
 
     # PINS OF THE SYMBOL
     try:
-        gds_pins = {name: db.Region(shapes) for name, shapes in lef.pin_shapes(layout, top).items()}
+        pin_polygons = lef.pin_shapes(layout, top)
+        gds_pins = {name: db.Region(polygons) for name, polygons in pin_polygons.items()}
     except lef.LefError as err:
         found.append(f"{cell}: {err}")
         gds_pins = None
@@ -192,15 +227,47 @@ def check_cell(gds_path, lef_path, symbol_path, cell):
                     found.append(f"{cell}: {layer} at the {side} edge spans {span_text(*span)}, not "
                                  f"{' or '.join(span_text(*s) for s in spans)}")
 
-    # SIGNAL PINS ON TRACKS
+    # PIN ACCESS
     crossings = [(dbu(x), dbu(y)) for x in tp.tracks_x(width / 1000) for y in tp.tracks_y()]
-    pins = {("GDS", name): shapes for name, shapes in (gds_pins or {}).items()}
+    nets = {}
+    owned, faults = {}, []
+    if gds_pins is not None:
+        owned, faults = lef.pin_metal2(layout, top, pin_polygons)
+        metal1 = lef.region(layout, top, "Metal1", "Metal1.pin")
+        metal2 = lef.region(layout, top, "Metal2")
+        vias = lef.region(layout, top, "Via1")
+        for name, shapes in gds_pins.items():
+            own2 = db.Region(owned[name])
+            own1 = (shapes + metal1.interacting(vias.interacting(own2))).merged()
+            nets[("GDS", name)] = (shapes, {"Metal1": metal1 - own1, "Metal2": metal2 - own2})
     if view:
         for name, layers in view["pins"].items():
-            pins[("LEF", name)] = layers.get("Metal1", db.Region())
-    for (source, name), shapes in sorted(pins.items(), key=lambda item: item[0]):
-        if name not in rails and not holds_wire_end(shapes, crossings):
-            found.append(f"{cell}: {source} pin {name} holds no track crossing 0.08 um inside its shape")
+            others = {layer: view["obs"].get(layer, db.Region()).dup() for layer in LANDINGS}
+            for other in set(view["pins"]) - {name}:
+                for layer in LANDINGS:
+                    others[layer] += view["pins"][other].get(layer, db.Region())
+            nets[("LEF", name)] = (layers.get("Metal1", db.Region()), others)
+    for (source, name), (shapes, others) in sorted(nets.items(), key=lambda item: item[0]):
+        if name in rails:
+            continue
+        free, reason = pin_access(shapes, others, crossings)
+        if free < ACCESS:
+            noun = "crossing" if free == 1 else "crossings"
+            found.append(f"{cell}: {source} pin {name} has {free} free track {noun}, fewer than {ACCESS}, "
+                         f"and {reason}")
+
+    # OWN-NET METAL2
+    found += [f"{cell}: GDS {fault}" for fault in faults]
+    for name, polygons in sorted(owned.items()):
+        if not view or name not in view["pins"]:
+            continue
+        own = db.Region(polygons)
+        lacking = (own - view["pins"][name].get("Metal2", db.Region())).merged()
+        if not lacking.is_empty():
+            found.append(f"{cell}: LEF PIN {name} lacks its net's Metal2 at {lef.scaled_box(lacking.bbox())}")
+        stray = (own & view["obs"].get("Metal2", db.Region())).merged()
+        if not stray.is_empty():
+            found.append(f"{cell}: LEF OBS holds Metal2 of pin {name} at {lef.scaled_box(stray.bbox())}")
 
     # LAYERS AND METAL2 LANES
     strips = lanes(width, height)

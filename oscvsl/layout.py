@@ -85,6 +85,7 @@ class Pin:
     track_x: float
     track_y: float
     to_x: float = None             # the pad reaches across to this column
+    to_y: float = None             # a bar along the track up or down to this track
 
 
 @dataclass
@@ -321,6 +322,8 @@ class CellBuilder:
             x0 = min(pin.track_x, gx) - 0.08
             x1 = max(pin.track_x, gx) + 0.08
             y0, y1 = pin.track_y - 0.13, pin.track_y + 0.13
+            if pin.to_y is not None:
+                y0, y1 = min(pin.track_y, pin.to_y) - 0.08, max(pin.track_y, pin.to_y) + 0.08
             if not self.free("Metal1", pin.net, (x0, y0, x1, y1)):
                 raise ValueError(f"{self.name}: pin {pin.net} at ({pin.track_x}, {pin.track_y}) "
                                  "is too close to another net")
@@ -357,17 +360,20 @@ class CellBuilder:
         return True
 
     def finish_pins(self):
-        """Pin shapes cover the whole routed net on Metal1, so the LEF pin is true."""
+        """Pin shapes cover all Metal1 of the net, so the LEF pin is true."""
         merged = {}
         for layer, b, net in self.net_shapes:
             if layer == "Metal1" and net not in ("VSS", "VDD"):
                 merged.setdefault(net, db.Region()).insert(b)
         for pin, b in self.pin_boxes:
-            region = merged[pin.net].merged()
-            for poly in region.each():
-                if poly.bbox().overlaps(b) or poly.bbox().contains(b.center()):
-                    self.cell.shapes(self.index["Metal1.pin"]).insert(poly)
-            self.label(pin.net, pin.track_x, pin.track_y)
+            for poly in merged[pin.net].merged().each():
+                self.cell.shapes(self.index["Metal1.pin"]).insert(poly)
+                if poly.inside(db.Point(um(pin.track_x), um(pin.track_y))):
+                    self.label(pin.net, pin.track_x, pin.track_y)
+                else:
+                    # a piece joined above Metal1 carries a label of its own
+                    inner = next(db.Region(poly).decompose_convex_to_region().each()).bbox().center()
+                    self.label(pin.net, inner.x * DBU, inner.y * DBU)
 
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)

@@ -83,6 +83,32 @@ def pin_shapes(layout, cell):
     return pins
 
 
+def pin_metal2(layout, cell, pins):
+    """Metal2 polygons joined through Via1 to each pin's Metal1.pin shapes, and the faults of that wiring.
+
+    pins holds every Metal1.pin polygon of a label, so one Via1 hop reaches all
+    of its Metal2.
+    """
+    vias = region(layout, cell, "Via1")
+    shapes = {name: db.Region(polygons) for name, polygons in pins.items()}
+    owned = {name: [] for name in pins}
+    faults = []
+    for polygon in region(layout, cell, "Metal2").each():
+        landed = vias.interacting(db.Region(polygon))
+        owners = sorted(name for name, pin in shapes.items() if not landed.interacting(pin).is_empty())
+        if len(owners) > 1:
+            faults.append(f"Metal2 at {scaled_box(polygon.bbox())} joins pins {' and '.join(owners)}")
+        elif owners:
+            astray = [via.bbox() for via in landed.not_inside(shapes[owners[0]]).each()]
+            if astray:
+                first = min(astray, key=lambda b: (b.left, b.bottom))
+                faults.append(f"Via1 at {scaled_box(first)} joins Metal2 of pin {owners[0]} "
+                              "to Metal1 outside its Metal1.pin")
+        for name in owners:
+            owned[name].append(polygon)
+    return owned, faults
+
+
 # SYMBOL
 def symbol_directions(sym_path):
     try:
@@ -132,6 +158,9 @@ def macro_lines(layout, cell, directions):
     if set(directions) != set(pins):
         raise LefError(f"{cell.name}: symbol pins {sorted(directions)} differ from "
                        f"labelled pins {sorted(pins)}")
+    owned, faults = pin_metal2(layout, cell, pins)
+    if faults:
+        raise LefError(f"{cell.name}: {faults[0]}")
     name = cell.name
     lines = [f"MACRO {name}", f"  CLASS {CLASSES.get(name, 'CORE')} ;",
              f"  ORIGIN {um(-box.left)} {um(-box.bottom)} ;", f"  FOREIGN {name} 0 0 ;",
@@ -149,15 +178,18 @@ def macro_lines(layout, cell, directions):
             raise LefError(f"{cell.name}: symbol pin {pin} has no dir=in, out or inout")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += shape_lines(pins[pin], "        ")
+        if owned[pin]:
+            lines += ["      LAYER Metal2 ;"] + shape_lines(owned[pin], "        ")
         lines += ["    END", f"  END {pin}"]
 
     # OBSTRUCTIONS
-    covered = region(layout, cell, "Metal1.pin")
+    covered = {"Metal1": region(layout, cell, "Metal1.pin"),
+               "Metal2": db.Region([p for polygons in owned.values() for p in polygons])}
     obs = []
     for layer, sources in OBS_LAYERS.items():
         shapes = region(layout, cell, *sources)
-        if layer == "Metal1":
-            shapes -= covered
+        if layer in covered:
+            shapes -= covered[layer]
         if not shapes.is_empty():
             obs += [f"    LAYER {layer} ;"] + shape_lines(list(shapes.merged().each()), "      ")
     if obs:

@@ -23,9 +23,10 @@ SYMBOLS = ROOT / "xschem"
 CASES = ROOT / "tests" / "cases"
 BOUNDARY = (0, 0, 1440, 3360)
 VSS_RAIL = (0, -150, 1440, 150)
-PIN_A = (640, 990, 800, 1600)
-PIN_A_RECT = "        RECT 0.64 0.99 0.8 1.6 ;\n"
-LAYER_KINDS = ("a layer the template does not allow", "leaves the track lanes")
+PIN_A = (640, 970, 800, 1550)
+PIN_A_RECT = "        RECT 0.64 0.97 0.8 1.55 ;\n"
+LAYER_KINDS = ("a layer the template does not allow", "leaves the track lanes", "free track crossing",
+               "outside its Metal1.pin", "joins pins", "lacks its net's Metal2", "holds Metal2 of pin")
 
 
 def run(*args):
@@ -63,12 +64,10 @@ def test_fa_cvsl_1_breaks_only_layer_rules():
 
 
 # EDITED COPIES OF inv_1
-def edited(tmp_path, changes, lef_edit=None, renames=None):
-    """Check inv_1 after changes of (layer, old box or None, new box or None), its LEF rewritten.
+def edited_gds(path, changes):
+    """Write inv_1 to path after changes of (layer, old box or None, new box or None).
 
-    A layer is a name of LAYERS or a (layer, datatype) pair.  Label renames reach
-    the GDS only after its LEF is written, as the LEF writer refuses labels that
-    differ from the symbol.
+    A layer is a name of LAYERS or a (layer, datatype) pair.
     """
     layout = db.Layout()
     layout.read(str(built("inv_1")[0]))
@@ -85,7 +84,17 @@ def edited(tmp_path, changes, lef_edit=None, renames=None):
                 shapes.erase(shape)
             else:
                 shape.box = db.Box(*new)
-    layout.write(str(tmp_path / "inv_1.gds"))
+    layout.write(str(path))
+    return layout, cell
+
+
+def edited(tmp_path, changes, lef_edit=None, renames=None):
+    """Check inv_1 after changes as in edited_gds, its LEF rewritten.
+
+    Label renames reach the GDS only after its LEF is written, as the LEF writer
+    refuses labels that differ from the symbol.
+    """
+    layout, cell = edited_gds(tmp_path / "inv_1.gds", changes)
     view = Path(lef.write_cell("inv_1", tmp_path, tmp_path, SYMBOLS))
     if lef_edit:
         view.write_text(lef_edit(view.read_text()))
@@ -144,14 +153,14 @@ FAULTS = {
     "nwell edge": ([("NWell", (0, 1890, 1440, 3360), (0, 1885, 1440, 3360))], None, "NWell"),
     "psd edge": ([("pSD", (0, 1890, 1440, 3360), (0, 1885, 1440, 3360))], None, "pSD"),
     "psd patch": ([("pSD", None, (0, 0, 1440, 705))], None, "pSD"),
-    "pin crossing": ([("Metal1.pin", PIN_A, (645, 990, 795, 1600))], None, "pin A"),
+    "pin crossing": ([("Metal1.pin", PIN_A, (645, 970, 795, 1550))], None, "pin A"),
     "beyond": ([("Metal2", None, (1000, 1000, 1445, 1200))], None, "beyond"),
     "lef pin missing": ([], without_pin_a, "LEF lacks pin A of the symbol"),
     "lef pin extra": ([], with_pin_b, "LEF has pin B, which the symbol lacks"),
     "lef metal2 sheet": ([], on_pin_a("Metal2", BOUNDARY), "LEF PIN A Metal2 leaves the track lanes"),
     "lef pin metal3": ([], on_pin_a("Metal3", PIN_A), "LEF PIN A names Metal3"),
     "lef obs metal3": ([], in_obs("Metal3", PIN_A), "LEF OBS names Metal3"),
-    "lef garbled rect": ([], lambda t: replaced(t, " 0.8 1.6 ;", " 0.8 ;"), "cannot read"),
+    "lef garbled rect": ([], lambda t: replaced(t, " 0.8 1.55 ;", " 0.8 ;"), "cannot read"),
     "gds metal3": ([("Metal3", None, (700, 1500, 710, 1510))], None, "GDS draws on Metal3"),
     "gds unknown layer": ([((99, 0), None, (700, 1500, 710, 1510))], None, "GDS draws on 99/0"),
 }
@@ -178,7 +187,7 @@ def test_gds_pin_label_renamed_fails(tmp_path):
 @pytest.mark.parametrize("source", ["GDS", "LEF PIN A", "LEF OBS"])
 def test_metal2_lane_on_track(source, shift, tmp_path):
     centre, half = round(tp.tracks_x(1.44)[1] * 1000), round(tp.METAL2_LANE * 1000) // 2
-    wire = (centre - half + shift, 1200, centre + half + shift, 2200)
+    wire = (centre - half + shift, 1900, centre + half + shift, 2900)
     if source == "GDS":
         found = edited(tmp_path, [("Metal2", None, wire)])
     else:
@@ -236,6 +245,91 @@ def test_missing_and_garbled_files_fail(tmp_path):
                for line in check_cell(gds, view, CASES / "schematic_garbled.sym", "inv_1"))
 
 
+# PIN ACCESS
+# Crossing (0.72, 1.47) of pin A has its Metal2 landing at 0.62..0.82 by
+# 1.325..1.615 and its Metal1 landings at 0.575..0.865 by 1.365..1.575 and
+# 0.615..0.825 by 1.325..1.615.
+VIA_ON_A = (640, 1180, 800, 1340)
+WIRE_ON_A = (620, 1000, 820, 1600)
+WIRE_ON_A_RECT = "      LAYER Metal2 ;\n        RECT 0.62 1 0.82 1.6 ;\n"
+OWN_WIRE = [("Via1", None, VIA_ON_A), ("Metal2", None, WIRE_ON_A)]
+BRIDGE = [("Via1", None, VIA_ON_A), ("Via1", None, (1130, 1180, 1290, 1340)),
+          ("Metal2", None, (620, 1180, 1310, 1340))]
+ONE_LEFT = "pin A has 1 free track crossing, fewer than 2, and "
+UPPER = ONE_LEFT + "at (0.72, 1.47) the Via1's "
+
+
+def pin_a(box):
+    return [("Metal1", PIN_A, box), ("Metal1.pin", PIN_A, box)]
+
+
+def near(layer, distance):
+    return f"{UPPER}{layer} landing comes within {distance} um of another net's {layer}"
+
+
+ACCESS = {
+    "as built": ([], None),
+    "pin 5 nm short": (pin_a((640, 970, 800, 1545)), ONE_LEFT + "no other crossing lies 0.08 um inside its shape"),
+    "metal2 above at 0.21": ([("Metal2", None, (620, 1825, 820, 2825))], None),
+    "metal2 above at 0.205": ([("Metal2", None, (620, 1820, 820, 2820))], near("Metal2", 0.205)),
+    "metal1 above at 0.18": ([("Metal1", None, (640, 1755, 800, 1915))], None),
+    "metal1 above at 0.175": ([("Metal1", None, (640, 1750, 800, 1910))], near("Metal1", 0.175)),
+    "metal1 right at 0.18": ([("Metal1", None, (1005, 1390, 1065, 1550))], None),
+    "metal1 right at 0.175": ([("Metal1", None, (1000, 1390, 1060, 1550))], near("Metal1", 0.175)),
+    "metal2 nearer right": ([("Metal2", None, (620, 1820, 820, 2820)), ("Metal2", None, (970, 1450, 1170, 1615))],
+                            near("Metal2", 0.15)),
+    "metal2 nearer above": ([("Metal2", None, (620, 1765, 820, 2765)), ("Metal2", None, (1025, 1450, 1225, 1615))],
+                            near("Metal2", 0.15)),
+    "own metal2 over crossings": (OWN_WIRE, None),
+    "other metal2 over crossings": ([("Metal2", None, WIRE_ON_A)],
+                                    "pin A has 0 free track crossings, fewer than 2, and at (0.72, 1.05) "
+                                    "the Via1's Metal2 landing touches another net's Metal2"),
+}
+
+
+@pytest.mark.parametrize("name", ACCESS)
+def test_pin_access(name, tmp_path):
+    changes, message = ACCESS[name]
+    found = edited(tmp_path, changes)
+    if message is None:
+        assert found == []
+    else:
+        assert f"inv_1: GDS {message}" in found, found
+        assert f"inv_1: LEF {message}" in found, found
+
+
+# OWN-NET METAL2
+def moved_to_obs(text):
+    return in_obs("Metal2", WIRE_ON_A)(replaced(text, WIRE_ON_A_RECT, ""))
+
+
+OWN_METAL2 = {
+    "in port": (None, []),
+    "moved to obs": (moved_to_obs, ["LEF PIN A lacks its net's Metal2 at (0.62, 1; 0.82, 1.6)",
+                                    "LEF OBS holds Metal2 of pin A at (0.62, 1; 0.82, 1.6)"]),
+    "part in obs": (in_obs("Metal2", (620, 1000, 820, 1100)),
+                    ["LEF OBS holds Metal2 of pin A at (0.62, 1; 0.82, 1.1)"]),
+    "port 5 nm short": (lambda t: replaced(t, "RECT 0.62 1 0.82 1.6", "RECT 0.62 1.005 0.82 1.6"),
+                        ["LEF PIN A lacks its net's Metal2 at (0.62, 1; 0.82, 1.005)"]),
+}
+
+
+@pytest.mark.parametrize("name", OWN_METAL2)
+def test_own_metal2_in_port(name, tmp_path):
+    lef_edit, messages = OWN_METAL2[name]
+    found = edited(tmp_path, OWN_WIRE, lef_edit)
+    if messages:
+        assert all(f"inv_1: {message}" in found for message in messages), found
+    else:
+        assert found == []
+
+
+def test_metal2_joining_two_pins_fails(tmp_path):
+    edited_gds(tmp_path / "inv_1.gds", BRIDGE)
+    found = check_cell(tmp_path / "inv_1.gds", built("inv_1")[1], symbol("inv_1"), "inv_1")
+    assert "inv_1: GDS Metal2 at (0.62, 1.18; 1.31, 1.34) joins pins A and Y" in found
+
+
 # LEF WRITER
 def test_lef_writer_names_missing_gds(tmp_path):
     result = subprocess.run([sys.executable, "-m", "oscvsl.lef", "inv_1", "--gds", str(tmp_path),
@@ -248,10 +342,22 @@ def test_lef_writer_names_missing_gds(tmp_path):
     ([("prBoundary", BOUNDARY, None)], "prBoundary"),
     ([("Metal1.pin", PIN_A, None)], "has no Metal1.pin shape"),
     ([("Metal1.pin", None, (300, 1900, 460, 2100))], "has no label"),
+    (BRIDGE, r"Metal2 at \(0.62, 1.18; 1.31, 1.34\) joins pins A and Y"),
+    ([("Via1", None, (635, 1180, 795, 1340)), ("Metal2", None, WIRE_ON_A)],
+     r"Via1 at \(0.635, 1.18; 0.795, 1.34\) joins Metal2 of pin A to Metal1 outside its Metal1.pin"),
+    (OWN_WIRE + [("Via1", None, (385, 500, 545, 660)), ("Metal2", None, (385, 500, 820, 1000))],
+     r"Via1 at \(0.385, 0.5; 0.545, 0.66\) joins Metal2 of pin A"),
 ])
 def test_lef_writer_rejects_broken_cell(changes, message, tmp_path):
     with pytest.raises(lef.LefError, match=message):
         edited(tmp_path, changes)
+
+
+def test_lef_writer_puts_own_metal2_in_port(tmp_path):
+    assert edited(tmp_path, OWN_WIRE) == []
+    text = (tmp_path / "inv_1.lef").read_text()
+    assert WIRE_ON_A_RECT in pin_block(text, "A")
+    assert text.count("LAYER Metal2") == 1
 
 
 def test_lef_writer_needs_symbol_directions(tmp_path):

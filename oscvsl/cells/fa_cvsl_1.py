@@ -8,7 +8,8 @@ pairs hold the rails.  Each tree is one diffusion strip along an Euler path,
 and each PMOS pair sits above the two output columns it drives.
 """
 
-from oscvsl.layout import CellPlan, Device, Pin, Strip
+from oscvsl import template as tp
+from oscvsl.layout import CellBuilder, CellPlan, Device, Pin, Strip
 
 # each output in the rails that its own tree reads
 FUNCTIONS = {
@@ -22,47 +23,63 @@ PAIRS = {"A": "A_N", "B": "B_N", "C": "C_N"}
 W_N = 0.5
 W_P = 0.3
 
-# Euler paths chosen for the least overlap of horizontal nets (seven at most)
-CARRY = Strip("n", W_N, [
-    Device("MN15", "C_N", "cp2", "CO"),
-    Device("MN18", "A_N", "CO", "cy"),
-    Device("MN17", "A", "cy", "CO_N"),
-    Device("MN13", "C", "CO_N", "cp1"),
-    Device("MN14", "C_N", "cp1", "cy"),
-    Device("MN16", "C", "cy", "cp2"),
-    Device("MN12", "B_N", "cp2", "VSS"),
-    Device("MN11", "B", "VSS", "cp1"),
-])
 
-SUM = Strip("n", W_N, [
-    Device("MN2", "C_N", "sx2", "VSS"),
-    Device("MN1", "C", "VSS", "sx1"),
-    Device("MN3", "B_N", "sx1", "sy1"),
-    Device("MN5", "B", "sy1", "sx2"),
-    Device("MN6", "B_N", "sx2", "sy2"),
-    Device("MN8", "A", "sy2", "S_N"),
-    Device("MN7", "A_N", "S_N", "sy1"),
-    Device("MN9", "A", "sy1", "S"),
-    Device("MN10", "A_N", "S", "sy2"),
-    Device("MN4", "B", "sy2", "sx1"),
-])
+def plan(w_n=W_N, w_p=W_P):
+    """The cell at a given NMOS and PMOS width."""
+    # Euler paths chosen for the least overlap of horizontal nets (seven at most)
+    carry = Strip("n", w_n, [
+        Device("MN15", "C_N", "cp2", "CO"),
+        Device("MN18", "A_N", "CO", "cy"),
+        Device("MN17", "A", "cy", "CO_N"),
+        Device("MN13", "C", "CO_N", "cp1"),
+        Device("MN14", "C_N", "cp1", "cy"),
+        Device("MN16", "C", "cy", "cp2"),
+        Device("MN12", "B_N", "cp2", "VSS"),
+        Device("MN11", "B", "VSS", "cp1"),
+    ])
+    sum_ = Strip("n", w_n, [
+        Device("MN2", "C_N", "sx2", "VSS"),
+        Device("MN1", "C", "VSS", "sx1"),
+        Device("MN3", "B_N", "sx1", "sy1"),
+        Device("MN5", "B", "sy1", "sx2"),
+        Device("MN6", "B_N", "sx2", "sy2"),
+        Device("MN8", "A", "sy2", "S_N"),
+        Device("MN7", "A_N", "S_N", "sy1"),
+        Device("MN9", "A", "sy1", "S"),
+        Device("MN10", "A_N", "S", "sy2"),
+        Device("MN4", "B", "sy2", "sx1"),
+    ])
+    # the carry outputs are diffusion columns 1 and 3, the sum outputs columns 6 and 8
+    carry_pullup = Strip("p", w_p, [
+        Device("MP3", "CO_N", "CO", "VDD"),
+        Device("MP4", "CO", "VDD", "CO_N"),
+    ], x=0.19 + 1 * 0.51)
+    sum_pullup = Strip("p", w_p, [
+        Device("MP2", "S", "S_N", "VDD"),
+        Device("MP1", "S_N", "VDD", "S"),
+    ], x=4.78 + 6 * 0.51)
+    return CellPlan(
+        name="fa_cvsl_1",
+        strips=[carry, sum_, carry_pullup, sum_pullup],
+        pins=[Pin(net, None, None) for net in
+              ("A", "A_N", "B", "B_N", "C", "C_N", "S", "S_N", "CO", "CO_N")],
+        trunk_nets=("A", "A_N", "B", "B_N", "C", "C_N"),
+        layers=("Metal1", "Metal2", "Metal3"),
+    )
 
-# the carry outputs are diffusion columns 1 and 3, the sum outputs columns 6 and 8
-CARRY_PULLUP = Strip("p", W_P, [
-    Device("MP3", "CO_N", "CO", "VDD"),
-    Device("MP4", "CO", "VDD", "CO_N"),
-], x=0.19 + 1 * 0.51)
 
-SUM_PULLUP = Strip("p", W_P, [
-    Device("MP2", "S", "S_N", "VDD"),
-    Device("MP1", "S_N", "VDD", "S"),
-], x=4.78 + 6 * 0.51)
+PLAN = plan()
 
-PLAN = CellPlan(
-    name="fa_cvsl_1",
-    strips=[CARRY, SUM, CARRY_PULLUP, SUM_PULLUP],
-    pins=[Pin(net, None, None) for net in
-          ("A", "A_N", "B", "B_N", "C", "C_N", "S", "S_N", "CO", "CO_N")],
-    trunk_nets=("A", "A_N", "B", "B_N", "C", "C_N"),
-    layers=("Metal1", "Metal2", "Metal3"),
-)
+
+def layout_verdict(w_n, w_p, l_p, folder):
+    """Area and wiring of the cell at a size, for the sizing sweep.
+
+    The PMOS pairs sit above the NMOS strips, so the width follows from the
+    NMOS row alone; the pairs are placed at today's PMOS size.
+    """
+    builder = CellBuilder(PLAN.name)
+    builder.place_strips(plan(w_n))
+    outside = [layer for layer in PLAN.layers if layer not in tp.CELL_LAYERS]
+    why = (f"routed on {', '.join(outside)}, which the template refuses" if outside
+           else "wired on the template's layers")
+    return {"area_um2": round(builder.width * tp.HEIGHT, 4), "wired": not outside, "why": why}

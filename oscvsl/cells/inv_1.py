@@ -14,7 +14,7 @@ PLAN = CellPlan(
         Strip("p", 0.8, [Device("MP1", "A", "VDD", "Y")], x=0.315),
     ],
     shared_gates=[("MN1", "MP1")],
-    pins=[Pin("A", 0.72, 1.47), Pin("Y", 1.20, 1.89, to_x=0.975)],
+    pins=[Pin("A", 0.72, 1.05, to_y=1.47), Pin("Y", 1.20, 0.63, to_y=2.31)],
     width_sites=3,
     layers=("Metal1",),
 )
