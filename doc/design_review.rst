@@ -470,3 +470,55 @@ repair.
      - Four generators run at once built all four cells. No test runs the
        build in parallel.
 
+
+Review of the block-router revision
+-----------------------------------
+
+The revision that added the wiring rules for the block router, the sizing
+study and add8 was reviewed by one reviewer with no part in it (the second
+part of the plan's review). Rows S2 and S3 are covered here; S1, S4 and S5
+come with the routed block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S2
+     - Worst-arc delay falls steadily with NMOS width (0.91, 0.47 and 0.44 ns
+       at 0.5, 0.8 and 1.2 um), so the fastest point sits at the template's
+       limit, where the input trunks no longer fit above the NMOS under the
+       new wiring rules.
+     - high
+     - Candidates are only sizes that the generator wires under the rules
+       and that pass the template check and DRC; among them the study takes
+       the smallest area within 10 % of the best worst-arc delay.
+     - oscvsl/sizing.py with tests/test_sizing.py (choice on unequal values
+       in both orders, a point just inside and just past 10 %, no
+       candidate). The sweep of doc/sizing.md lists every point with its
+       delay, energy, area and wiring. It chose no point, because the
+       generator wires no size under the rules, and that miss stands in
+       signoff/pending (plan:study:sizing, plan:template:fa_cvsl_1). The
+       study's target, NMOS 1.2 um, is where the case predicts; the present
+       generator fails there even with Metal3.
+   * - S3
+     - A delay-driven sizing of fa_lscvsl_1 trades away the reduced swing,
+       and mismatch sampled at mos_ss_mismatch misses the worst case of an
+       NMOS-against-PMOS fight (slow NMOS, fast PMOS), with 30 samples
+       reaching only about 2 sigma.
+     - high
+     - fa_lscvsl_1 is sized by the low-swing study. Flipping is checked at
+       mos_sf with each latch device's threshold moved by 4 sigma in its
+       worse direction, and 30 seeded mos_sf_mismatch samples are printed as
+       a score.
+     - The flip check of oscvsl/sizing.py runs at ss and at mos_sf (1.08 V,
+       125 C and -40 C) with gate sources of 4 sigma, and CI runs it at ss
+       after extraction (row fa_cvsl_1_flips). The planted copy with a PMOS
+       twice as wide (tests/faults/pmos_double_width.patch) fails it, but
+       so do today's sizes, which stand in signoff/pending
+       (oscvsl:spec:fa_cvsl_1_flips). The low-swing part comes with
+       fa_lscvsl_1.

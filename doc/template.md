@@ -12,7 +12,7 @@ Every oscvsl cell stands on one row template, held in oscvsl/template.py and che
 | NWell and pSD | from y = 1.89 to the top edge, full cell width |
 | NMOS | Activ from y = 0.33 up, at least 0.19 um from a side edge |
 | PMOS | Activ up to y = 3.03, at least 0.31 um from a side edge (NW.c) |
-| pins | Metal1, each covering a free track crossing with 0.08 um to spare |
+| pins | Metal1, each with two free track crossings (see below); Metal2 of a pin's own net goes under its PORT in the LEF |
 | layers | Activ, GatPoly, Cont, Metal1, Via1 and Metal2, with Metal2 only in lanes 0.29 um wide centred on the vertical tracks |
 
 ## Well edge
@@ -23,6 +23,12 @@ The NWell and pSD edge sits on the middle track, y = 1.89, and is frozen for eve
 - fa_mirror_1 has 14 NMOS and 14 PMOS, each input on one poly line from NMOS to PMOS as in inv_1. With NMOS of 0.5 um, its PMOS want 0.8 um or more. The edge at 1.89 leaves PMOS up to 0.83 um (2.20 to 3.03, NW.c and pSD.i met) and NMOS up to 1.25 um (pSD.j met). An edge at 2.31 would cap the PMOS at 0.41 um, and one at 1.47 would cap the NMOS at 0.83 um while gaining PMOS width that the mirror adder does not need.
 
 inv_1 (NMOS 0.5, PMOS 0.8) is drawn on the same edge.
+
+## Pin access
+
+A block router lands on a pin with a Via1 from Metal2 at a track crossing. The template check therefore counts, for every signal pin in the GDS and in the LEF, the crossings where a 0.16 um square lies inside the pin, the Via1's Metal2 landing (0.20 by 0.29 um, the kit's Via1_XY) stays 0.21 um from every Metal2 of another net, and one of its two Metal1 landings (0.29 by 0.21 um or 0.21 by 0.29 um) stays 0.18 um from every Metal1 of another net. Each pin needs two such crossings. Metal2 joined through Via1 to a pin's Metal1 belongs to the pin and must stand under its PORT, not in OBS.
+
+inv_1 meets this with two bars. A runs on x = 0.72 over the tracks at 1.05 and 1.47, and Y on x = 1.20 from 0.63 to 2.31, so Y's wire keeps clear of A's landings. fa_cvsl_1 does not meet it yet (doc/sizing.md).
 
 ## Taps
 
@@ -56,7 +62,7 @@ Each cell module lists its devices as strips of the kit's single-finger sg13_lv_
 
 fa_cvsl_1 uses two NMOS strips (the carry tree, then the sum tree) along the Euler paths with the least overlap of horizontal nets, and each cross-coupled PMOS pair sits above the two output columns it drives. The six inputs are Metal1 trunks on the tracks above the NMOS, with each gate's poly run up to its own trunk and contacted there. Six trunks overlap where the strips meet, there are five tracks, and the upper two are closed where the PMOS pairs stand. A and A_N are therefore each split into two trunks between the strips, and the router joins the pieces.
 
-The rest is wired by the router in oscvsl/layout.py: a maze router on a 0.085 by 0.07 um grid over Metal1 to Metal3 whose spacing, via and minimum-area rules come from the kit's rule values. Nets that come too close are ripped up and routed again with the shared places made dearer each round (negotiated congestion), until no two nets conflict. Pins that have no trunk are reached last, at the nearest free track crossing. The router is deterministic. In the run of doc/ci_time.md the generator of fa_cvsl_1 took 40 of the 43 core-seconds of the gds step.
+The rest is wired by the router in oscvsl/layout.py: a maze router on a 0.085 by 0.07 um grid over Metal1 to Metal3 whose spacing, via and minimum-area rules come from the kit's rule values. Nets that come too close are ripped up and routed again with the shared places made dearer each round (negotiated congestion), until no two nets conflict. Pins that have no trunk are reached last, at the nearest free track crossing. Every piece of a pin's net on Metal1 is drawn as pin and labelled, so that Metal2 which joins the pieces belongs to the pin in the LEF. The router is deterministic. In the run of doc/ci_time.md the generator of fa_cvsl_1 took 40 of the 43 core-seconds of the gds step.
 
 fa_cvsl_1 as drawn uses Metal3, and Metal2 off the vertical tracks, which the template does not allow, because a block router could then pass over the cell only above Metal3. The template check finds both, and the cell stays a listed miss in signoff/pending until it is redrawn for the block router.
 

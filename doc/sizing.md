@@ -1,0 +1,115 @@
+# Sizing of fa_cvsl_1
+
+fa_cvsl_1 is a static dual-rail CVSL full adder. Two NMOS trees pull one rail of each output pair low while a cross-coupled PMOS pair holds the other high, so every switching output first has to win a fight against a PMOS that is fully on. The first cell (NMOS 0.5/0.13 um in stacks of three, PMOS 0.3/0.13 um) fights for most of a nanosecond. The sizing study chooses the NMOS width and the PMOS width and length on the schematic netlist, and CI confirms the cell after extraction.
+
+## Bench
+
+oscvsl/sizing.py builds one ngspice deck per corner around the cell.
+
+- Inputs are ideal ramps of 50 ps (0 to 100 %), and the two rails of a pair switch together.
+- Every output rail (S, S_N, CO, CO_N) drives four inv_1. The loads have a supply of their own, so their current is not booked to the adder.
+- One closed walk toggles every input from every one of the 8 input vectors and back, 48 edges in all, each in an interval of its own (2 ns at tt, 4 ns at ss and sf). Every output must end each interval within 2 % of VDD of its rail, or the run fails.
+- The worst arc is the largest 50 % delay from an input to an output that switches. Energy per transition is the energy drawn from the adder's VDD over the walk, divided by 48.
+- The flip check runs the same walk with intervals twice as long. Each device gets a DC source in series with its gate that moves its threshold by 4 sigma in its worse direction. Sigma is the kit's delvto mismatch constant over sqrt(W L), read from sg13g2_moslv_mismatch.lib as the kit's mismatch models draw it. Every NMOS is made weaker. The PMOS on S and CO are made stronger and those on S_N and CO_N weaker, and then the reverse, so that each latch is checked in both directions. An input state fails when an output ends an interval more than 10 % of VDD from its rail. The check runs at ss (1.08 V, 125 C) and at mos_sf at 1.08 V, 125 C and -40 C.
+- The mismatch score runs the walk in 30 seeded samples of mos_sf_mismatch at 1.08 V and 125 C, with no offsets. It is printed and gates nothing.
+
+The sweep (`make sizing`, outside CI) covers NMOS widths 0.5, 0.6, 0.7, 0.8, 1.0 and 1.2 um, PMOS widths 0.15, 0.2 and 0.3 um and PMOS lengths 0.13, 0.18 and 0.25 um, on build/netlist with inv_1's schematic netlist as the load. For every point it asks the generator for the cell's area and whether the cell is wired under the block-router rules. Among the wired points that flip at every corner it takes the best tt worst arc and then the smallest area within 10 % of it.
+
+In CI, signoff runs `python3 -m oscvsl.sizing confirm` as the bench `sizing` on the extracted netlist at tt and ss, with the extracted inv_1 as the load. Its figures are the rows fa_cvsl_1_worst_arc and fa_cvsl_1_energy (printed at tt) and fa_cvsl_1_flips (at most 0 failing states at ss), and the worst arc has a goal of 0.50 ns.
+
+## Sweep
+
+The table was printed by `make sizing SIZING_JOBS=6` on commit 4c69065, which took 823 s on six cores (4,851 core-s). An earlier run on the uncommitted tree printed the same table. Areas come from the present generator, whose width follows the NMOS row, so they do not change with size.
+
+| w_n um | w_p um | l_p um | tt worst arc ns | ss worst arc ns | energy tt fJ | area um2 | wired | flips |
+|---|---|---|---|---|---|---|---|---|
+| 0.5 | 0.15 | 0.13 | 0.702 | 1.170 | 56.3 | 35.48 | no | no |
+| 0.5 | 0.15 | 0.18 | 0.702 | 1.157 | 46.8 | 35.48 | no | yes |
+| 0.5 | 0.15 | 0.25 | 0.800 | 1.320 | 43.4 | 35.48 | no | yes |
+| 0.5 | 0.2 | 0.13 | 0.732 | 1.223 | 57.4 | 35.48 | no | no |
+| 0.5 | 0.2 | 0.18 | 0.712 | 1.153 | 49.0 | 35.48 | no | yes |
+| 0.5 | 0.2 | 0.25 | 0.769 | 1.230 | 46.0 | 35.48 | no | yes |
+| 0.5 | 0.3 | 0.13 | 0.941 | 1.818 | 76.9 | 35.48 | no | no |
+| 0.5 | 0.3 | 0.18 | 0.748 | 1.265 | 59.2 | 35.48 | no | no |
+| 0.5 | 0.3 | 0.25 | 0.738 | 1.193 | 53.5 | 35.48 | no | yes |
+| 0.6 | 0.15 | 0.13 | 0.580 | 0.968 | 52.2 | 35.48 | no | no |
+| 0.6 | 0.15 | 0.18 | 0.643 | 1.060 | 45.7 | 35.48 | no | yes |
+| 0.6 | 0.15 | 0.25 | 0.767 | 1.269 | 43.3 | 35.48 | no | yes |
+| 0.6 | 0.2 | 0.13 | 0.603 | 0.990 | 53.0 | 35.48 | no | no |
+| 0.6 | 0.2 | 0.18 | 0.641 | 1.027 | 47.5 | 35.48 | no | yes |
+| 0.6 | 0.2 | 0.25 | 0.723 | 1.149 | 45.4 | 35.48 | no | yes |
+| 0.6 | 0.3 | 0.13 | 0.668 | 1.154 | 64.7 | 35.48 | no | no |
+| 0.6 | 0.3 | 0.18 | 0.623 | 1.010 | 54.9 | 35.48 | no | no |
+| 0.6 | 0.3 | 0.25 | 0.656 | 1.037 | 51.4 | 35.48 | no | yes |
+| 0.7 | 0.15 | 0.13 | 0.519 | 0.869 | 50.4 | 35.48 | no | yes |
+| 0.7 | 0.15 | 0.18 | 0.614 | 1.016 | 45.6 | 35.48 | no | yes |
+| 0.7 | 0.15 | 0.25 | 0.756 | 1.256 | 43.7 | 35.48 | no | yes |
+| 0.7 | 0.2 | 0.13 | 0.538 | 0.879 | 51.0 | 35.48 | no | yes |
+| 0.7 | 0.2 | 0.18 | 0.606 | 0.964 | 47.0 | 35.48 | no | yes |
+| 0.7 | 0.2 | 0.25 | 0.704 | 1.115 | 45.6 | 35.48 | no | yes |
+| 0.7 | 0.3 | 0.13 | 0.549 | 0.910 | 59.5 | 35.48 | no | no |
+| 0.7 | 0.3 | 0.18 | 0.559 | 0.888 | 53.0 | 35.48 | no | yes |
+| 0.7 | 0.3 | 0.25 | 0.614 | 0.959 | 50.6 | 35.48 | no | yes |
+| 0.8 | 0.15 | 0.13 | 0.486 | 0.817 | 49.8 | 35.48 | no | yes |
+| 0.8 | 0.15 | 0.18 | 0.602 | 0.999 | 45.9 | 35.48 | no | yes |
+| 0.8 | 0.15 | 0.25 | 0.758 | 1.265 | 44.4 | 35.48 | no | yes |
+| 0.8 | 0.2 | 0.13 | 0.502 | 0.819 | 50.3 | 35.48 | no | yes |
+| 0.8 | 0.2 | 0.18 | 0.589 | 0.935 | 47.2 | 35.48 | no | yes |
+| 0.8 | 0.2 | 0.25 | 0.698 | 1.107 | 46.1 | 35.48 | no | yes |
+| 0.8 | 0.3 | 0.13 | 0.486 | 0.790 | 57.0 | 35.48 | no | yes |
+| 0.8 | 0.3 | 0.18 | 0.524 | 0.822 | 52.2 | 35.48 | no | yes |
+| 0.8 | 0.3 | 0.25 | 0.593 | 0.920 | 50.6 | 35.48 | no | yes |
+| 1 | 0.15 | 0.13 | 0.458 | 0.777 | 50.1 | 35.48 | no | yes |
+| 1 | 0.15 | 0.18 | 0.603 | 1.009 | 47.3 | 35.48 | no | yes |
+| 1 | 0.15 | 0.25 | 0.785 | 1.318 | 46.3 | 35.48 | no | yes |
+| 1 | 0.2 | 0.13 | 0.472 | 0.770 | 50.5 | 35.48 | no | yes |
+| 1 | 0.2 | 0.18 | 0.583 | 0.926 | 48.4 | 35.48 | no | yes |
+| 1 | 0.2 | 0.25 | 0.712 | 1.129 | 47.8 | 35.48 | no | yes |
+| 1 | 0.3 | 0.13 | 0.428 | 0.683 | 55.4 | 35.48 | no | yes |
+| 1 | 0.3 | 0.18 | 0.495 | 0.767 | 52.4 | 35.48 | no | yes |
+| 1 | 0.3 | 0.25 | 0.581 | 0.896 | 51.5 | 35.48 | no | yes |
+| 1.2 | 0.15 | 0.13 | 0.455 | 0.777 | 51.5 | 35.48 | no | yes |
+| 1.2 | 0.15 | 0.18 | 0.622 | 1.047 | 49.3 | 35.48 | no | yes |
+| 1.2 | 0.15 | 0.25 | 0.825 | 1.395 | 48.6 | 35.48 | no | yes |
+| 1.2 | 0.2 | 0.13 | 0.467 | 0.765 | 51.8 | 35.48 | no | yes |
+| 1.2 | 0.2 | 0.18 | 0.597 | 0.949 | 50.3 | 35.48 | no | yes |
+| 1.2 | 0.2 | 0.25 | 0.742 | 1.180 | 49.9 | 35.48 | no | yes |
+| 1.2 | 0.3 | 0.13 | 0.407 | 0.645 | 55.9 | 35.48 | no | yes |
+| 1.2 | 0.3 | 0.18 | 0.491 | 0.758 | 53.7 | 35.48 | no | yes |
+| 1.2 | 0.3 | 0.25 | 0.590 | 0.909 | 53.2 | 35.48 | no | yes |
+
+No point is chosen, because no size is wired under the rules (the present generator routes fa_cvsl_1 on Metal3, see below). Were every size wired, the rule would take NMOS 1.2 um with PMOS 0.3/0.13 um: 0.407 ns at tt (C rising to S_N with A = 0, B = 1), 0.645 ns at ss and 55.9 fJ per transition. NMOS 1.0 um with the same PMOS is the only other point within 10 % (0.428 ns). All 30 samples of mos_sf_mismatch flip at that point.
+
+Findings of the sweep:
+
+- Delay falls with NMOS width and rises with PMOS length. With a 0.3 um PMOS it goes from 0.941 ns at NMOS 0.5 um to 0.407 ns at 1.2 um.
+- A shorter, narrower PMOS does not help at the widest NMOS (0.455 ns at 0.15/0.13 against 0.407 ns at 0.3/0.13), because the rising rail comes up only through that PMOS.
+- The flip check fails at every point with NMOS 0.6 um or less and a PMOS of 0.13 um length, including the present sizes (NMOS 0.5, PMOS 0.3/0.13), and at NMOS 0.7 um with the 0.3/0.13 um PMOS. From NMOS 0.8 um up every point flips.
+- Energy per transition lies between 43 and 77 fJ before extraction. The longer PMOS saves energy (less fight current) and costs delay.
+
+## The present cell
+
+The present generator fails to wire fa_cvsl_1 from NMOS 0.8 um up even with Metal3. At NMOS 0.8, 1.0 and 1.2 um it stops because the trunk of C or C_N has no legal grid node. With the NMOS top raised, four trunk tracks or fewer stay open for the six inputs, and the upper two are closed where the PMOS stand. The cell therefore stays at its first sizes. In the `signoff run` of the clean-clone CI run of 4c69065 (`CI=true taskset -c 0,1 bash .ci/run`):
+
+| figure | value |
+|---|---|
+| worst arc at tt, after extraction | 1.39 ns (goal 0.50 ns) |
+| energy per transition at tt | 91.9 fJ |
+| input states failing the 4-sigma flip at ss | 32 (limit 0) |
+
+All three stand in signoff/pending with the study's target as the way out.
+
+## Second simulations
+
+tests/test_sizing.py compares the bench with the characteriser on the extracted netlist at tt, the characteriser's tables taken at the bench's slew and a load of four inv_1 input capacitances (9.14 fF). The figures below were computed with the test's own functions on the build of commit 4c69065.
+
+- Delay of A falling to S, slowest side state: 0.416 ns in the bench against 0.391 ns in the characteriser's table. The test allows 25 %, and the other edge of that arc (0.154 ns) lies outside, so a factor of 2 or a swapped edge fails.
+- Energy of one edge (A falling with B = 0, C = 1): 89.5 fJ in the bench against 79.2 fJ for the characteriser's internal energy plus C V^2 of the rails that rise, a ratio of 1.13. The test allows 30 %, and twice or half the bench figure fails.
+
+tests/faults/pmos_double_width.patch doubles the PMOS width in a copy of the cell module, and the flip check at mos_sf and 125 C must fail on it. At the present sizes the cell already fails that check (test_present_sizes_flip_at_four_sigma is a listed miss), so this fault cannot yet show that the check tells a sound cell from a broken one.
+
+## Redraw for the block router
+
+The rules of the plan (wiring on GatPoly and Metal1, Metal2 only in the lanes of the vertical tracks and on at most two of them, no Metal3, every pin with two free track crossings) were tried on fa_cvsl_1 with an extended router. It routed GatPoly with Activ kept out, Metal2 only vertically in the lanes, and gate poly stubs as terminals. In trials at NMOS 0.5 to 0.8 um, at 22, 24, 27 and 31 sites, with the NMOS row split and spread and with a channel below the NMOS, 15 to 17 of the 17 nets were still in conflict after 40 rounds of negotiation. Metal2 was open on every lane in these trials, and the router took 8 to 13 lanes.
+
+A count of horizontal lanes explains the result. Over all Euler paths of the two trees (each as one strip, either order and orientation), the best arrangement still needs seven horizontal lanes above the NMOS row at its densest point for the six input trunks and the tree nets, before any crossing between tree nets is resolved. The sum tree alone, with S and S_N leaving at one end, has nine such crossings in its best order. Between the NMOS and the PMOS there is room for five or six Metal1 lanes, and the gate poly at the contacted pitch leaves no room for a poly crossing between two gates. These trials and the lane count were run in a scratch copy and are not kept in the tree. The redraw needs a different arrangement (a wider cell with poly crossings between device groups, or the trees on both sides of a channel), and it stands in signoff/pending.
