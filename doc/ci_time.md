@@ -2,23 +2,23 @@
 
 Every build step runs under `python -m oscvsl.steptime`, which books the user plus system time of the step's processes against the name of its run of make. `make test` ends with the report of its own run. Characterisation is booked per cell and corner, and the report projects the characterisation of the plan's twelve cells from the ones built.
 
-The tables below are that report from `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit 82800cf on 2026-12-20, run 20261220T223016Z-3219, on this 8-core machine held to two cores and with an empty HOME. The whole CI run, with the apt and venv set-up that is not booked, took 409 s of wall time.
+The tables below are that report from `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit 15bf368 on 2026-12-21, run 20261221T002324Z-23298, on this 8-core machine held to two cores and with an empty HOME. The whole CI run, with the apt and venv set-up that is not booked, took 556 s of wall time.
 
 | step | core-s | wall-s | core-s over two cores |
 |---|---|---|---|
-| netlists | 1 | 1 | 0 |
-| gds | 37 | 37 | 18 |
+| netlists | 0 | 1 | 0 |
+| gds | 37 | 36 | 18 |
 | lef | 0 | 0 | 0 |
-| extract | 2 | 2 | 1 |
-| characterisation, inv_1, tap_1 and fill_1 at tt and ss | 4 | 4 | 2 |
-| characterisation, fa_cvsl_1 at tt | 133 | 133 | 66 |
-| characterisation, fa_cvsl_1 at ss | 115 | 115 | 57 |
+| extract | 3 | 2 | 1 |
+| characterisation, inv_1, tap_1 and fill_1 at tt and ss | 3 | 3 | 2 |
+| characterisation, fa_cvsl_1 at tt | 116 | 115 | 58 |
+| characterisation, fa_cvsl_1 at ss | 131 | 131 | 66 |
 | liberty and verilog | 2 | 2 | 2 |
-| unit | 28 | 27 | 14 |
-| signoff | 106 | 56 | 53 |
-| total | 430 | 377 | 215 |
+| unit | 107 | 107 | 54 |
+| signoff | 216 | 130 | 108 |
+| total | 617 | 528 | 309 |
 
-Against the budget of the plan, the set-up and unit tests take 28 of their 120 core-seconds, netlists, GDS, LEF and extraction take 40 of 240, characterisation takes 254 of 1,440 and `signoff run` takes 106 of 2,400. Benches, studies and the routed blocks are not built yet, so their rows are not measured.
+Against the budget of the plan, the set-up and unit tests take 107 of their 120 core-seconds, which leaves little room for the tests of later steps, netlists, GDS, LEF and extraction take 40 of 240, characterisation takes 250 of 1,440 and `signoff run` takes 216 of 2,400. The unit tests grew from 28 core-s (run 20261220T223016Z-3219 of 82800cf) because tests/test_sizing.py simulates the sizing bench, the 4-sigma flip check twice and the flip check of the planted copy. `signoff run` grew by the sizing bench at tt and ss and by the fault cvsl_pmos_gate_cut. The sizing sweep runs outside CI (doc/sizing.md). Benches, studies and the routed blocks of later steps are not built yet, so their rows are not measured.
 
 ## Characterisation of the plan's cells
 
@@ -26,18 +26,18 @@ The projection fits a straight line through the measured core-seconds of inv_1 a
 
 | cell | core-s | source |
 |---|---|---|
-| fa_cvsl_1 | 248 | measured |
-| fa_lscvsl_1 | 673 | projected |
-| fa_mirror_1 | 315 | projected |
-| inv_1 | 4 | measured |
+| fa_cvsl_1 | 247 | measured |
+| fa_lscvsl_1 | 671 | projected |
+| fa_mirror_1 | 314 | projected |
+| inv_1 | 3 | measured |
 | tap_1 | 1 | measured |
 | fill_1 | 1 | measured |
-| and2_cvsl_1 | 24 | projected |
+| and2_cvsl_1 | 23 | projected |
 | xor2_cvsl_1 | 31 | projected |
 | dr_1 | 5 | projected |
 | buf_2 | 5 | projected |
 | tiehi_1 | 1 | as tap_1 |
 | tielo_1 | 1 | as tap_1 |
-| total | 1,310 | 10.9 min on two cores |
+| total | 1,301 | 10.8 min on two cores |
 
-The projection has no margin against the 12 minutes of the characterisation row, because the machine's own spread is as large as the gap. fa_cvsl_1 took 248 core-s here, 282 in the clean-clone run of ce71942 and 298 in that of 77565b3, whose characterisers differ from this one only in their windows and sizing stages. Those runs projected 1,487 and 1,574 core-s, 12.4 and 13.1 min on two cores. A run of `make -j4` on the whole machine without taskset (run 20261220T213417Z-30401, code of 77565b3) projected 1,260 core-s. The miss stands in signoff/pending. Looser local-error control is not the way to close it. In a trial on a copy of 77565b3 with trtol 2 and reltol 2e-3, slews of inv_1 and fa_cvsl_1 came out up to 7.8 % off signoff's ngspice, past its 5 %. The cut has to come from fewer transients before fa_lscvsl_1 is characterised.
+The projection has no margin against the 12 minutes of the characterisation row, because the machine's own spread is as large as the gap. fa_cvsl_1 took 247 core-s here, 248 in the clean-clone run of 82800cf, 282 in that of ce71942 and 298 in that of 77565b3, whose characterisers differ from this one only in their windows and sizing stages. Those runs projected 1,487 and 1,574 core-s, 12.4 and 13.1 min on two cores. A run of `make -j4` on the whole machine without taskset (run 20261220T213417Z-30401, code of 77565b3) projected 1,260 core-s. The miss stands in signoff/pending. Looser local-error control is not the way to close it. In a trial on a copy of 77565b3 with trtol 2 and reltol 2e-3, slews of inv_1 and fa_cvsl_1 came out up to 7.8 % off signoff's ngspice, past its 5 %. The cut has to come from fewer transients before fa_lscvsl_1 is characterised.

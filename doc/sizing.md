@@ -112,4 +112,4 @@ tests/faults/pmos_double_width.patch doubles the PMOS width in a copy of the cel
 
 The rules of the plan (wiring on GatPoly and Metal1, Metal2 only in the lanes of the vertical tracks and on at most two of them, no Metal3, every pin with two free track crossings) were tried on fa_cvsl_1 with an extended router. It routed GatPoly with Activ kept out, Metal2 only vertically in the lanes, and gate poly stubs as terminals. In trials at NMOS 0.5 to 0.8 um, at 22, 24, 27 and 31 sites, with the NMOS row split and spread and with a channel below the NMOS, 15 to 17 of the 17 nets were still in conflict after 40 rounds of negotiation. Metal2 was open on every lane in these trials, and the router took 8 to 13 lanes.
 
-A count of horizontal lanes explains the result. Over all Euler paths of the two trees (each as one strip, either order and orientation), the best arrangement still needs seven horizontal lanes above the NMOS row at its densest point for the six input trunks and the tree nets, before any crossing between tree nets is resolved. The sum tree alone, with S and S_N leaving at one end, has nine such crossings in its best order. Between the NMOS and the PMOS there is room for five or six Metal1 lanes, and the gate poly at the contacted pitch leaves no room for a poly crossing between two gates. These trials and the lane count were run in a scratch copy and are not kept in the tree. The redraw needs a different arrangement (a wider cell with poly crossings between device groups, or the trees on both sides of a channel), and it stands in signoff/pending.
+The six input nets alone did not route either: at NMOS 0.5 um and 22 sites, with no other net in the cell, three of them were still in conflict after 30 rounds, while the seven tree nets alone routed in 3 s. A count of horizontal lanes explains the result. Over all Euler paths of the two trees (each as one strip, either order and orientation), the best arrangement still needs seven horizontal lanes above the NMOS row at its densest point for the six input trunks and the tree nets, before any crossing between tree nets is resolved. The sum tree alone, with S and S_N leaving at one end, has nine such crossings in its best order. Between the NMOS and the PMOS there is room for five or six Metal1 lanes, and the gate poly at the contacted pitch leaves no room for a poly crossing between two gates. Every input has gates in both trees, so wherever the trees meet all six input rails overlap, and with the PMOS pairs standing above the output columns the upper lanes are closed over part of the cell. These trials and the lane count were run in a scratch copy and are not kept in the tree. A cell that meets the rules at a useful NMOS width needs a different arrangement than one NMOS row under one channel, for example the PMOS pairs at the cell ends with a second channel below a raised NMOS row, which caps the NMOS width at about 0.9 um, or a change of the plan. It stands in signoff/pending.
