@@ -430,7 +430,7 @@ def layout_judge():
     try:
         from oscvsl.cells.fa_cvsl_1 import layout_verdict
     except ImportError as error:
-        raise SizingError(f"the sweep needs layout_verdict(w_n, w_p, l_p, folder) from oscvsl.cells.{CELL} "
+        raise SizingError(f"the sweep needs layout_verdict(w_n, w_p, l_p) from oscvsl.cells.{CELL} "
                           f"for area and wiring ({error})") from None
     return layout_verdict
 
@@ -467,7 +467,7 @@ def sweep_point(w_n, w_p, l_p, out):
         for corner_ in flip_corners():
             failures[corner_["name"]] = flip_check(folder, corner_["name"], model_lines(corner_), cell_text,
                                                    load_text, corner_["vdd"], constants)
-        verdict = layout_judge()(w_n, w_p, l_p, folder / "layout")
+        verdict = layout_judge()(w_n, w_p, l_p)
     except (SizingError, CharacteriseError, measure.MeasureError, OSError) as error:
         raise SizingError(f"point {name}: {error}") from None
     missing = [key for key in ("area_um2", "wired", "why") if key not in verdict]

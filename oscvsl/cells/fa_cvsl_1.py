@@ -71,7 +71,7 @@ def plan(w_n=W_N, w_p=W_P):
 PLAN = plan()
 
 
-def layout_verdict(w_n, w_p, l_p, folder):
+def layout_verdict(w_n, w_p, l_p):
     """Area and wiring of the cell at a size, for the sizing sweep.
 
     The PMOS pairs sit above the NMOS strips, so the width follows from the
