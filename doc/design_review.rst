@@ -474,10 +474,10 @@ repair.
 Review of the block-router revision
 -----------------------------------
 
-The revision that added the wiring rules for the block router, the sizing
-study and add8 was reviewed by one reviewer with no part in it (the second
-part of the plan's review). Rows S2 and S3 are covered here; S1, S4 and S5
-come with the routed block.
+The second part of the plan's review ("Review of the second revision")
+covers the revision that added the wiring rules for the block router, the
+sizing study and add8, and lists five findings, S1 to S5. Rows S2 and S3 are
+covered here. S1, S4 and S5 come with the routed block.
 
 .. list-table::
    :header-rows: 1
