@@ -110,6 +110,6 @@ tests/faults/pmos_double_width.patch doubles the PMOS width in a copy of the cel
 
 ## Redraw for the block router
 
-The rules of the plan (wiring on GatPoly and Metal1, Metal2 only in the lanes of the vertical tracks and on at most two of them, no Metal3, every pin with two free track crossings) were tried on fa_cvsl_1 with an extended router. It routed GatPoly with Activ kept out, Metal2 only vertically in the lanes, and gate poly stubs as terminals. In trials at NMOS 0.5 to 0.8 um, at 22, 24, 27 and 31 sites, with the NMOS row split and spread and with a channel below the NMOS, 15 to 17 of the 17 nets were still in conflict after 40 rounds of negotiation. Metal2 was open on every lane in these trials, and the router took 8 to 13 lanes.
+The rules of the plan (wiring on GatPoly and Metal1, Metal2 only in the lanes of the vertical tracks and on at most two of them, no Metal3, every pin with two free track crossings) were tried on fa_cvsl_1 with an extended router. It routed GatPoly with Activ kept out, Metal2 only vertically in the lanes, and gate poly stubs as terminals. Metal2 was open on every lane in these trials. The trials covered NMOS 0.5 to 0.8 um and 22 to 74 sites, with the NMOS row in one piece, split and spread, raised over a second channel next to VSS, and with the PMOS pairs above the output columns or at the cell ends. In every trial 6 to 17 of the 17 nets were still in conflict after 40 to 60 rounds of negotiation, and the router took 8 to 22 Metal2 lanes. With the PMOS pairs above the output columns, the six input nets alone did not route either (three in conflict after 30 rounds at NMOS 0.5 um and 22 sites), while the seven tree nets alone routed in 3 s.
 
-The six input nets alone did not route either: at NMOS 0.5 um and 22 sites, with no other net in the cell, three of them were still in conflict after 30 rounds, while the seven tree nets alone routed in 3 s. A count of horizontal lanes explains the result. Over all Euler paths of the two trees (each as one strip, either order and orientation), the best arrangement still needs seven horizontal lanes above the NMOS row at its densest point for the six input trunks and the tree nets, before any crossing between tree nets is resolved. The sum tree alone, with S and S_N leaving at one end, has nine such crossings in its best order. Between the NMOS and the PMOS there is room for five or six Metal1 lanes, and the gate poly at the contacted pitch leaves no room for a poly crossing between two gates. Every input has gates in both trees, so wherever the trees meet all six input rails overlap, and with the PMOS pairs standing above the output columns the upper lanes are closed over part of the cell. These trials and the lane count were run in a scratch copy and are not kept in the tree. A cell that meets the rules at a useful NMOS width needs a different arrangement than one NMOS row under one channel, for example the PMOS pairs at the cell ends with a second channel below a raised NMOS row, which caps the NMOS width at about 0.9 um, or a change of the plan. It stands in signoff/pending.
+A count of horizontal lanes explains the result. Over all Euler paths of the two trees (each as one strip, either order and orientation), the best arrangement still needs seven horizontal lanes above the NMOS row at its densest point for the six input trunks and the tree nets, before any crossing between tree nets is resolved. The sum tree alone, with S and S_N leaving at one end, has nine such crossings in its best order. Splitting each tree into two strips and mixing the pieces found no arrangement below seven in 200,000 random draws. Between the NMOS and the PMOS there is room for five or six Metal1 lanes, and across a group of gates at the contacted pitch poly cannot carry a net sideways. Every input has gates in both trees, so wherever the trees meet all six input rails overlap, and spreading the row does not lower that count. These trials and the lane count were run in a scratch copy and are not kept in the tree. A cell that meets the rules needs more horizontal lanes than one 8-track row gives over one NMOS row (a double-height cell, or another horizontal layer inside the cell), which is a change of the plan. It stands in signoff/pending.
