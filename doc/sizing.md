@@ -89,7 +89,7 @@ Findings of the sweep:
 
 ## The present cell
 
-The present generator fails to wire fa_cvsl_1 from NMOS 0.8 um up even with Metal3. At NMOS 0.8, 1.0 and 1.2 um it stops because the trunk of C or C_N has no legal grid node. With the NMOS top raised, four trunk tracks or fewer stay open for the six inputs, and the upper two are closed where the PMOS stand. The cell therefore stays at its first sizes. In the `signoff run` of the clean-clone CI run of 4c69065 (`CI=true taskset -c 0,1 bash .ci/run`):
+The present generator fails to wire fa_cvsl_1 from NMOS 0.8 um up even with Metal3. At NMOS 0.8, 1.0 and 1.2 um it stops because the trunk of C or C_N has no legal grid node. With the NMOS top raised, four trunk tracks or fewer stay open for the six inputs, and the upper two are closed where the PMOS stand. The cell therefore stays at its first sizes. In the `signoff run` of the clean-clone CI run of a7933ad (`CI=true taskset -c 0,1 bash .ci/run`, SIGNOFF OPEN), and with the same figures in that of 4c69065:
 
 | figure | value |
 |---|---|
