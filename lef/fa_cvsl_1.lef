@@ -23,6 +23,8 @@ MACRO fa_cvsl_1
       LAYER Metal2 ;
         POLYGON 6.74 1.325 6.74 1.615 6.785 1.615 6.785 2.935 6.74 2.935 6.74 3.225 7.03 3.225 7.03 2.935 6.985 2.935 6.985 1.615 7.03 1.615 7.03 1.325 ;
         POLYGON 2.915 1.815 2.915 2.105 2.96 2.105 2.96 2.865 2.915 2.865 2.915 3.155 3.205 3.155 3.205 2.865 3.16 2.865 3.16 2.105 3.205 2.105 3.205 1.815 ;
+      LAYER Metal3 ;
+        POLYGON 2.915 2.865 2.915 3.155 3.205 3.155 3.205 3.11 5.85 3.11 5.85 3.18 6.74 3.18 6.74 3.225 7.03 3.225 7.03 2.935 6.74 2.935 6.74 2.98 6.05 2.98 6.05 2.91 3.205 2.91 3.205 2.865 ;
     END
   END A
   PIN A_N
@@ -35,6 +37,11 @@ MACRO fa_cvsl_1
       LAYER Metal2 ;
         POLYGON 9.545 1.325 9.545 1.615 9.59 1.615 9.59 1.885 9.545 1.885 9.545 2.175 9.835 2.175 9.835 1.885 9.79 1.885 9.79 1.615 9.835 1.615 9.835 1.325 ;
         POLYGON 0.96 1.395 0.96 1.685 1.215 1.685 1.215 1.965 1.505 1.965 1.505 1.675 1.46 1.675 1.46 1.44 1.25 1.44 1.25 1.395 ;
+        POLYGON 3.425 1.675 3.425 1.965 3.47 1.965 3.47 2.375 3.425 2.375 3.425 2.665 3.715 2.665 3.715 2.375 3.67 2.375 3.67 1.965 3.715 1.965 3.715 1.675 ;
+        RECT 5.04 1.955 5.33 2.665 ;
+      LAYER Metal3 ;
+        POLYGON 1.215 1.675 1.215 1.965 1.505 1.965 1.505 1.92 3.425 1.92 3.425 1.965 3.715 1.965 3.715 1.675 3.425 1.675 3.425 1.72 1.505 1.72 1.505 1.675 ;
+        POLYGON 9.545 1.885 9.545 1.93 9.08 1.93 9.08 2 8.995 2 8.995 2.07 6.9 2.07 6.9 2 5.33 2 5.33 1.955 5.04 1.955 5.04 2.42 3.715 2.42 3.715 2.375 3.425 2.375 3.425 2.665 3.715 2.665 3.715 2.62 5.04 2.62 5.04 2.665 5.33 2.665 5.33 2.2 6.7 2.2 6.7 2.27 9.195 2.27 9.195 2.2 9.28 2.2 9.28 2.13 9.545 2.13 9.545 2.175 9.835 2.175 9.835 1.885 ;
     END
   END A_N
   PIN B
@@ -73,6 +80,8 @@ MACRO fa_cvsl_1
         POLYGON 0.705 0.485 0.705 0.95 0.58 0.95 0.58 1.02 0.495 1.02 0.495 1.675 0.45 1.675 0.45 1.965 0.74 1.965 0.74 1.675 0.695 1.675 0.695 1.22 0.78 1.22 0.78 1.15 0.95 1.15 0.95 0.775 0.995 0.775 0.995 0.485 ;
         POLYGON 2.32 2.305 2.32 2.595 2.365 2.595 2.365 2.865 2.32 2.865 2.32 3.155 2.61 3.155 2.61 2.865 2.565 2.865 2.565 2.595 2.61 2.595 2.61 2.305 ;
         RECT 0.11 2.445 0.4 3.155 ;
+      LAYER Metal3 ;
+        POLYGON 0.11 2.865 0.11 3.155 0.4 3.155 0.4 3.11 2.32 3.11 2.32 3.155 2.61 3.155 2.61 2.865 2.32 2.865 2.32 2.91 0.4 2.91 0.4 2.865 ;
     END
   END CO
   PIN CO_N
@@ -86,6 +95,8 @@ MACRO fa_cvsl_1
       LAYER Metal2 ;
         POLYGON 1.725 0.485 1.725 0.775 1.77 0.775 1.77 1.115 1.725 1.115 1.725 1.405 2.015 1.405 2.015 1.115 1.97 1.115 1.97 0.775 2.015 0.775 2.015 0.485 ;
         POLYGON 0.875 2.235 0.875 2.525 0.92 2.525 0.92 3.04 1.005 3.04 1.005 3.18 1.715 3.18 1.715 3.11 1.97 3.11 1.97 3.015 2.015 3.015 2.015 2.725 1.725 2.725 1.725 2.91 1.515 2.91 1.515 2.98 1.205 2.98 1.205 2.525 1.25 2.525 1.25 2.235 ;
+      LAYER Metal3 ;
+        POLYGON 1.725 1.115 1.725 1.16 1.43 1.16 1.43 1.23 0.665 1.23 0.665 1.3 0.58 1.3 0.58 1.37 0.41 1.37 0.41 2.41 0.75 2.41 0.75 2.48 0.875 2.48 0.875 2.525 1.165 2.525 1.165 2.235 0.95 2.235 0.95 2.21 0.61 2.21 0.61 1.57 0.78 1.57 0.78 1.5 0.865 1.5 0.865 1.43 1.63 1.43 1.63 1.405 2.015 1.405 2.015 1.115 ;
     END
   END CO_N
   PIN C_N
@@ -120,6 +131,8 @@ MACRO fa_cvsl_1
       LAYER Metal2 ;
         POLYGON 7.845 0.485 7.845 0.775 7.89 0.775 7.89 1.325 7.845 1.325 7.845 1.465 7.42 1.465 7.42 1.755 7.465 1.755 7.465 2.655 7.42 2.655 7.42 2.945 7.71 2.945 7.71 2.655 7.665 2.655 7.665 1.755 7.71 1.755 7.71 1.665 7.98 1.665 7.98 1.615 8.135 1.615 8.135 1.325 8.09 1.325 8.09 0.775 8.135 0.775 8.135 0.485 ;
         POLYGON 8.525 1.535 8.525 1.825 8.57 1.825 8.57 2.165 8.525 2.165 8.525 2.455 8.815 2.455 8.815 2.165 8.77 2.165 8.77 1.825 8.815 1.825 8.815 1.535 ;
+      LAYER Metal3 ;
+        POLYGON 7.845 1.325 7.845 1.465 7.42 1.465 7.42 1.755 7.71 1.755 7.71 1.71 8.525 1.71 8.525 1.825 8.815 1.825 8.815 1.535 8.77 1.535 8.77 1.51 8.175 1.51 8.175 1.44 8.135 1.44 8.135 1.325 ;
     END
   END S_N
   PIN VDD
@@ -177,8 +190,6 @@ MACRO fa_cvsl_1
       POLYGON 3.765 0.555 3.765 0.845 3.81 0.845 3.81 1.115 3.765 1.115 3.765 1.405 4.055 1.405 4.055 1.115 4.01 1.115 4.01 0.845 4.055 0.845 4.055 0.555 ;
       POLYGON 5.72 0.555 5.72 0.845 5.765 0.845 5.765 1.465 5.72 1.465 5.72 1.755 6.01 1.755 6.01 1.465 5.965 1.465 5.965 0.845 6.01 0.845 6.01 0.555 ;
       POLYGON 6.23 1.465 6.23 1.755 6.275 1.755 6.275 2.445 6.23 2.445 6.23 2.735 6.52 2.735 6.52 2.445 6.475 2.445 6.475 1.755 6.52 1.755 6.52 1.465 ;
-      POLYGON 3.425 1.675 3.425 1.965 3.47 1.965 3.47 2.375 3.425 2.375 3.425 2.665 3.715 2.665 3.715 2.375 3.67 2.375 3.67 1.965 3.715 1.965 3.715 1.675 ;
-      RECT 5.04 1.955 5.33 2.665 ;
     LAYER Metal3 ;
       POLYGON 2.365 0.11 2.365 0.18 0.4 0.18 0.4 0.135 0.11 0.135 0.11 0.425 0.4 0.425 0.4 0.38 2.565 0.38 2.565 0.31 3.215 0.31 3.215 0.38 3.255 0.38 3.255 0.495 3.545 0.495 3.545 0.205 3.5 0.205 3.5 0.18 3.415 0.18 3.415 0.11 ;
       POLYGON 7.335 0.345 7.335 0.635 7.625 0.635 7.625 0.59 9.46 0.59 9.46 0.635 9.75 0.635 9.75 0.345 9.46 0.345 9.46 0.39 7.625 0.39 7.625 0.345 ;
@@ -186,15 +197,9 @@ MACRO fa_cvsl_1
       POLYGON 3.765 0.555 3.765 0.845 4.055 0.845 4.055 0.8 4.275 0.8 4.275 0.845 4.565 0.845 4.565 0.555 4.275 0.555 4.275 0.6 4.055 0.6 4.055 0.555 ;
       POLYGON 1.215 0.625 1.215 0.915 1.505 0.915 1.505 0.87 2.745 0.87 2.745 0.915 3.035 0.915 3.035 0.625 2.745 0.625 2.745 0.67 1.505 0.67 1.505 0.625 ;
       POLYGON 8.355 0.835 8.355 0.88 7.465 0.88 7.465 0.95 6.52 0.95 6.52 0.905 6.23 0.905 6.23 1.195 6.52 1.195 6.52 1.15 7.665 1.15 7.665 1.08 8.355 1.08 8.355 1.125 8.645 1.125 8.645 0.835 ;
-      POLYGON 1.725 1.115 1.725 1.16 1.43 1.16 1.43 1.23 0.665 1.23 0.665 1.3 0.58 1.3 0.58 1.37 0.41 1.37 0.41 2.41 0.75 2.41 0.75 2.48 0.875 2.48 0.875 2.525 1.165 2.525 1.165 2.235 0.95 2.235 0.95 2.21 0.61 2.21 0.61 1.57 0.78 1.57 0.78 1.5 0.865 1.5 0.865 1.43 1.63 1.43 1.63 1.405 2.015 1.405 2.015 1.115 ;
       POLYGON 2.235 1.115 2.235 1.405 2.525 1.405 2.525 1.36 3.765 1.36 3.765 1.405 4.055 1.405 4.055 1.115 3.765 1.115 3.765 1.16 2.525 1.16 2.525 1.115 ;
-      POLYGON 7.845 1.325 7.845 1.465 7.42 1.465 7.42 1.755 7.71 1.755 7.71 1.71 8.525 1.71 8.525 1.825 8.815 1.825 8.815 1.535 8.77 1.535 8.77 1.51 8.175 1.51 8.175 1.44 8.135 1.44 8.135 1.325 ;
       POLYGON 5.72 1.465 5.72 1.755 6.01 1.755 6.01 1.71 6.23 1.71 6.23 1.755 6.52 1.755 6.52 1.465 6.23 1.465 6.23 1.51 6.01 1.51 6.01 1.465 ;
-      POLYGON 1.215 1.675 1.215 1.965 1.505 1.965 1.505 1.92 3.425 1.92 3.425 1.965 3.715 1.965 3.715 1.675 3.425 1.675 3.425 1.72 1.505 1.72 1.505 1.675 ;
-      POLYGON 9.545 1.885 9.545 1.93 9.08 1.93 9.08 2 8.995 2 8.995 2.07 6.9 2.07 6.9 2 5.33 2 5.33 1.955 5.04 1.955 5.04 2.42 3.715 2.42 3.715 2.375 3.425 2.375 3.425 2.665 3.715 2.665 3.715 2.62 5.04 2.62 5.04 2.665 5.33 2.665 5.33 2.2 6.7 2.2 6.7 2.27 9.195 2.27 9.195 2.2 9.28 2.2 9.28 2.13 9.545 2.13 9.545 2.175 9.835 2.175 9.835 1.885 ;
       POLYGON 6.23 2.445 6.23 2.735 6.52 2.735 6.52 2.69 8.4 2.69 8.4 2.76 9.165 2.76 9.165 2.83 10.14 2.83 10.14 2.875 10.43 2.875 10.43 2.585 10.14 2.585 10.14 2.63 9.365 2.63 9.365 2.56 8.6 2.56 8.6 2.49 6.52 2.49 6.52 2.445 ;
-      POLYGON 0.11 2.865 0.11 3.155 0.4 3.155 0.4 3.11 2.32 3.11 2.32 3.155 2.61 3.155 2.61 2.865 2.32 2.865 2.32 2.91 0.4 2.91 0.4 2.865 ;
-      POLYGON 2.915 2.865 2.915 3.155 3.205 3.155 3.205 3.11 5.85 3.11 5.85 3.18 6.74 3.18 6.74 3.225 7.03 3.225 7.03 2.935 6.74 2.935 6.74 2.98 6.05 2.98 6.05 2.91 3.205 2.91 3.205 2.865 ;
   END
 END fa_cvsl_1
 

@@ -10,14 +10,16 @@ from oscvsl import template as tp
 from oscvsl.layout import LAYERS
 from oscvsl.schematic import symbol_ports
 
-NAMES = {value: key for key, value in LAYERS.items()}
+NAMES = {value: key for key, value in LAYERS.items()} | {(49, 0): "Via3", (50, 0): "Metal4"}
 WIRE_HALF = 80                    # a 0.16 um wire ending on a crossing
 REACH = 10000                     # window around rails and side edges
 ACCESS = 2                        # free track crossings of a signal pin
 
 # Via1_XY of the kit: half sizes of its landings, either Metal1 one will do
 LANDINGS = {"Metal2": ((100, 145),), "Metal1": ((145, 105), (105, 145))}
-SPACING = {"Metal2": 210, "Metal1": 180}
+VIA2_PAD = (145, 100)             # half sizes of a Via2's Metal3 pad
+VIA2_CUT = 190
+SPACING = {"Metal3": 210, "Metal2": 210, "Metal1": 180}
 
 
 def dbu(value):
@@ -120,14 +122,29 @@ def landing_fault(x, y, others):
     return None
 
 
-def pin_access(shapes, others, crossings):
+def way_out(x, y, others, height):
+    """Why a landing on the crossing (x, y) has neither a Via2 nor its Metal2 track to an edge, or None."""
+    w, h = VIA2_PAD
+    gap = clearance(db.Box(x - w, y - h, x + w, y + h), others["Metal3"], SPACING["Metal3"])
+    if gap is None:
+        return None
+    half = dbu(tp.METAL2_LANE) // 2
+    for low, high in ((0, y), (y, height)):
+        if clearance(db.Box(x - half, low, x + half, high), others["Metal2"], SPACING["Metal2"]) is None:
+            return None
+    near = "touches" if gap == 0 else f"comes within {lef.um(gap)} um of"
+    return (f"the landing has no way out, as a Via2's Metal3 pad {near} another net's Metal3 "
+            "and other nets' Metal2 blocks its track above and below")
+
+
+def pin_access(shapes, others, crossings, height):
     """Free crossings of a pin and the first reason that a crossing inside it is not free."""
     free, reason = 0, None
     for x, y in crossings:
         end = db.Region(db.Box(x - WIRE_HALF, y - WIRE_HALF, x + WIRE_HALF, y + WIRE_HALF))
         if not (end - shapes).is_empty():
             continue
-        fault = landing_fault(x, y, others)
+        fault = landing_fault(x, y, others) or way_out(x, y, others, height)
         if fault is None:
             free += 1
         elif reason is None:
@@ -138,12 +155,24 @@ def pin_access(shapes, others, crossings):
 
 
 def lanes(width, height):
-    """Vertical strips of METAL2_LANE centred on the vertical tracks."""
-    strips = db.Region()
-    half = tp.METAL2_LANE / 2
+    """Vertical Metal2 lanes on the vertical tracks and horizontal Metal3 lanes across the cell."""
+    strips = {"Metal2": db.Region(), "Metal3": db.Region()}
+    half = dbu(tp.METAL2_LANE) // 2
     for x in tp.tracks_x(width / 1000):
-        strips.insert(db.Box(dbu(x - half), -REACH, dbu(x + half), height + REACH))
+        strips["Metal2"].insert(db.Box(dbu(x) - half, -REACH, dbu(x) + half, height + REACH))
+    half = dbu(tp.METAL3_LANE) // 2
+    for y in tp.METAL3_TRACKS:
+        strips["Metal3"].insert(db.Box(0, dbu(y) - half, width, dbu(y) + half))
     return strips
+
+
+def first_of(shapes):
+    """Place of the leftmost of shapes, and how many more there are."""
+    boxes = sorted((p.bbox() for p in shapes.merged().each()), key=lambda b: (b.left, b.bottom))
+    if not boxes:
+        return None
+    more = f" and {len(boxes) - 1} more places" if len(boxes) > 1 else ""
+    return f"{lef.scaled_box(boxes[0])}{more}"
 
 
 # CHECK
@@ -232,65 +261,92 @@ def check_cell(gds_path, lef_path, symbol_path, cell):
     nets = {}
     owned, faults = {}, []
     if gds_pins is not None:
-        owned, faults = lef.pin_metal2(layout, top, pin_polygons)
-        metal1 = lef.region(layout, top, "Metal1", "Metal1.pin")
-        metal2 = lef.region(layout, top, "Metal2")
+        owned, faults = lef.pin_metal(layout, top, pin_polygons)
+        metal = {layer: lef.region(layout, top, layer) for layer in lef.OWN_LAYERS}
+        metal["Metal1"] = lef.region(layout, top, "Metal1", "Metal1.pin")
         vias = lef.region(layout, top, "Via1")
         for name, shapes in gds_pins.items():
-            own2 = db.Region(owned[name])
-            own1 = (shapes + metal1.interacting(vias.interacting(own2))).merged()
-            nets[("GDS", name)] = (shapes, {"Metal1": metal1 - own1, "Metal2": metal2 - own2})
+            own = {layer: db.Region(owned[name][layer]) for layer in lef.OWN_LAYERS}
+            own["Metal1"] = shapes + metal["Metal1"].interacting(vias.interacting(own["Metal2"]))
+            nets[("GDS", name)] = (shapes, {layer: metal[layer] - own[layer] for layer in tp.LEF_LAYERS})
     if view:
         for name, layers in view["pins"].items():
-            others = {layer: view["obs"].get(layer, db.Region()).dup() for layer in LANDINGS}
+            others = {layer: view["obs"].get(layer, db.Region()).dup() for layer in tp.LEF_LAYERS}
             for other in set(view["pins"]) - {name}:
-                for layer in LANDINGS:
+                for layer in tp.LEF_LAYERS:
                     others[layer] += view["pins"][other].get(layer, db.Region())
             nets[("LEF", name)] = (layers.get("Metal1", db.Region()), others)
     for (source, name), (shapes, others) in sorted(nets.items(), key=lambda item: item[0]):
         if name in rails:
             continue
-        free, reason = pin_access(shapes, others, crossings)
+        free, reason = pin_access(shapes, others, crossings, height)
         if free < ACCESS:
             noun = "crossing" if free == 1 else "crossings"
             found.append(f"{cell}: {source} pin {name} has {free} free track {noun}, fewer than {ACCESS}, "
                          f"and {reason}")
 
-    # OWN-NET METAL2
+    # OWN-NET METAL2 AND METAL3
     found += [f"{cell}: GDS {fault}" for fault in faults]
-    for name, polygons in sorted(owned.items()):
+    for name, metal in sorted(owned.items()):
         if not view or name not in view["pins"]:
             continue
-        own = db.Region(polygons)
-        lacking = (own - view["pins"][name].get("Metal2", db.Region())).merged()
-        if not lacking.is_empty():
-            found.append(f"{cell}: LEF PIN {name} lacks its net's Metal2 at {lef.scaled_box(lacking.bbox())}")
-        stray = (own & view["obs"].get("Metal2", db.Region())).merged()
-        if not stray.is_empty():
-            found.append(f"{cell}: LEF OBS holds Metal2 of pin {name} at {lef.scaled_box(stray.bbox())}")
+        for layer in lef.OWN_LAYERS:
+            own = db.Region(metal[layer])
+            lacking = (own - view["pins"][name].get(layer, db.Region())).merged()
+            if not lacking.is_empty():
+                found.append(f"{cell}: LEF PIN {name} lacks its net's {layer} at "
+                             f"{lef.scaled_box(lacking.bbox())}")
+            stray = (own & view["obs"].get(layer, db.Region())).merged()
+            if not stray.is_empty():
+                found.append(f"{cell}: LEF OBS holds {layer} of pin {name} at "
+                             f"{lef.scaled_box(stray.bbox())}")
 
-    # LAYERS AND METAL2 LANES
-    strips = lanes(width, height)
-    metal2 = {"GDS": lef.region(layout, top, "Metal2")}
+    # LAYERS
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         name = NAMES.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
         if name not in tp.CELL_LAYERS and not top.begin_shapes_rec(index).at_end():
             found.append(f"{cell}: GDS draws on {name}, a layer the template does not allow, "
                          f"at {lef.scaled_box(top.bbox(index))}")
+    drawn = {("GDS", layer): lef.region(layout, top, layer) for layer in lef.OWN_LAYERS}
     if view:
         blocks = {f"LEF PIN {name}": layers for name, layers in view["pins"].items()}
         blocks["LEF OBS"] = view["obs"]
         for source, layers in blocks.items():
             for name in sorted(set(layers) - set(tp.LEF_LAYERS)):
                 found.append(f"{cell}: {source} names {name}, a layer the template does not allow")
-            metal2[source] = layers.get("Metal2", db.Region())
-    for source, shapes in metal2.items():
-        astray = sorted(((shapes - strips).merged().each()), key=lambda p: (p.bbox().left, p.bbox().bottom))
+            for layer in lef.OWN_LAYERS:
+                drawn[(source, layer)] = layers.get(layer, db.Region())
+
+    # METAL3 CELLS
+    # Metal3 and Via2 belong to the adders alone, so that the block router
+    # keeps every Metal3 track over the other cells of a row.
+    cuts = lef.region(layout, top, "Via2")
+    for (source, layer), shapes in [*drawn.items(), (("GDS", "Via2"), cuts)]:
+        if layer != "Metal2" and cell not in tp.METAL3_CELLS and not shapes.is_empty():
+            found.append(f"{cell}: {source} draws {layer} at {first_of(shapes)}, which only "
+                         f"{', '.join(tp.METAL3_CELLS)} may use")
+
+    # METAL2 AND METAL3 LANES
+    strips = lanes(width, height)
+    band = db.Region(db.Box(-REACH, dbu(tp.RAIL_KEEPOUT), width + REACH, height - dbu(tp.RAIL_KEEPOUT)))
+    for (source, layer), shapes in drawn.items():
+        astray = first_of(shapes - strips[layer])
         if astray:
-            more = f" and {len(astray) - 1} more places" if len(astray) > 1 else ""
-            found.append(f"{cell}: {source} Metal2 leaves the track lanes at "
-                         f"{lef.scaled_box(astray[0].bbox())}{more}")
+            found.append(f"{cell}: {source} {layer} leaves the track lanes at {astray}")
+        near = first_of(shapes - band)
+        if near:
+            found.append(f"{cell}: {source} {layer} comes within {tp.RAIL_KEEPOUT} um of a rail centre "
+                         f"at {near}")
+
+    # VIA2 CUTS
+    cut = VIA2_CUT // 2
+    sites = {db.Box(dbu(x) - cut, dbu(y) - cut, dbu(x) + cut, dbu(y) + cut)
+             for x in tp.tracks_x(width / 1000) for y in tp.METAL3_TRACKS}
+    astray = first_of(db.Region([p for p in cuts.each() if not (p.is_box() and p.bbox() in sites)]))
+    if astray:
+        found.append(f"{cell}: GDS Via2 at {astray} is not a {lef.um(VIA2_CUT)} um cut "
+                     "centred on a vertical track and a Metal3 track")
 
     # INSIDE THE BOUNDARY
     inside = db.Region(box)

@@ -26,14 +26,17 @@ KEEP_FROM_PCELL = ("Activ", "GatPoly", "Cont")   # Metal1 pads are drawn from th
 CONT = 0.16
 CONT_POLY_ENCLOSURE = 0.07
 M1_ENDCAP = 0.05
-WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
+WIDTH = {"GatPoly": 0.13, "Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
+SPACE = {"GatPoly": 0.18, "Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
+POLY_TO_ACTIV = 0.07             # Gat.d
+CONT_TO_ACTIV = 0.14             # Cnt.e, for a contact on GatPoly
 MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
 VIA = 0.19
 VIA_PAD = 0.29                    # 0.05 endcap enclosure on all four sides
 VIA_SPACE = 0.22
-GATE_CONTACT_N_Y = 1.12
-GATE_CONTACT_P_Y = 2.38
+GATE_CONTACT_N = 0.29            # gate contact centre above the NMOS active
+GATE_CONTACT_P = 0.35            # and below the PMOS active
+VIA1_LANDING = 0.105              # half width of the Via1's upright Metal1 landing
 
 
 def um(value):
@@ -77,6 +80,7 @@ class Strip:
     width: float
     devices: list
     x: float = None                # left edge of the first Activ; placed when None
+    over: tuple = None             # (strip, column): first contact column above that one
 
 
 @dataclass
@@ -97,6 +101,7 @@ class CellPlan:
     trunk_nets: tuple = ()         # NMOS gate nets wired by Metal1 trunks on the horizontal tracks
     width_sites: int = None
     layers: tuple = ("Metal1", "Metal2")
+    align: bool = False            # every NMOS contact column within a Via1's reach of a vertical track
 
 
 class CellBuilder:
@@ -113,10 +118,15 @@ class CellBuilder:
         self.net_shapes = []       # (layer, db.Box, net)
         self.terminals = {}        # net -> list of (layer, db.Box)
         self.gate_x = {}           # device name -> gate centre
-        self.trunk_boxes = {}
         self.pin_boxes = []
         self.late_pins = []        # placed after routing, at a free track crossing
         self.grid_x0 = None
+        self.trunk_boxes = {}
+        self.keepout = False       # Metal2 and Metal3 keep RAIL_KEEPOUT from the rail centres
+        self.strap_x = {}          # (strip, column) -> x
+        self.columns = set()       # contact and gate columns, on the router's grid
+        self.poly_columns = {}     # gate x -> GatPoly node range and contact range, for the router
+        self.poly_shapes = []      # (layer, db.Box, net) of the gates
         self.width = 0.0
 
     # DRAWING
@@ -156,11 +166,20 @@ class CellBuilder:
         diff_len = 0.34
         cursor = {"n": tp.NMOS_SIDE_MARGIN, "p": tp.PMOS_SIDE_MARGIN}
         right = 0.0
-        for strip in plan.strips:
+        last_n = max(k for k, strip in enumerate(plan.strips) if strip.kind == "n")
+        left_strap = None
+        for index, strip in enumerate(plan.strips):
             x = strip.x if strip.x is not None else cursor[strip.kind]
+            if strip.over is not None:
+                x = round(self.strap_x[strip.over] - 0.15, 4)
+            elif plan.align and strip.kind == "n" and strip.x is None:
+                x = self.aligned(strip, x, left_strap, index == last_n)
+            else:
+                if self.grid_x0 is None:
+                    self.grid_x0 = round((x + 0.15) % GRID_X, 4)
+                x = self.snap_up(x + 0.15) - 0.15    # contact columns on the routing grid
             if self.grid_x0 is None:
                 self.grid_x0 = round((x + 0.15) % GRID_X, 4)
-            x = self.snap_up(x + 0.15) - 0.15    # contact columns on the routing grid
             if strip.kind == "n":
                 y = tp.NMOS_ACTIVE_BOTTOM
             else:
@@ -168,10 +187,15 @@ class CellBuilder:
             for k, dev in enumerate(strip.devices):
                 x0 = x + k * pitch
                 self.pcell_device(strip.kind, x0, y, strip.width)
-                self.gate_x[dev.name] = (strip.kind, x0 + diff_len + 0.065, y, strip.width)
+                self.gate_x[dev.name] = (strip.kind, round(x0 + diff_len + 0.065, 4), y, strip.width)
+                self.columns.add(round(x0 + diff_len + 0.065, 4))
                 for side, net in ((0, dev.left), (1, dev.right)):
-                    cx = x0 + 0.15 + side * pitch
+                    cx = round(x0 + 0.15 + side * pitch, 4)
                     self.diffusion_terminal(net, cx, y, strip.width)
+                    self.strap_x[(index, k + side)] = cx
+                    self.columns.add(cx)
+            if strip.kind == "n":
+                left_strap = self.strap_x[(index, len(strip.devices))]
             end = x + (len(strip.devices) - 1) * pitch + 2 * diff_len + 0.13
             margin = tp.NMOS_SIDE_MARGIN if strip.kind == "n" else tp.PMOS_SIDE_MARGIN
             cursor[strip.kind] = end + 0.21
@@ -182,6 +206,43 @@ class CellBuilder:
                 raise ValueError(f"{plan.name}: devices need {sites} sites")
             sites = plan.width_sites
         self.width = round(sites * tp.SITE_WIDTH, 3)
+
+    def aligned(self, strip, x, left_strap, last):
+        """Leftmost x from the given one where every contact column off the rails takes a Via1 on a track.
+
+        The Via1's upright Metal1 landing must keep spacing to the columns on
+        either side, so a column is reachable only from a track within about
+        0.15 um of it; columns drift 0.03 um against the tracks per device.
+        """
+        nets = [strip.devices[0].left] + [dev.right for dev in strip.devices]
+        for edges in (False, True):
+            for step in range(int(tp.TRACK_PITCH_X / 0.005) + 1):
+                start = round(x + step * 0.005, 4)
+                if self._reaches(strip, nets, start, left_strap, last, edges):
+                    return start
+        raise ValueError(f"no place for a strip of {len(strip.devices)} devices puts its columns near tracks")
+
+    def _reaches(self, strip, nets, start, left_strap, last, edges):
+        """Whether every column off the rails, but those at a cell edge when edges is set, takes a Via1."""
+        pitch, half, space = 0.51, 0.08, SPACE["Metal1"]
+        land = VIA1_LANDING
+        straps = [start + 0.15 + k * pitch for k in range(len(nets))]
+        end = start + (len(strip.devices) - 1) * pitch + 0.81
+        width = np.ceil((end + tp.NMOS_SIDE_MARGIN) / tp.SITE_WIDTH - 1e-6) * tp.SITE_WIDTH
+        tracks = tp.tracks_x(width)
+        for k, (cx, net) in enumerate(zip(straps, nets)):
+            at_edge = (k == 0 and left_strap is None) or (last and k == len(nets) - 1)
+            if net in ("VSS", "VDD") or (edges and at_edge):
+                continue
+            before = straps[k - 1] if k else left_strap
+            low = before + half + space if before is not None else tp.SHAPE_SIDE_MARGIN["Metal1"]
+            if k + 1 < len(straps):
+                high = straps[k + 1] - half - space
+            else:
+                high = width - tp.SHAPE_SIDE_MARGIN["Metal1"] if last else cx + pitch - half - space
+            if not any(low <= xt - land and xt + land <= high and abs(xt - cx) <= half + land for xt in tracks):
+                return False
+        return True
 
     def snap(self, x):
         return round(self.grid_x0 + round((x - self.grid_x0) / GRID_X) * GRID_X, 4)
@@ -207,6 +268,38 @@ class CellBuilder:
         self.net_shapes.append(("Metal1", b, net))
         self.terminal(net, "Metal1", b)
 
+    def gate_columns(self, plan):
+        """Gates as GatPoly terminals, each free to run along its own column to a contact the router places.
+
+        A column keeps Gat.d from diffusion of the other row, and its contacts
+        keep Cnt.e from its own.
+        """
+        actives = {"n": [], "p": []}
+        for strip in plan.strips:
+            for dev in strip.devices:
+                kind, gx, y, width = self.gate_x[dev.name]
+                actives[kind].append((gx - 0.255 - 0.15, gx + 0.255 + 0.15, y, y + width))
+        reach = CONT / 2 + CONT_POLY_ENCLOSURE + POLY_TO_ACTIV
+        half = WIDTH["GatPoly"] / 2
+        edge = tp.SHAPE_SIDE_MARGIN["Metal1"]
+        for strip in plan.strips:
+            for dev in strip.devices:
+                kind, gx, y, width = self.gate_x[dev.name]
+                gate = self.box("GatPoly", gx - half, y - 0.18, gx + half, y + width + 0.18)
+                self.poly_shapes.append(("GatPoly", gate, dev.gate))
+                self.terminal(dev.gate, "GatPoly", gate)
+                other = [a for a in actives["p" if kind == "n" else "n"] if a[0] - reach < gx < a[1] + reach]
+                near = CONT_TO_ACTIV + CONT / 2
+                if kind == "n":
+                    top = min([a[2] for a in other], default=tp.HEIGHT + POLY_TO_ACTIV - edge)
+                    span = (y - 0.18 + half, top - POLY_TO_ACTIV - half, y + width + near, top - reach)
+                else:
+                    bottom = max([a[3] for a in other], default=-POLY_TO_ACTIV + edge)
+                    span = (bottom + POLY_TO_ACTIV + half, y + width + 0.18 - half, bottom + reach, y - near)
+                low, high, via_low, via_high = self.poly_columns.get(gx, (9.0, -9.0, 9.0, -9.0))
+                self.poly_columns[gx] = (min(low, span[0]), max(high, span[1]),
+                                         min(via_low, span[2]), max(via_high, span[3]))
+
     def gate_contacts(self, plan):
         shared = {n: p for n, p in plan.shared_gates}
         skip = set(shared.values())
@@ -218,7 +311,7 @@ class CellBuilder:
                 if dev.name in shared:
                     _, _, py, _ = self.gate_x[shared[dev.name]]
                     self.box("GatPoly", gx - 0.065, y + width, gx + 0.065, py)
-                cy = GATE_CONTACT_N_Y if kind == "n" else GATE_CONTACT_P_Y
+                cy = y + width + GATE_CONTACT_N if kind == "n" else y - GATE_CONTACT_P
                 half = CONT / 2 + CONT_POLY_ENCLOSURE
                 if kind == "n":
                     self.box("GatPoly", gx - 0.065, y + width, gx + 0.065, cy)
@@ -347,7 +440,8 @@ class CellBuilder:
         margin = tp.SHAPE_SIDE_MARGIN[layer] - 1e-9
         if x0 < margin or x1 > self.width - margin:
             return False
-        if layer != "Metal1" and (y0 < margin or y1 > tp.HEIGHT - margin):
+        keep = tp.RAIL_KEEPOUT if self.keepout else margin
+        if layer != "Metal1" and (y0 < keep - 1e-9 or y1 > tp.HEIGHT - keep + 1e-9):
             return False
         for lyr, shape, owner in self.net_shapes:
             if lyr != layer or owner == net:
@@ -897,7 +991,7 @@ def build(plan, out_dir="build/gds", attempts=3):
         builder.rail_taps()
         builder.pins(copy.deepcopy(plan))
         if order is None:
-            order = sorted(builder.terminals, key=lambda n: _net_span(builder, n))
+            order = sorted(builder.terminals, key=lambda n: net_span(builder, n))
         router = Router(builder, plan.layers)
         failed = router.route(order)
         if not failed:
@@ -916,6 +1010,6 @@ def build(plan, out_dir="build/gds", attempts=3):
     return builder
 
 
-def _net_span(builder, net):
+def net_span(builder, net):
     xs = [b.center().x for _, b in builder.terminals[net]]
     return max(xs) - min(xs)

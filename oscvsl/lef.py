@@ -13,6 +13,8 @@ POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
 OBS_LAYERS = {"Metal1": ("Metal1", "Via1"), "Metal2": ("Metal2", "Via1", "Via2"),
               "Metal3": ("Metal3", "Via2")}
+OWN_LAYERS = ("Metal2", "Metal3")   # a pin's net above its Metal1.pin
+HOPS = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via2", "Metal2"))
 HEADER = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
           "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", ""]
 
@@ -83,29 +85,45 @@ def pin_shapes(layout, cell):
     return pins
 
 
-def pin_metal2(layout, cell, pins):
-    """Metal2 polygons joined through Via1 to each pin's Metal1.pin shapes, and the faults of that wiring.
+def pin_metal(layout, cell, pins):
+    """Metal2 and Metal3 of each pin's net by layer, and the faults of that wiring.
 
-    pins holds every Metal1.pin polygon of a label, so one Via1 hop reaches all
-    of its Metal2.
+    A net grows from its Metal1.pin shapes through Via1 to Metal2 and through
+    Via2 between Metal2 and Metal3 until nothing new joins.  pins holds every
+    Metal1.pin polygon of a label, so Metal1 is not followed further.
     """
-    vias = region(layout, cell, "Via1")
-    shapes = {name: db.Region(polygons) for name, polygons in pins.items()}
-    owned = {name: [] for name in pins}
+    vias = {name: region(layout, cell, name) for name in ("Via1", "Via2")}
+    polygons = {layer: list(region(layout, cell, layer).each()) for layer in OWN_LAYERS}
+    owners = {layer: [[] for _ in polygons[layer]] for layer in OWN_LAYERS}
+    for name, shapes in sorted(pins.items()):
+        net = {"Metal1": db.Region(shapes), "Metal2": db.Region(), "Metal3": db.Region()}
+        grown = True
+        while grown:
+            grown = False
+            for below, via, above in HOPS:
+                landed = vias[via].interacting(net[below])
+                for k, polygon in enumerate(polygons[above]):
+                    if name not in owners[above][k] and not landed.interacting(db.Region(polygon)).is_empty():
+                        owners[above][k].append(name)
+                        net[above].insert(polygon)
+                        grown = True
+
+    # FAULTS
+    owned = {name: {layer: [] for layer in OWN_LAYERS} for name in pins}
     faults = []
-    for polygon in region(layout, cell, "Metal2").each():
-        landed = vias.interacting(db.Region(polygon))
-        owners = sorted(name for name, pin in shapes.items() if not landed.interacting(pin).is_empty())
-        if len(owners) > 1:
-            faults.append(f"Metal2 at {scaled_box(polygon.bbox())} joins pins {' and '.join(owners)}")
-        elif owners:
-            astray = [via.bbox() for via in landed.not_inside(shapes[owners[0]]).each()]
-            if astray:
-                first = min(astray, key=lambda b: (b.left, b.bottom))
-                faults.append(f"Via1 at {scaled_box(first)} joins Metal2 of pin {owners[0]} "
-                              "to Metal1 outside its Metal1.pin")
-        for name in owners:
-            owned[name].append(polygon)
+    for layer in OWN_LAYERS:
+        for polygon, names in zip(polygons[layer], owners[layer]):
+            if len(names) > 1:
+                faults.append(f"{layer} at {scaled_box(polygon.bbox())} joins pins {' and '.join(sorted(names))}")
+            elif names and layer == "Metal2":
+                landed = vias["Via1"].interacting(db.Region(polygon))
+                astray = [via.bbox() for via in landed.not_inside(db.Region(pins[names[0]])).each()]
+                if astray:
+                    first = min(astray, key=lambda b: (b.left, b.bottom))
+                    faults.append(f"Via1 at {scaled_box(first)} joins Metal2 of pin {names[0]} "
+                                  "to Metal1 outside its Metal1.pin")
+            for name in names:
+                owned[name][layer].append(polygon)
     return owned, faults
 
 
@@ -158,7 +176,7 @@ def macro_lines(layout, cell, directions):
     if set(directions) != set(pins):
         raise LefError(f"{cell.name}: symbol pins {sorted(directions)} differ from "
                        f"labelled pins {sorted(pins)}")
-    owned, faults = pin_metal2(layout, cell, pins)
+    owned, faults = pin_metal(layout, cell, pins)
     if faults:
         raise LefError(f"{cell.name}: {faults[0]}")
     name = cell.name
@@ -178,13 +196,15 @@ def macro_lines(layout, cell, directions):
             raise LefError(f"{cell.name}: symbol pin {pin} has no dir=in, out or inout")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += shape_lines(pins[pin], "        ")
-        if owned[pin]:
-            lines += ["      LAYER Metal2 ;"] + shape_lines(owned[pin], "        ")
+        for layer in OWN_LAYERS:
+            if owned[pin][layer]:
+                lines += [f"      LAYER {layer} ;"] + shape_lines(owned[pin][layer], "        ")
         lines += ["    END", f"  END {pin}"]
 
     # OBSTRUCTIONS
-    covered = {"Metal1": region(layout, cell, "Metal1.pin"),
-               "Metal2": db.Region([p for polygons in owned.values() for p in polygons])}
+    covered = {"Metal1": region(layout, cell, "Metal1.pin")}
+    for layer in OWN_LAYERS:
+        covered[layer] = db.Region([p for metal in owned.values() for p in metal[layer]])
     obs = []
     for layer, sources in OBS_LAYERS.items():
         shapes = region(layout, cell, *sources)

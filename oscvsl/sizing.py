@@ -470,13 +470,14 @@ def sweep_point(w_n, w_p, l_p, out):
         verdict = layout_judge()(w_n, w_p, l_p)
     except (SizingError, CharacteriseError, measure.MeasureError, OSError) as error:
         raise SizingError(f"point {name}: {error}") from None
-    missing = [key for key in ("area_um2", "wired", "why") if key not in verdict]
+    missing = [key for key in ("area_um2", "wired", "why", "tracks") if key not in verdict]
     if missing:
         raise SizingError(f"point {name}: layout_verdict gave no {', '.join(missing)}")
     return {"w_n": w_n, "w_p": w_p, "l_p": l_p,
             "delay_tt_ns": runs["tt"]["worst"]["delay_ns"], "delay_ss_ns": runs["ss"]["worst"]["delay_ns"],
             "energy_tt_fJ": runs["tt"]["energy_fJ"],
             "area_um2": float(verdict["area_um2"]), "wired": bool(verdict["wired"]), "why": verdict["why"],
+            "tracks": list(verdict["tracks"]),
             "flip_failures": failures, "flips": not any(n for sides in failures.values() for n in sides.values()),
             "runs": runs}
 
@@ -491,11 +492,12 @@ def mismatch_run(seed, cell_text, load_text, out):
 
 def table(points):
     lines = ["| w_n um | w_p um | l_p um | tt worst arc ns | ss worst arc ns | energy tt fJ | area um2 | wired "
-             "| flips |", "|---|---|---|---|---|---|---|---|---|"]
+             "| Metal3 tracks | flips |", "|---|---|---|---|---|---|---|---|---|---|"]
     for point in points:
         lines.append(f"| {point['w_n']:g} | {point['w_p']:g} | {point['l_p']:g} | {point['delay_tt_ns']:.3f} "
                      f"| {point['delay_ss_ns']:.3f} | {point['energy_tt_fJ']:.1f} | {point['area_um2']:.2f} "
-                     f"| {'yes' if point['wired'] else 'no'} | {'yes' if point['flips'] else 'no'} |")
+                     f"| {'yes' if point['wired'] else 'no'} | {' '.join(f'{y:g}' for y in point['tracks']) or '-'} "
+                     f"| {'yes' if point['flips'] else 'no'} |")
     return "\n".join(lines)
 
 

@@ -23,16 +23,20 @@ PMOS_ACTIVE_BOTTOM = 2.20         # NW.c inside the NWell edge
 PMOS_ACTIVE_TOP = 3.03
 NMOS_SIDE_MARGIN = 0.19           # N+ Activ to a side edge (pSD.d against a tap's pSD)
 PMOS_SIDE_MARGIN = 0.31           # P+ Activ to a side edge (NW.c, NWell ends at the edge)
-SHAPE_SIDE_MARGIN = {"Metal1": 0.09, "Metal2": 0.105, "Metal3": 0.105}
+SHAPE_SIDE_MARGIN = {"GatPoly": 0.09, "Metal1": 0.09, "Metal2": 0.105, "Metal3": 0.105}
 
 # LAYERS OF A CELL
-# Wiring is GatPoly and Metal1.  Metal2 runs only as vertical wires centred on
-# the vertical tracks, inside a lane as wide as the Via1 landing pad, and
-# nothing is drawn on Via2, Metal3 or above.
+# Wiring is GatPoly and Metal1 in any direction, Metal2 as vertical wires on the
+# vertical tracks and Metal3 as horizontal wires on the four middle horizontal
+# tracks, each at the kit's minimum width.  Nothing is drawn on Via3 or above.
 CELL_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Via1", "Metal2",
-               "NWell", "pSD", "prBoundary")
-LEF_LAYERS = ("Metal1", "Metal2")
-METAL2_LANE = 0.29
+               "Via2", "Metal3", "NWell", "pSD", "prBoundary")
+LEF_LAYERS = ("Metal1", "Metal2", "Metal3")
+METAL2_LANE = 0.20
+METAL3_LANE = 0.20
+METAL3_TRACKS = (1.05, 1.47, 1.89, 2.31)   # maps onto itself when a row flips
+METAL3_CELLS = ("fa_cvsl_1", "fa_lscvsl_1", "fa_mirror_1")
+RAIL_KEEPOUT = 0.36               # cell Metal2 and Metal3 from a rail centre: the grid's via stacks land there
 
 # LATCH-UP (kit rules LU.a and LU.b)
 LATCHUP_UM = 20.0

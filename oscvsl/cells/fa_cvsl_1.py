@@ -8,6 +8,10 @@ pairs hold the rails.  Each tree is one diffusion strip along an Euler path,
 and each PMOS pair sits above the two output columns it drives.
 """
 
+import os
+import tempfile
+
+from oscvsl import check_template, grid, lef
 from oscvsl import template as tp
 from oscvsl.layout import CellBuilder, CellPlan, Device, Pin, Strip
 
@@ -71,15 +75,75 @@ def plan(w_n=W_N, w_p=W_P):
 PLAN = plan()
 
 
-def layout_verdict(w_n, w_p, l_p):
-    """Area and wiring of the cell at a size, for the sizing sweep.
+def grid_plan(w_n=W_N, w_p=W_P):
+    """The cell on the block router's grid: both trees in one NMOS row, sum tree right of the carry tree.
 
-    The PMOS pairs sit above the NMOS strips, so the width follows from the
-    NMOS row alone; the pairs are placed at today's PMOS size.
+    Every gate runs on its own GatPoly column to a contact the router places,
+    and each PMOS pair stands over the two output columns it drives.
     """
-    builder = CellBuilder(PLAN.name)
-    builder.place_strips(plan(w_n))
-    outside = [layer for layer in PLAN.layers if layer not in tp.CELL_LAYERS]
-    why = (f"routed on {', '.join(outside)}, which the template refuses" if outside
-           else "wired on the template's layers")
-    return {"area_um2": round(builder.width * tp.HEIGHT, 4), "wired": not outside, "why": why}
+    carry = Strip("n", w_n, [
+        Device("MN15", "C_N", "cp2", "CO"),
+        Device("MN18", "A_N", "CO", "cy"),
+        Device("MN17", "A", "cy", "CO_N"),
+        Device("MN13", "C", "CO_N", "cp1"),
+        Device("MN14", "C_N", "cp1", "cy"),
+        Device("MN16", "C", "cy", "cp2"),
+        Device("MN12", "B_N", "cp2", "VSS"),
+        Device("MN11", "B", "VSS", "cp1"),
+    ])
+    sum_ = Strip("n", w_n, [
+        Device("MN2", "C_N", "sx2", "VSS"),
+        Device("MN1", "C", "VSS", "sx1"),
+        Device("MN3", "B_N", "sx1", "sy1"),
+        Device("MN5", "B", "sy1", "sx2"),
+        Device("MN6", "B_N", "sx2", "sy2"),
+        Device("MN8", "A", "sy2", "S_N"),
+        Device("MN7", "A_N", "S_N", "sy1"),
+        Device("MN9", "A", "sy1", "S"),
+        Device("MN10", "A_N", "S", "sy2"),
+        Device("MN4", "B", "sy2", "sx1"),
+    ])
+    carry_pullup = Strip("p", w_p, [
+        Device("MP3", "CO_N", "CO", "VDD"),
+        Device("MP4", "CO", "VDD", "CO_N"),
+    ], over=(0, 1))
+    sum_pullup = Strip("p", w_p, [
+        Device("MP2", "S", "S_N", "VDD"),
+        Device("MP1", "S_N", "VDD", "S"),
+    ], over=(1, 6))
+    return CellPlan(
+        name="fa_cvsl_1",
+        strips=[carry, sum_, carry_pullup, sum_pullup],
+        pins=[Pin(net, None, None) for net in
+              ("A", "A_N", "B", "B_N", "C", "C_N", "S", "S_N", "CO", "CO_N")],
+        layers=("GatPoly", "Metal1", "Metal2", "Metal3"),
+        align=True,
+    )
+
+
+def layout_verdict(w_n, w_p, l_p):
+    """Area, wiring and Metal3 tracks of the cell on the block router's grid at a size, for the sizing sweep.
+
+    A wired cell is held to the template check as well.  The placer draws
+    every device at L = 0.13 um, so a longer PMOS is not drawn.
+    """
+    size = grid_plan(w_n, w_p)
+    builder = CellBuilder(size.name)
+    builder.place_strips(size)
+    verdict = {"area_um2": round(builder.width * tp.HEIGHT, 4), "wired": False, "tracks": []}
+    if abs(l_p - 0.13) > 1e-9:
+        return dict(verdict, why=f"not drawn: the placer has no PMOS of L = {l_p:g} um")
+    try:
+        builder, _ = grid.wire(size)
+    except grid.WiringError as error:
+        return dict(verdict, why=str(error))
+    with tempfile.TemporaryDirectory(prefix="oscvsl-verdict-") as folder:
+        builder.write(os.path.join(folder, f"{size.name}.gds"))
+        lef.write_cell(size.name, folder, folder)
+        found = check_template.check_cell(os.path.join(folder, f"{size.name}.gds"),
+                                          os.path.join(folder, f"{size.name}.lef"),
+                                          os.path.join("xschem", f"{size.name}.sym"), size.name)
+    if found:
+        return dict(verdict, why=f"wired, but the template check finds {len(found)} faults: {found[0]}")
+    return dict(verdict, wired=True, why="wired on the grid and clean in the template check",
+                tracks=grid.metal3_tracks(builder))

@@ -24,11 +24,22 @@ The NWell and pSD edge sits on the middle track, y = 1.89, and is frozen for eve
 
 inv_1 (NMOS 0.5, PMOS 0.8) is drawn on the same edge.
 
-## Pin access
+## Wiring and pin access
 
-A block router lands on a pin with a Via1 from Metal2 at a track crossing. The template check therefore counts, for every signal pin in the GDS and in the LEF, the crossings where a 0.16 um square lies inside the pin, the Via1's Metal2 landing (0.20 by 0.29 um, the kit's Via1_XY) stays 0.21 um from every Metal2 of another net, and one of its two Metal1 landings (0.29 by 0.21 um or 0.21 by 0.29 um) stays 0.18 um from every Metal1 of another net. Each pin needs two such crossings. Metal2 joined through Via1 to a pin's Metal1 belongs to the pin and must stand under its PORT, not in OBS.
+Cells are wired on the block router's own grid. Metal2 runs only as vertical wires inside lanes 0.20 um wide centred on the vertical tracks. Metal3 runs only as horizontal wires inside lanes 0.20 um wide centred on the tracks at y = 1.05, 1.47, 1.89 and 2.31 um, within the cell's width, and only fa_cvsl_1, fa_lscvsl_1 and fa_mirror_1 may draw Metal3 and Via2. Every Via2 is a 0.19 um square cut centred on a vertical track and one of these four tracks. Cell Metal2 and Metal3 keep 0.36 um from each rail centre, because the power grid's via stacks land on the rails. Via3, Metal4 and the layers above are never drawn. The template check holds the GDS and the LEF (PORT and OBS) to the same lanes and keep-out.
 
-inv_1 meets this with two bars. A runs on x = 0.72 over the tracks at 1.05 and 1.47, and Y on x = 1.20 from 0.63 to 2.31, so Y's wire keeps clear of A's landings. fa_cvsl_1 does not meet it yet (doc/sizing.md).
+A block router lands on a pin with a Via1 from Metal2 at a track crossing. The template check therefore counts, for every signal pin in the GDS and in the LEF, the crossings that meet all of these rules:
+
+- A 0.16 um square around the crossing lies inside the pin.
+- One of the two Metal1 landings of the kit's Via1_XY (0.29 by 0.21 um or 0.21 by 0.29 um) stays 0.18 um from every Metal1 of another net.
+- The Via1's Metal2 landing (0.20 by 0.29 um) stays 0.21 um from every Metal2 of another net.
+- The landing has a way out. Either the Metal3 pad of a Via2 on the crossing (0.29 by 0.20 um) stays 0.21 um from every Metal3 of another net, or a 0.20 um Metal2 wire on the track stays 0.21 um from every Metal2 of another net from the landing to the bottom or to the top edge of the cell.
+
+Each pin needs two such crossings. In the GDS, a pin's net is its Metal1.pin shapes, the Metal2 joined to them through Via1, and the Metal3 and Metal2 joined to that through Via2, followed until nothing new joins. In the LEF, another net's metal is the OBS and the PORT shapes of every other pin. The LEF writer puts a pin's own Metal2 and Metal3 under its PORT and every other net's Metal1, Metal2 and Metal3 into OBS. The check reports own-net metal that is missing from the PORT or present in OBS, and Metal2 or Metal3 that joins two pins is a fault.
+
+tests/test_template.py holds each of these rules to a case just past its limit and one at it, on edited copies of inv_1. Where a case needs Metal3, the copy is renamed fa_mirror_1.
+
+inv_1 meets the rules with two bars and no Metal2 or Metal3. A runs on x = 0.72 over the tracks at 1.05 and 1.47, and Y on x = 1.20 from 0.63 to 2.31, so Y's wire keeps clear of A's landings. fa_cvsl_1 does not meet them yet (doc/sizing.md).
 
 ## Taps
 
