@@ -17,8 +17,11 @@ GREED = 1.5                       # weight on the A* estimate: faster, slightly 
 WINDOW = 1.4                      # um searched beyond a connection's ends first
 FAR = (-1, -1)                    # search state: no via within the layer's run
 WEIGHT = {"GatPoly": 10.0, "Metal1": 15.0, "Metal2": 14.0, "Metal3": 12.0}   # cost per um
-VIA_COST = 1.0
-RUN = {"Metal2": 0.43, "Metal3": 0.43}   # um between the two vias of one piece: minimum area
+VIA_COST = 10.0                   # a layer change costs about 0.7 um of Metal1
+RUN = {"Metal1": 0.21, "Metal2": 0.43, "Metal3": 0.43}   # um between the two cuts of one piece: minimum area
+ACCESS = 2                        # free track crossings a pin holds
+TRACK_ROW = 0.6                   # Metal1 cost along a horizontal track
+REPAIR = 50.0                     # present-congestion cost when a pin's crossing is cleared
 # half sizes of the landings of a cut: Metal1 either way round, Metal2 upright, Metal3 flat
 KINDS = {"GatPoly": ("wire", "via"), "Metal1": ("wire", "via", "via_v", "cont", "cont_v"),
          "Metal2": ("wire", "via"), "Metal3": ("wire", "via")}
@@ -44,21 +47,24 @@ class Path(list):
 class GridRouter(Router):
     """Negotiated-congestion maze router on the block router's grid.
 
-    Metal1 runs in any direction on a rule-sized grid that also holds the
-    vertical tracks.  Metal2 runs only vertically on the vertical tracks and
-    Metal3 only horizontally on the template's middle tracks, so a Via1 sits on
-    a vertical track and a Via2 on a track crossing.  Every net is routed alone
-    first; nets whose wires come within spacing of another net's are ripped up
-    and routed again with the shared places made dearer each round.
+    GatPoly runs up or down each gate's own column to a contact anywhere on
+    it, and Metal1 runs in any direction on a rule-sized grid that also holds
+    the vertical tracks.  Metal2 runs only vertically on the vertical tracks
+    and Metal3 only horizontally on the template's middle tracks, so a Via1
+    sits on a vertical track and a Via2 on a track crossing.  Nets whose
+    wires come within spacing of another net's are routed again with the
+    shared places made dearer each round.
     """
 
-    ROUNDS = 60
-    GROWTH = 1.3                  # present-congestion cost, per round
+    ROUNDS = 120
+    GROWTH = 1.15                 # present-congestion cost, per round
     START = 0.5
 
     def __init__(self, builder, layers):
         self.b = builder
         self.layers = list(layers)
+        self.weight = WEIGHT
+        self.crossings = {}        # net -> track crossings its pin holds
         builder.keepout = True
         x0 = builder.grid_x0 if builder.grid_x0 is not None else 0.0
         grid = x0 + GRID_X * np.arange(int((builder.width - x0) / GRID_X) + 1)
@@ -95,6 +101,7 @@ class GridRouter(Router):
         self.cuts = [CUTS[layer] for layer in self.layers[:-1]]
         self.fixed = {key: np.zeros(shape, dtype=np.int64) for key in self.kinds}
         self.usage = {key: np.zeros(shape, dtype=np.int32) for key in self.kinds + self.cuts}
+        self.held = {key: np.zeros(shape, dtype=np.int32) for key in self.kinds}   # pins' landings
         self.history = {key: np.zeros(shape) for key in self.kinds + self.cuts}
         self.nets = {}
         self.routes = {}
@@ -169,10 +176,14 @@ class GridRouter(Router):
         return groups
 
     # NEGOTIATION
-    def route(self, order):
-        """Routes every net; returns the nets still in conflict (empty when done)."""
+    def route(self, order, start=None):
+        """Routes the nets of order, or repairs from start those given; returns the nets still in conflict.
+
+        A first wiring reroutes every net each round; a repair reroutes only
+        the nets in conflict, so the others stay where they lie.
+        """
         pressure = self.START
-        again = list(order)
+        again = list(order if start is None else start)
         clashing = []
         for _ in range(self.ROUNDS):
             for net in again:
@@ -185,20 +196,16 @@ class GridRouter(Router):
             if not clashing:
                 return []
             for net in clashing:
-                own = self.routes[net]["stamps"]
-                for key, i, j in self.routes[net]["points"]:
-                    if self.usage[key][j, i] - (own[key][j, i] if key in own else 0) > 0:
-                        self.history[key][j, i] += 1.0
+                for key, i, j in self._crowded(net):
+                    self.history[key][j, i] += 1.0
             pressure *= self.GROWTH
-            again = clashing + [net for net in order if net not in clashing]
+            again = clashing + ([net for net in order if net not in clashing] if start is None else [])
         return clashing
 
     def _route_net(self, net, pressure):
+        self.weight = self.weights(net)
         blocked = self._blocked(net)
         groups = self.terminal_groups(net, blocked)
-        if len(groups) < 2:
-            self.routes[net] = {"paths": [], "points": [], "stamps": {}, "boxes": [], "cuts": []}
-            return
         tree = set(groups[0])
         pending = [set(g) for g in groups[1:]]
         paths = []
@@ -216,7 +223,96 @@ class GridRouter(Router):
             pending = [g for g in pending if reached not in g]
             tree |= set(path)
             paths.append(path)
-        self._place(net, paths)
+
+        # the crossings a pin holds, with their landings kept free while the nets negotiate
+        keep = []
+        for x, y in self.crossings.get(net, []):
+            path = self._search(tree, [{("Metal1", self.column(x), int(round(y / GRID_Y)))}], blocked, pressure)
+            if path is None:
+                return
+            keep += self.landings(x, y)
+            tree |= set(path)
+            paths.append(path)
+        self._place(net, paths, keep)
+
+    def choose_crossings(self, pin):
+        """Gives a pin ACCESS track crossings and returns whether the nets must be wired again.
+
+        A crossing already inside the net's Metal1 comes first, then one that
+        a short wire reaches past the other nets as they lie, and last the
+        nearest one that only other nets' wires block, which the next wiring
+        round clears.
+        """
+        net = pin.net
+        held = self.crossings.setdefault(net, [])
+        taken = {c for other, crossings in self.crossings.items() if other != net for c in crossings}
+        fixed = self._blocked(net)
+        route = self.routes[net]
+        nodes = {n for path in route["paths"] for n in path}
+        nodes |= {n for group in self.terminal_groups(net, fixed) for n in group}
+        centre = np.mean([self.xy(n[1], n[2]) for n in nodes], axis=0)
+        own = db.Region([db.Box(*(um(v) for v in box)) for layer, box in route["boxes"] if layer == "Metal1"])
+        own += db.Region([b for layer, b, owner in self.b.net_shapes if layer == "Metal1" and owner == net])
+        candidates = []
+        for x in tp.tracks_x(self.b.width):
+            i = self.column(x)
+            for y in tp.tracks_y():
+                j = int(round(y / GRID_Y))
+                if (x, y) in held or (x, y) in taken or fixed[("Metal1", "wire")][j, i] \
+                        or fixed[("Metal2", "via")][j, i] or fixed[("Metal1", "via_v")][j, i]:
+                    continue
+                square = db.Region(db.Box(um(x - 0.08), um(y - 0.08), um(x + 0.08), um(y + 0.08)))
+                inside = (square - own).is_empty()
+                candidates.append((not inside, (x - centre[0]) ** 2 + (y - centre[1]) ** 2, x, y))
+        candidates.sort()
+
+        # inside the net, then reached past the others as they lie
+        strict = {key: fixed[key] | ((self.usage[key] - route["stamps"].get(key, 0)) > 0) for key in self.kinds}
+        strict.update({cut: (self.usage[cut] - route["stamps"].get(cut, 0)) > 0 for cut in self.cuts})
+        for outside, _, x, y in candidates:
+            if len(held) >= ACCESS:
+                break
+            if self.crossing_holds(net, x, y) is None:
+                continue
+            paths = []
+            if outside:
+                path = self._search(nodes, [{("Metal1", self.column(x), int(round(y / GRID_Y)))}], strict, 0.0)
+                if path is None:
+                    continue
+                nodes |= set(path)
+                paths.append(path)
+            self._rip(net)
+            self._place(net, route["paths"] + paths, route["keep"] + self.landings(x, y))
+            route = self.routes[net]
+            held.append((x, y))
+        if len(held) >= ACCESS:
+            return False
+
+        # cleared by the next round
+        for _, _, x, y in candidates:
+            if len(held) >= ACCESS:
+                break
+            if (x, y) not in held:
+                held.append((x, y))
+        return True
+
+    def landings(self, x, y):
+        """What a crossing holds free: the Via1's upright Metal1 pad, its Metal2 landing and its way out.
+
+        The way out of a crossing below the cell's Metal3 tracks is its Metal2
+        track down to the cell's edge, of one above them the track up to the
+        edge, and of one on them a Via2's Metal3 pad.
+        """
+        held = [("Metal1", (x - 0.105, y - 0.145, x + 0.105, y + 0.145)),
+                ("Metal2", (x - 0.10, y - 0.145, x + 0.10, y + 0.145))]
+        low, high = min(tp.METAL3_TRACKS), max(tp.METAL3_TRACKS)
+        if y < low - 1e-6:
+            held.append(("Metal2", (x - 0.10, tp.RAIL_KEEPOUT, x + 0.10, y)))
+        elif y > high + 1e-6:
+            held.append(("Metal2", (x - 0.10, y, x + 0.10, tp.HEIGHT - tp.RAIL_KEEPOUT)))
+        else:
+            held.append(("Metal3", (x - 0.145, y - 0.10, x + 0.145, y + 0.10)))
+        return held
 
     def _block_own_cuts(self, blocked, path):
         """A later via of the same net keeps cut spacing, or sits on the same spot."""
@@ -238,6 +334,10 @@ class GridRouter(Router):
             path = self._search_in(sources, targets, blocked, pressure, (self.xs[0], self.xs[-1]))
         return path
 
+    def weights(self, net):
+        """Cost per um of each layer for a net."""
+        return WEIGHT
+
     def _neighbours(self, k, i, j):
         layer = self.layers[k]
         if layer == "Metal1":
@@ -252,7 +352,7 @@ class GridRouter(Router):
         tx = [self.xs[n[1]] for n in target]
         ty = [self.ys[n[2]] for n in target]
         lo_x, hi_x, lo_y, hi_y = min(tx), max(tx), min(ty), max(ty)
-        least = min(WEIGHT[layer] for layer in self.layers)
+        least = min(self.weight[layer] for layer in self.layers)
         xs, ys = self.xs.tolist(), self.ys.tolist()
 
         def h(i, j):
@@ -261,24 +361,27 @@ class GridRouter(Router):
         wire_cost, wire_block, via_cost, via_block = [], [], {}, {}
         for layer in self.layers:
             key = (layer, "wire")
-            wire_cost.append((pressure * self.usage[key] + self.history[key]).tolist())
+            wire_cost.append((pressure * (self.usage[key] + self.held[key]) + self.history[key]).tolist())
             wire_block.append(blocked[key].tolist())
         for k in range(len(self.layers) - 1):
             cut = self.cuts[k]
             via_cost[k], via_block[k] = [], []
             for option in OPTIONS[self.layers[k]]:
                 low, high = (self.layers[k], option[0]), (self.layers[k + 1], option[1])
-                total = pressure * (self.usage[low] + self.usage[high] + self.usage[cut]) \
+                total = pressure * (self.usage[low] + self.held[low] + self.usage[high] + self.held[high]
+                                    + self.usage[cut]) \
                     + self.history[low] + self.history[high] + self.history[cut]
                 stop = blocked[low] | blocked[high]
                 if cut in blocked:
                     stop = stop | blocked[cut]
                 via_cost[k].append((option, total.tolist(), stop.tolist()))
         index = {layer: k for k, layer in enumerate(self.layers)}
-        weight = [WEIGHT[layer] for layer in self.layers]
+        weight = [self.weight[layer] for layer in self.layers]
         run = [RUN.get(layer, 0.0) for layer in self.layers]
         top = len(self.layers) - 1
         left, right = window
+        metal1 = index.get("Metal1")
+        track_row = [any(abs(y - t) < 1e-6 for t in tp.tracks_y()) for y in ys]
 
         start = [(index[n[0]], n[1], n[2], FAR) for n in sorted(sources)]
         heap = [(GREED * h(s[1], s[2]), 0.0, s) for s in start]
@@ -304,6 +407,8 @@ class GridRouter(Router):
                 if 0 <= ni < self.nx and 0 <= nj < self.ny and left <= xs[ni] <= right \
                         and not wire_block[k][nj][ni]:
                     step = abs(xs[ni] - xs[i]) + abs(ys[nj] - ys[j])
+                    if k == metal1 and nj == j and track_row[j]:
+                        step *= TRACK_ROW    # Metal1 along a track is a pin's own crossings
                     # the via that entered this layer is remembered until a run away
                     far = entry == FAR or \
                         abs(xs[ni] - xs[entry[0]]) + abs(ys[nj] - ys[entry[1]]) >= run[k] - 1e-6
@@ -373,9 +478,12 @@ class GridRouter(Router):
     def _place(self, net, paths, keep=()):
         """Books a net's paths; keep holds landings held free for its pins, booked but not drawn."""
         boxes, cuts = self._shapes(paths)
-        stamps = self._stamps(boxes + list(keep), cuts)
+        stamps = self._stamps(boxes, cuts)
         for key, full in stamps.items():
             self.usage[key] += full
+        held = self._stamps(list(keep), [])
+        for key, full in held.items():
+            self.held[key] += full
         points = []
         for path in paths:
             for n, (a, b) in enumerate(zip(path, path[1:] + [None])):
@@ -386,8 +494,41 @@ class GridRouter(Router):
                     points += [((a[0], self._landing(path, n, a[0], below)), a[1], a[2]),
                                ((b[0], self._landing(path, n, b[0], below)), a[1], a[2]),
                                (self.cuts[lower], a[1], a[2])]
-        self.routes[net] = {"paths": paths, "points": points, "stamps": stamps,
+        holds = []
+        for layer, (x0, y0, x1, y1) in keep:
+            kind = "via_v" if layer == "Metal1" else "via"
+            i = self.column((x0 + x1) / 2)
+            rows = [j for j in range(self.ny) if y0 - 1e-6 <= self.ys[j] <= y1 + 1e-6] or \
+                [int(round((y0 + y1) / 2 / GRID_Y))]
+            holds += [((layer, kind), i, j) for j in rows]
+        self.routes[net] = {"paths": paths, "points": points, "stamps": stamps, "held": held, "holds": holds,
                             "boxes": boxes, "cuts": cuts, "keep": list(keep)}
+
+    def _rip(self, net):
+        route = self.routes.pop(net, None)
+        if route:
+            for key, full in route["stamps"].items():
+                self.usage[key] -= full
+            for key, full in route["held"].items():
+                self.held[key] -= full
+
+    def _crowded(self, net):
+        """Points of a net's metal near other nets' metal or held landings, and of its landings near metal.
+
+        Landings of two pins may sit side by side: the block router uses one
+        access point of a pin at a time.
+        """
+        route = self.routes[net]
+        own, own_held = route["stamps"], route["held"]
+        found = []
+        for key, i, j in route["points"]:
+            mine = (own[key][j, i] if key in own else 0) + (own_held[key][j, i] if key in own_held else 0)
+            if self.usage[key][j, i] + (self.held[key][j, i] if key in self.held else 0) - mine > 0:
+                found.append((key, i, j))
+        for key, i, j in route["holds"]:
+            if self.usage[key][j, i] - (own[key][j, i] if key in own else 0) > 0:
+                found.append((key, i, j))
+        return found
 
     def _clashes(self, net):
         route = self.routes[net]
@@ -398,31 +539,14 @@ class GridRouter(Router):
                 dy = max(a[1] - b[3], b[1] - a[3], 0)
                 if dx * dx + dy * dy < CUT_SPACE[ca] ** 2 - 1e-9:
                     return True
-        own = route["stamps"]
-        for key, i, j in route["points"]:
-            mine = own[key][j, i] if key in own else 0
-            if self.usage[key][j, i] - mine > 0:
-                return True
-        return False
+        return bool(self._crowded(net))
 
     # PINS
-    def _others(self, net):
-        """Nodes that other nets' fixed shapes, routes and held landings forbid."""
-        blocked = self._blocked(net)
-        route = self.routes.get(net, {})
-        for key in self.kinds + self.cuts:
-            own = route.get("stamps", {}).get(key)
-            used = self.usage[key] - (own if own is not None else 0)
-            blocked[key] = blocked.get(key, np.zeros((self.ny, self.nx), dtype=bool)) | (used > 0)
-        for path in route.get("paths", []):
-            self._block_own_cuts(blocked, path)
-        return blocked
-
     def _other_boxes(self, net, layer):
         boxes = [_um_box(b.bbox()) for lyr, b, owner in self.b.net_shapes if lyr == layer and owner != net]
         for other, route in self.routes.items():
             if other != net:
-                boxes += [box for lyr, box in route.get("boxes", []) + route.get("keep", []) if lyr == layer]
+                boxes += [box for lyr, box in route.get("boxes", []) if lyr == layer]
         return boxes
 
     def _clear(self, net, layer, box):
@@ -454,47 +578,14 @@ class GridRouter(Router):
             return None
         return [("Metal1", pad), ("Metal2", landing), way]
 
-    def attach_pin(self, pin, count=2):
-        """Reaches count free track crossings from the routed net and holds their landings free."""
-        net = pin.net
-        taken = []
-        for _ in range(count):
-            blocked = self._others(net)
-            sources = set()
-            for group in self.terminal_groups(net, blocked):
-                sources |= group
-            for path in self.routes.get(net, {}).get("paths", []):
-                sources |= {n for n in path if not blocked[(n[0], "wire")][n[2], n[1]]}
-            candidates = []
-            for x in tp.tracks_x(self.b.width):
-                i = self.column(x)
-                for y in tp.tracks_y():
-                    j = int(round(y / GRID_Y))
-                    if (x, y) in taken or blocked[("Metal1", "wire")][j, i]:
-                        continue
-                    holds = self.crossing_holds(net, x, y)
-                    if holds is not None:
-                        candidates.append(((x, y), ("Metal1", i, j), holds))
-            centre = np.mean([self.xy(n[1], n[2]) for n in sources], axis=0)
-            candidates.sort(key=lambda c: (c[0][0] - centre[0]) ** 2 + (c[0][1] - centre[1]) ** 2)
-            for (x, y), node, holds in candidates:
-                path = self._search(sources, [{node}], blocked, 0.0)
-                if path is None:
-                    continue
-                route = self.routes.get(net, {"paths": [], "keep": []})
-                self._rip(net)
-                self._place(net, route["paths"] + [path], route["keep"] + holds)
-                if self._clashes(net) or self.crossing_holds(net, x, y) is None:
-                    self._rip(net)
-                    self._place(net, route["paths"], route["keep"])
-                    continue
-                taken.append((x, y))
-                break
-            else:
-                raise RuntimeError(f"{self.b.name}: pin {net} reaches {len(taken)} free track crossings, "
-                                   f"not {count}")
-        pin.track_x, pin.track_y = taken[0]
-        x, y = taken[0]
+    def attach_pin(self, pin):
+        """The crossings the pin's net holds, each checked free once every net is wired."""
+        free = [(x, y) for x, y in self.crossings.get(pin.net, []) if self.crossing_holds(pin.net, x, y) is not None]
+        if len(free) < ACCESS:
+            raise RuntimeError(f"{self.b.name}: pin {pin.net} holds {len(free)} free track crossings, "
+                               f"not {ACCESS}")
+        pin.track_x, pin.track_y = free[0]
+        x, y = free[0]
         return db.Box(um(x - 0.08), um(y - 0.08), um(x + 0.08), um(y + 0.08))
 
     def _grow(self, layer, net, bbox):
@@ -524,8 +615,10 @@ class WiringError(RuntimeError):
 def wire(plan, attempts=3):
     """Places and wires one cell on the grid; returns the builder and its router.
 
-    A net left in conflict moves to the front of the order and the wiring
-    starts again, a fixed number of times.
+    The nets are wired first, then each pin takes track crossings near its
+    net and the nets are wired again around the crossings' landings.  A net
+    left in conflict moves to the front of the order and the wiring starts
+    again, a fixed number of times.
     """
     order = None
     for _ in range(attempts):
@@ -539,6 +632,11 @@ def wire(plan, attempts=3):
             order = sorted(builder.terminals, key=lambda n: net_span(builder, n))
         router = GridRouter(builder, plan.layers)
         failed = router.route(order)
+        if not failed:
+            again = [pin.net for pin in builder.late_pins if router.choose_crossings(pin)]
+            if again:
+                router.START = REPAIR
+                failed = router.route(order, start=again)
         if not failed:
             break
         for net in failed:

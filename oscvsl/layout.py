@@ -80,7 +80,7 @@ class Strip:
     width: float
     devices: list
     x: float = None                # left edge of the first Activ; placed when None
-    over: tuple = None             # (strip, column): first contact column above that one
+    over: tuple = None             # (strip, column[, shift]): first contact column above that one
 
 
 @dataclass
@@ -171,8 +171,9 @@ class CellBuilder:
         for index, strip in enumerate(plan.strips):
             x = strip.x if strip.x is not None else cursor[strip.kind]
             if strip.over is not None:
-                x = round(self.strap_x[strip.over] - 0.15, 4)
-            elif plan.align and strip.kind == "n" and strip.x is None:
+                where, shift = strip.over[:2], (strip.over[2] if len(strip.over) > 2 else 0.0)
+                x = round(self.strap_x[where] - 0.15 + shift, 4)
+            elif plan.align and strip.kind == "n":
                 x = self.aligned(strip, x, left_strap, index == last_n)
             else:
                 if self.grid_x0 is None:

@@ -71,14 +71,17 @@ def test_small_cell_wires_on_the_grid(wired):
 def test_every_pin_holds_two_crossings(wired):
     builder, router = wired
     for pin, _ in builder.pin_boxes:
-        held = [box for layer, box in router.routes[pin.net]["keep"] if layer == "Metal2"]
-        assert len([box for box in held if box[3] - box[1] < 0.3]) == 2
+        crossings = router.crossings[pin.net]
+        assert len(set(crossings)) == grid.ACCESS
+        assert all(router.crossing_holds(pin.net, x, y) is not None for x, y in crossings)
 
 
-@pytest.mark.xfail(strict=True, reason="pins are reached after the negotiation, so a gate net wired on GatPoly "
-                   "alone can be left without a free crossing beside another net's Metal1")
-def test_gate_net_on_poly_alone_reaches_its_pins():
-    grid.wire(nand2(over=(0, 0)))
+@pytest.mark.xfail(strict=True, raises=grid.WiringError,
+                   reason="with each PMOS straight above the NMOS of its gate the nets of this two-input cell "
+                   "stay in conflict; one column to the side they wire")
+def test_pmos_above_its_nmos_wires(monkeypatch):
+    monkeypatch.setattr(grid.GridRouter, "ROUNDS", 30)
+    grid.wire(nand2(over=(0, 0)), attempts=1)
 
 
 def test_crossing_next_to_another_net_is_not_free(wired):
@@ -96,7 +99,7 @@ def test_long_pmos_is_not_drawn():
 
 
 def test_wiring_failure_is_reported(monkeypatch):
-    def refuse(plan):
+    def refuse(plan, attempts=3):
         raise grid.WiringError("fa_cvsl_1: 3 of 17 nets still in conflict")
     monkeypatch.setattr(grid, "wire", refuse)
     verdict = fa_cvsl_1.layout_verdict(0.8, 0.3, 0.13)

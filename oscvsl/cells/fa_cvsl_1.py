@@ -76,10 +76,11 @@ PLAN = plan()
 
 
 def grid_plan(w_n=W_N, w_p=W_P):
-    """The cell on the block router's grid: both trees in one NMOS row, sum tree right of the carry tree.
+    """The cell on the block router's grid: carry tree left of the sum tree in one NMOS row.
 
-    Every gate runs on its own GatPoly column to a contact the router places,
-    and each PMOS pair stands over the two output columns it drives.
+    Every gate runs on its own GatPoly column to a contact the router places.
+    The PMOS pairs stand beyond the ends of the NMOS row, where no tree net
+    has to pass under them.
     """
     carry = Strip("n", w_n, [
         Device("MN15", "C_N", "cp2", "CO"),
@@ -90,7 +91,7 @@ def grid_plan(w_n=W_N, w_p=W_P):
         Device("MN16", "C", "cy", "cp2"),
         Device("MN12", "B_N", "cp2", "VSS"),
         Device("MN11", "B", "VSS", "cp1"),
-    ])
+    ], x=1.0)
     sum_ = Strip("n", w_n, [
         Device("MN2", "C_N", "sx2", "VSS"),
         Device("MN1", "C", "VSS", "sx1"),
@@ -106,11 +107,11 @@ def grid_plan(w_n=W_N, w_p=W_P):
     carry_pullup = Strip("p", w_p, [
         Device("MP3", "CO_N", "CO", "VDD"),
         Device("MP4", "CO", "VDD", "CO_N"),
-    ], over=(0, 1))
+    ], x=tp.PMOS_SIDE_MARGIN)
     sum_pullup = Strip("p", w_p, [
         Device("MP2", "S", "S_N", "VDD"),
         Device("MP1", "S_N", "VDD", "S"),
-    ], over=(1, 6))
+    ], over=(1, 10, 0.51))
     return CellPlan(
         name="fa_cvsl_1",
         strips=[carry, sum_, carry_pullup, sum_pullup],
@@ -134,7 +135,7 @@ def layout_verdict(w_n, w_p, l_p):
     if abs(l_p - 0.13) > 1e-9:
         return dict(verdict, why=f"not drawn: the placer has no PMOS of L = {l_p:g} um")
     try:
-        builder, _ = grid.wire(size)
+        builder, _ = grid.wire(size, attempts=1)
     except grid.WiringError as error:
         return dict(verdict, why=str(error))
     with tempfile.TemporaryDirectory(prefix="oscvsl-verdict-") as folder:
