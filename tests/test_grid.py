@@ -104,3 +104,11 @@ def test_wiring_failure_is_reported(monkeypatch):
     monkeypatch.setattr(grid, "wire", refuse)
     verdict = fa_cvsl_1.layout_verdict(0.8, 0.3, 0.13)
     assert verdict["wired"] is False and "3 of 17 nets" in verdict["why"] and verdict["tracks"] == []
+
+
+def test_generator_failure_is_not_wired(monkeypatch):
+    def crash(plan, attempts=3):
+        raise RuntimeError("fa_cvsl_1: terminal of CO has no legal grid node")
+    monkeypatch.setattr(grid, "wire", crash)
+    verdict = fa_cvsl_1.layout_verdict(0.8, 0.15, 0.13)
+    assert verdict["wired"] is False and verdict["why"].startswith("the generator fails: ")

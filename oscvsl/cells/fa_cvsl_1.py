@@ -138,6 +138,8 @@ def layout_verdict(w_n, w_p, l_p):
         builder, _ = grid.wire(size, attempts=1)
     except grid.WiringError as error:
         return dict(verdict, why=str(error))
+    except (RuntimeError, ValueError) as error:
+        return dict(verdict, why=f"the generator fails: {error}")
     with tempfile.TemporaryDirectory(prefix="oscvsl-verdict-") as folder:
         builder.write(os.path.join(folder, f"{size.name}.gds"))
         lef.write_cell(size.name, folder, folder)
