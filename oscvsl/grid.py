@@ -631,12 +631,13 @@ def wire(plan, attempts=3):
         if order is None:
             order = sorted(builder.terminals, key=lambda n: net_span(builder, n))
         router = GridRouter(builder, plan.layers)
-        failed = router.route(order)
+        failed, stage = router.route(order), "the first wiring"
         if not failed:
             again = [pin.net for pin in builder.late_pins if router.choose_crossings(pin)]
             if again:
                 router.START = REPAIR
                 failed = router.route(order, start=again)
+                stage = f"clearing track crossings for pins {', '.join(again)}"
         if not failed:
             break
         for net in failed:
@@ -644,7 +645,7 @@ def wire(plan, attempts=3):
             order.insert(0, net)
     else:
         raise WiringError(f"{plan.name}: {len(failed)} of {len(order)} nets still in conflict after "
-                          f"{attempts} attempts ({', '.join(sorted(failed))})")
+                          f"{stage}, in attempt {attempts} of {attempts} ({', '.join(sorted(failed))})")
     try:
         for pin in builder.late_pins:
             builder.pin_boxes.append((pin, router.attach_pin(pin)))
