@@ -522,3 +522,70 @@ covered here. S1, S4 and S5 come with the routed block.
        so do today's sizes, which stand in signoff/pending
        (oscvsl:spec:fa_cvsl_1_flips). The low-swing part comes with
        fa_lscvsl_1.
+
+Review of the third revision
+----------------------------
+
+The third part of the plan's review ("Review of the third revision") covers
+the revision that wires every cell on the block router's grid (Metal2 on the
+vertical tracks, Metal3 on the four middle horizontal tracks) and lists four
+findings, T1 to T4. The rows below name what covers each of them so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Cell Metal3 on the track at y = 0.21 um lies 0.01 um from the Metal2
+       and Metal3 pads of the power grid's via stacks on the rail, and the
+       template check, the cell's DRC and a chain routed without a power
+       grid all pass it.
+     - high
+     - Cell Metal2 and Metal3 keep 0.36 um from each rail centre; the
+       routing proof carries tap_1 and the power grid.
+     - oscvsl/check_template.py and tests/test_template.py: Metal2 and
+       Metal3 at 0.35 um from either rail centre fail, at 0.36 um pass. The
+       grid router keeps its Metal2 and Metal3 inside the same band
+       (tests/test_grid.py). The routed chain and array with taps and the
+       power grid are not built yet: they come with the routing proof, and
+       no fa_cvsl_1 is wired on the grid yet (doc/sizing.md).
+   * - T2
+     - fa_lscvsl_1 adds eight devices and five nets to trees that could not
+       be wired at 0.8 um under the second revision, so a study on
+       schematics alone picks a size no layout can follow.
+     - high
+     - The low-swing study takes only sizes that the generator wires under
+       the rules and counts the horizontal lanes of its netlist first.
+     - Not covered yet: the low-swing study comes with fa_lscvsl_1
+       (plan:study:low_swing). Its wiring verdict will be the grid router's,
+       as for fa_cvsl_1, whose sweep records for every point whether it was
+       wired, why not, and which Metal3 tracks it took.
+   * - T3
+     - A pin on the track at y = 1.47 um with another net's Metal3 along it
+       and other nets' Metal2 stopping 0.21 um above and below each
+       landing: every crossing passed the old rule, yet no Via2 fits above
+       and no Metal2 leaves the landing.
+     - medium
+     - A crossing counts only if the Via1's Metal1 pad keeps Metal1 spacing
+       and the landing has a way out, a clear Via2 above it or its Metal2
+       track clear to the cell edge.
+     - tests/test_template.py: a landing whose Via2 is blocked and whose
+       track is blocked above and below fails, the same pin with one side
+       open passes, the Via2 pad at 0.205 and 0.21 um, and a Via1 Metal1 pad
+       0.01 um inside the spacing of another net fails. The grid router
+       holds each pin's Via1 pads, landing and way out free while it wires.
+   * - T4
+     - fa_cvsl_1 on Metal3 tracks 1 to 4 and fa_lscvsl_1 on tracks 3 to 6
+       each route alone, but in one row only tracks 0 and 7 stay unbroken.
+     - medium
+     - Cells use only the four middle Metal3 tracks (y = 1.05 to 2.31 um),
+       a set that maps onto itself when a row flips.
+     - tests/test_template.py: Metal3 on the track at y = 0.63 um, 5 nm off
+       its track, a vertical piece of Metal3 and Metal3 in a cell that is
+       not an adder fail. The mixed row of the array comes with
+       fa_lscvsl_1.

@@ -54,4 +54,4 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 
 ## Status
 
-The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 still draws Metal3 and off-track Metal2, and eight of its ten signal pins lack the two free track crossings that the template check asks for a block router, so it is not fit for routing yet. The sizing study of fa_cvsl_1 (`make sizing`, outside CI) and its confirmation after extraction in `signoff run` are described in doc/sizing.md. The study chose no size, because no size is wired under the rules yet, and after extraction the cell at its first sizes takes 1.39 ns for its worst arc against a goal of 0.50 ns and fails the 4-sigma flip check at ss (figures of the CI run named in doc/sizing.md). The row template, the choice of the well edge, the tap distance and the cell areas beside the kit's are in doc/template.md. In the `signoff run` recorded there (commit c91ee70), fa_cvsl_1 takes 35.48 um2 against 45.36 um2 for the kit-cell full adder, and misses the goal of 27 um2. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.
+The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 is still drawn by its first generator, with Metal3 and Metal2 off the router's tracks and pins that lack the two free track crossings that the template check asks for a block router, so it is not fit for routing yet. A router on the block router's grid (oscvsl/grid.py) wires its nets but does not yet give every pin two free crossings (doc/sizing.md). The sizing study of fa_cvsl_1 (`make sizing`, outside CI) and its confirmation after extraction in `signoff run` are described in doc/sizing.md. The study chose no size, because no size is wired under the rules yet, and after extraction the cell at its first sizes takes 1.39 ns for its worst arc against a goal of 0.50 ns and fails the 4-sigma flip check at ss (figures of the CI run named in doc/sizing.md). The row template, the choice of the well edge, the tap distance and the cell areas beside the kit's are in doc/template.md. In the `signoff run` recorded there (commit c91ee70), fa_cvsl_1 takes 35.48 um2 against 45.36 um2 for the kit-cell full adder, and misses the goal of 27 um2. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.

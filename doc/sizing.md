@@ -89,7 +89,7 @@ Findings of the sweep:
 
 ## The present cell
 
-The present generator fails to wire fa_cvsl_1 from NMOS 0.8 um up even with Metal3. At NMOS 0.8, 1.0 and 1.2 um it stops because the trunk of C or C_N has no legal grid node. With the NMOS top raised, four trunk tracks or fewer stay open for the six inputs, and the upper two are closed where the PMOS stand. The cell therefore stays at its first sizes. In the `signoff run` of the clean-clone CI run of a7933ad (`CI=true taskset -c 0,1 bash .ci/run`, SIGNOFF OPEN), and with the same figures in that of 4c69065:
+The cell is still drawn by its first generator at its first sizes, because no size is wired on the grid (below). In the `signoff run` of the clean-clone CI run of a7933ad (`CI=true taskset -c 0,1 bash .ci/run`, SIGNOFF OPEN), and with the same figures in that of 4c69065:
 
 | figure | value |
 |---|---|
@@ -108,8 +108,21 @@ tests/test_sizing.py compares the bench with the characteriser on the extracted 
 
 tests/faults/pmos_double_width.patch doubles the PMOS width in a copy of the cell module, and the flip check at mos_sf and 125 C must fail on it. At the present sizes the cell already fails that check (test_present_sizes_flip_at_four_sigma is a listed miss), so this fault cannot yet show that the check tells a sound cell from a broken one.
 
-## Redraw for the block router
+## Wiring on the block router's grid
 
-The rules of the plan (wiring on GatPoly and Metal1, Metal2 only in the lanes of the vertical tracks and on at most two of them, no Metal3, every pin with two free track crossings) were tried on fa_cvsl_1 with an extended router. It routed GatPoly with Activ kept out, Metal2 only vertically in the lanes, and gate poly stubs as terminals. Metal2 was open on every lane in these trials. The trials covered NMOS 0.5 to 0.8 um and 22 to 74 sites, with the NMOS row in one piece, split and spread, raised over a second channel next to VSS, and with the PMOS pairs above the output columns or at the cell ends. In every trial 6 to 17 of the 17 nets were still in conflict after 40 to 60 rounds of negotiation, and the router took 8 to 22 Metal2 lanes. With the PMOS pairs above the output columns, the six input nets alone did not route either (three in conflict after 30 rounds at NMOS 0.5 um and 22 sites), while the seven tree nets alone routed in 3 s.
+The third revision of the plan wires every cell on the block router's own grid: GatPoly and Metal1 in any direction, Metal2 only on the vertical tracks, Metal3 only on the four middle horizontal tracks. oscvsl/grid.py is the router for it (doc/template.md describes it), and `layout_verdict` in oscvsl/cells/fa_cvsl_1.py wires the cell at each size of the sweep with it, in one attempt, and holds a wired cell to the template check. The plan it wires (`grid_plan`) puts the carry tree left of the sum tree in one NMOS row and the two PMOS pairs beyond the ends of that row.
 
-A count of horizontal lanes explains the result. Over all Euler paths of the two trees (each as one strip, either order and orientation), the best arrangement still needs seven horizontal lanes above the NMOS row at its densest point for the six input trunks and the tree nets, before any crossing between tree nets is resolved. The sum tree alone, with S and S_N leaving at one end, has nine such crossings in its best order. Splitting each tree into two strips and mixing the pieces found no arrangement below seven in 200,000 random draws. Between the NMOS and the PMOS there is room for five or six Metal1 lanes, and across a group of gates at the contacted pitch poly cannot carry a net sideways. Every input has gates in both trees, so wherever the trees meet all six input rails overlap, and spreading the row does not lower that count. These trials and the lane count were run in a scratch copy and are not kept in the tree. A cell that meets the rules needs more horizontal lanes than one 8-track row gives over one NMOS row (a double-height cell, or another horizontal layer inside the cell), which is a change of the plan. It stands in signoff/pending.
+What the router wires on commit e5252bd (a script that calls the router's steps, run outside the tree):
+
+- At NMOS 0.8 um with PMOS 0.3/0.13 um, all 17 nets are wired without conflict after the first wiring (21 s). Seven of the ten pins then hold two free track crossings at once. A, B_N and C do not, and wiring the nets again around crossings cleared for them leaves nets in conflict.
+- At NMOS 1.0 um, five nets are still in conflict after the first wiring (128 s).
+- The cell with the PMOS pairs beyond the row ends is 13.44 um wide, 45.16 um2, against 35.48 um2 for the first drawing and 45.36 um2 for the kit-cell adder.
+
+Trials in a scratch copy before that commit, not kept in the tree, led to this arrangement:
+
+- With every gate contacted at a fixed height above the NMOS, no arrangement converged: all 17 nets stayed in conflict, because every horizontal Metal1 wire crosses the Metal1 risers of the gates below it. Letting each gate run on its own GatPoly column to a contact at any height removed that, and the six inputs alone then wired.
+- With the PMOS pairs over the output columns (11.04 um, 37.1 um2), the nets did not converge at NMOS 0.8 um in any of the more than 20 arrangements of the strips and pairs tried with GatPoly columns, the pairs shifted by half a pitch among them. The inputs whose gates stand under a pair have only the space between the NMOS contacts and the PMOS contacts to leave in. With the pairs beyond the row ends, the nets converged at NMOS 0.8 um (13.44 and 13.92 um wide) in 9 to 11 s, and at 1.0 um in 18 s once Metal2 could change layer at once.
+- The negotiation converged only once a layer change cost about as much as 0.7 um of Metal1 (VIA_COST) and the present-congestion cost grew by 15 % a round instead of 60 %.
+- Pins: taking two crossings for every pin before the first wiring, or holding them while the nets were wired, left more nets in conflict than taking them afterwards. Clearing crossings for the three pins left without them at NMOS 0.8 um did not converge either, whether the nets were wired again from the start around all twenty crossings, only the nets in conflict were wired again, or the crossing was the one cheapest to clear past the other nets; each left 12 to 14 nets in conflict.
+
+So no size is wired yet, and the study cannot choose one. The deliverables that wait on a chosen size (the redraw, the flip check passing at ss, the routed chain and array) stand in signoff/pending. A cell with every pin at two free crossings needs either a router that gives the pins' crossings priority as the nets are wired, or more room beside the pins.

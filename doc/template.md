@@ -12,8 +12,8 @@ Every oscvsl cell stands on one row template, held in oscvsl/template.py and che
 | NWell and pSD | from y = 1.89 to the top edge, full cell width |
 | NMOS | Activ from y = 0.33 up, at least 0.19 um from a side edge |
 | PMOS | Activ up to y = 3.03, at least 0.31 um from a side edge (NW.c) |
-| pins | Metal1, each with two free track crossings (see below); Metal2 of a pin's own net goes under its PORT in the LEF |
-| layers | Activ, GatPoly, Cont, Metal1, Via1 and Metal2, with Metal2 only in lanes 0.29 um wide centred on the vertical tracks |
+| pins | Metal1, each with two free track crossings (see below); Metal2 and Metal3 of a pin's own net go under its PORT in the LEF |
+| layers | Activ, GatPoly, Cont, Metal1, Via1, Metal2, Via2 and Metal3, with Metal2 only in lanes 0.20 um wide on the vertical tracks, Metal3 only in lanes 0.20 um wide on the four middle horizontal tracks and only in the adders, both 0.36 um from the rail centres |
 
 ## Well edge
 
@@ -75,7 +75,9 @@ fa_cvsl_1 uses two NMOS strips (the carry tree, then the sum tree) along the Eul
 
 The rest is wired by the router in oscvsl/layout.py: a maze router on a 0.085 by 0.07 um grid over Metal1 to Metal3 whose spacing, via and minimum-area rules come from the kit's rule values. Nets that come too close are ripped up and routed again with the shared places made dearer each round (negotiated congestion), until no two nets conflict. Pins that have no trunk are reached last, at the nearest free track crossing. Every piece of a pin's net on Metal1 is drawn as pin and labelled, so that Metal2 which joins the pieces belongs to the pin in the LEF. The router is deterministic. In the run of doc/ci_time.md the generator of fa_cvsl_1 took 40 of the 43 core-seconds of the gds step.
 
-fa_cvsl_1 as drawn uses Metal3, and Metal2 off the vertical tracks, which the template does not allow, because a block router could then pass over the cell only above Metal3. The template check finds both, and the cell stays a listed miss in signoff/pending until it is redrawn for the block router.
+fa_cvsl_1 as drawn uses Metal3 and Metal2 off the tracks, which the template does not allow. The template check finds both, and the cell stays a listed miss in signoff/pending until it is redrawn on the grid.
+
+The redraw uses a second router, in oscvsl/grid.py, which wires on the block router's grid. Every gate is a GatPoly terminal that may run up or down its own column (keeping Gat.d from the other row's diffusion) to a contact that the router places anywhere on it (Cnt.e from its own). Metal1 runs in any direction, Metal2 only on the vertical tracks and Metal3 only on the four middle tracks, with the landings of each cut sized as the kit's Via1_XY and Via2. Before wiring, each NMOS strip is shifted until every contact column off the rails lies within a Via1's reach of a vertical track, so that a diffusion column can leave through Metal2 between the gate columns around it. The nets are wired first; then every pin takes two track crossings, inside its net's Metal1 where that works and otherwise past the other nets, and each crossing's Via1 pads, Metal2 landing and way out are held free. doc/sizing.md gives what it wires today.
 
 ## Areas
 
