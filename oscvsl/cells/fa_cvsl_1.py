@@ -27,32 +27,24 @@ PAIRS = {"A": "A_N", "B": "B_N", "C": "C_N"}
 W_N = 0.5
 W_P = 0.3
 
+# Euler paths chosen for the least overlap of horizontal nets (seven at most): name, gate, left, right
+CARRY = (("MN15", "C_N", "cp2", "CO"), ("MN18", "A_N", "CO", "cy"), ("MN17", "A", "cy", "CO_N"),
+         ("MN13", "C", "CO_N", "cp1"), ("MN14", "C_N", "cp1", "cy"), ("MN16", "C", "cy", "cp2"),
+         ("MN12", "B_N", "cp2", "VSS"), ("MN11", "B", "VSS", "cp1"))
+SUM = (("MN2", "C_N", "sx2", "VSS"), ("MN1", "C", "VSS", "sx1"), ("MN3", "B_N", "sx1", "sy1"),
+       ("MN5", "B", "sy1", "sx2"), ("MN6", "B_N", "sx2", "sy2"), ("MN8", "A", "sy2", "S_N"),
+       ("MN7", "A_N", "S_N", "sy1"), ("MN9", "A", "sy1", "S"), ("MN10", "A_N", "S", "sy2"),
+       ("MN4", "B", "sy2", "sx1"))
+
+
+def tree(devices):
+    return [Device(*device) for device in devices]
+
 
 def plan(w_n=W_N, w_p=W_P):
     """The cell at a given NMOS and PMOS width."""
-    # Euler paths chosen for the least overlap of horizontal nets (seven at most)
-    carry = Strip("n", w_n, [
-        Device("MN15", "C_N", "cp2", "CO"),
-        Device("MN18", "A_N", "CO", "cy"),
-        Device("MN17", "A", "cy", "CO_N"),
-        Device("MN13", "C", "CO_N", "cp1"),
-        Device("MN14", "C_N", "cp1", "cy"),
-        Device("MN16", "C", "cy", "cp2"),
-        Device("MN12", "B_N", "cp2", "VSS"),
-        Device("MN11", "B", "VSS", "cp1"),
-    ])
-    sum_ = Strip("n", w_n, [
-        Device("MN2", "C_N", "sx2", "VSS"),
-        Device("MN1", "C", "VSS", "sx1"),
-        Device("MN3", "B_N", "sx1", "sy1"),
-        Device("MN5", "B", "sy1", "sx2"),
-        Device("MN6", "B_N", "sx2", "sy2"),
-        Device("MN8", "A", "sy2", "S_N"),
-        Device("MN7", "A_N", "S_N", "sy1"),
-        Device("MN9", "A", "sy1", "S"),
-        Device("MN10", "A_N", "S", "sy2"),
-        Device("MN4", "B", "sy2", "sx1"),
-    ])
+    carry = Strip("n", w_n, tree(CARRY))
+    sum_ = Strip("n", w_n, tree(SUM))
     # the carry outputs are diffusion columns 1 and 3, the sum outputs columns 6 and 8
     carry_pullup = Strip("p", w_p, [
         Device("MP3", "CO_N", "CO", "VDD"),
@@ -82,28 +74,8 @@ def grid_plan(w_n=W_N, w_p=W_P):
     The PMOS pairs stand beyond the ends of the NMOS row, where no tree net
     has to pass under them.
     """
-    carry = Strip("n", w_n, [
-        Device("MN15", "C_N", "cp2", "CO"),
-        Device("MN18", "A_N", "CO", "cy"),
-        Device("MN17", "A", "cy", "CO_N"),
-        Device("MN13", "C", "CO_N", "cp1"),
-        Device("MN14", "C_N", "cp1", "cy"),
-        Device("MN16", "C", "cy", "cp2"),
-        Device("MN12", "B_N", "cp2", "VSS"),
-        Device("MN11", "B", "VSS", "cp1"),
-    ], x=1.0)
-    sum_ = Strip("n", w_n, [
-        Device("MN2", "C_N", "sx2", "VSS"),
-        Device("MN1", "C", "VSS", "sx1"),
-        Device("MN3", "B_N", "sx1", "sy1"),
-        Device("MN5", "B", "sy1", "sx2"),
-        Device("MN6", "B_N", "sx2", "sy2"),
-        Device("MN8", "A", "sy2", "S_N"),
-        Device("MN7", "A_N", "S_N", "sy1"),
-        Device("MN9", "A", "sy1", "S"),
-        Device("MN10", "A_N", "S", "sy2"),
-        Device("MN4", "B", "sy2", "sx1"),
-    ])
+    carry = Strip("n", w_n, tree(CARRY), x=1.0)
+    sum_ = Strip("n", w_n, tree(SUM))
     carry_pullup = Strip("p", w_p, [
         Device("MP3", "CO_N", "CO", "VDD"),
         Device("MP4", "CO", "VDD", "CO_N"),
