@@ -4,7 +4,6 @@ tracks, Metal3 on the template's middle tracks."""
 import copy
 import heapq
 import itertools
-import os
 
 import numpy as np
 import klayout.db as db
@@ -63,7 +62,6 @@ class GridRouter(Router):
     def __init__(self, builder, layers):
         self.b = builder
         self.layers = list(layers)
-        self.weight = WEIGHT
         self.crossings = {}        # net -> track crossings its pin holds
         builder.keepout = True
         x0 = builder.grid_x0 if builder.grid_x0 is not None else 0.0
@@ -203,7 +201,6 @@ class GridRouter(Router):
         return clashing
 
     def _route_net(self, net, pressure):
-        self.weight = self.weights(net)
         blocked = self._blocked(net)
         groups = self.terminal_groups(net, blocked)
         tree = set(groups[0])
@@ -334,10 +331,6 @@ class GridRouter(Router):
             path = self._search_in(sources, targets, blocked, pressure, (self.xs[0], self.xs[-1]))
         return path
 
-    def weights(self, net):
-        """Cost per um of each layer for a net."""
-        return WEIGHT
-
     def _neighbours(self, k, i, j):
         layer = self.layers[k]
         if layer == "Metal1":
@@ -352,7 +345,7 @@ class GridRouter(Router):
         tx = [self.xs[n[1]] for n in target]
         ty = [self.ys[n[2]] for n in target]
         lo_x, hi_x, lo_y, hi_y = min(tx), max(tx), min(ty), max(ty)
-        least = min(self.weight[layer] for layer in self.layers)
+        least = min(WEIGHT[layer] for layer in self.layers)
         xs, ys = self.xs.tolist(), self.ys.tolist()
 
         def h(i, j):
@@ -376,7 +369,7 @@ class GridRouter(Router):
                     stop = stop | blocked[cut]
                 via_cost[k].append((option, total.tolist(), stop.tolist()))
         index = {layer: k for k, layer in enumerate(self.layers)}
-        weight = [self.weight[layer] for layer in self.layers]
+        weight = [WEIGHT[layer] for layer in self.layers]
         run = [RUN.get(layer, 0.0) for layer in self.layers]
         top = len(self.layers) - 1
         left, right = window
@@ -664,9 +657,3 @@ def metal3_tracks(builder):
         if layer == "Metal3":
             taken.add(round((shape.bbox().top + shape.bbox().bottom) / 2 * DBU, 3))
     return sorted(y for y in taken if y in tp.METAL3_TRACKS)
-
-
-def build(plan, out_dir="build/gds"):
-    builder, _ = wire(plan)
-    builder.write(os.path.join(out_dir, f"{plan.name}.gds"))
-    return builder
