@@ -13,72 +13,80 @@ oscvsl/sizing.py builds one ngspice deck per corner around the cell.
 - The flip check runs the same walk with intervals twice as long. Each device gets a DC source in series with its gate that moves its threshold by 4 sigma in its worse direction. Sigma is the kit's delvto mismatch constant over sqrt(W L), read from sg13g2_moslv_mismatch.lib as the kit's mismatch models draw it. Every NMOS is made weaker. The PMOS on S and CO are made stronger and those on S_N and CO_N weaker, and then the reverse, so that each latch is checked in both directions. An input state fails when an output ends an interval more than 10 % of VDD from its rail. The check runs at ss (1.08 V, 125 C) and at mos_sf at 1.08 V, 125 C and -40 C.
 - The mismatch score runs the walk in 30 seeded samples of mos_sf_mismatch at 1.08 V and 125 C, with no offsets. It is printed and gates nothing.
 
-The sweep (`make sizing`, outside CI) covers NMOS widths 0.5, 0.6, 0.7, 0.8, 1.0 and 1.2 um, PMOS widths 0.15, 0.2 and 0.3 um and PMOS lengths 0.13, 0.18 and 0.25 um, on build/netlist with inv_1's schematic netlist as the load. For every point it asks the generator for the cell's area and whether the cell is wired under the block-router rules. Among the wired points that flip at every corner it takes the best tt worst arc and then the smallest area within 10 % of it.
+The sweep (`make sizing`, outside CI) covers NMOS widths 0.5, 0.6, 0.7, 0.8, 1.0 and 1.2 um, PMOS widths 0.15, 0.2 and 0.3 um and PMOS lengths 0.13, 0.18 and 0.25 um, on build/netlist with inv_1's schematic netlist as the load. For every point it wires the cell at that size on the block router's grid, holds a wired cell to the template check, and prints the area, whether it is wired (or why not) and the Metal3 tracks it took. The kit's DRC is not run on the wired sizes yet. Among the wired points that flip at every corner it takes the best tt worst arc and then the smallest area within 10 % of it.
 
 In CI, signoff runs `python3 -m oscvsl.sizing confirm` as the bench `sizing` on the extracted netlist at tt and ss, with the extracted inv_1 as the load. Its figures are the rows fa_cvsl_1_worst_arc and fa_cvsl_1_energy (printed at tt) and fa_cvsl_1_flips (at most 0 failing states at ss), and the worst arc has a goal of 0.50 ns.
 
 ## Sweep
 
-The table was printed by `make sizing SIZING_JOBS=6` on commit 4c69065, which took 823 s on six cores (4,851 core-s). An earlier run on the uncommitted tree printed the same table. Areas come from the present generator, whose width follows the NMOS row, so they do not change with size.
+The table was printed by `make sizing SIZING_JOBS=5` on commit b9be9fb, which took 1,100 s on five cores (5,226 core-s). The delays, energies and flips are the same as in the earlier sweep of commit 4c69065. The layout columns are new: every size with a PMOS of L = 0.13 um is wired on the block router's grid in one attempt (doc/template.md, and the section below), and the area is that of the grid plan, whose width follows the NMOS row and the two PMOS pairs beyond its ends, so it does not change with size.
 
-| w_n um | w_p um | l_p um | tt worst arc ns | ss worst arc ns | energy tt fJ | area um2 | wired | flips |
-|---|---|---|---|---|---|---|---|---|
-| 0.5 | 0.15 | 0.13 | 0.702 | 1.170 | 56.3 | 35.48 | no | no |
-| 0.5 | 0.15 | 0.18 | 0.702 | 1.157 | 46.8 | 35.48 | no | yes |
-| 0.5 | 0.15 | 0.25 | 0.800 | 1.320 | 43.4 | 35.48 | no | yes |
-| 0.5 | 0.2 | 0.13 | 0.732 | 1.223 | 57.4 | 35.48 | no | no |
-| 0.5 | 0.2 | 0.18 | 0.712 | 1.153 | 49.0 | 35.48 | no | yes |
-| 0.5 | 0.2 | 0.25 | 0.769 | 1.230 | 46.0 | 35.48 | no | yes |
-| 0.5 | 0.3 | 0.13 | 0.941 | 1.818 | 76.9 | 35.48 | no | no |
-| 0.5 | 0.3 | 0.18 | 0.748 | 1.265 | 59.2 | 35.48 | no | no |
-| 0.5 | 0.3 | 0.25 | 0.738 | 1.193 | 53.5 | 35.48 | no | yes |
-| 0.6 | 0.15 | 0.13 | 0.580 | 0.968 | 52.2 | 35.48 | no | no |
-| 0.6 | 0.15 | 0.18 | 0.643 | 1.060 | 45.7 | 35.48 | no | yes |
-| 0.6 | 0.15 | 0.25 | 0.767 | 1.269 | 43.3 | 35.48 | no | yes |
-| 0.6 | 0.2 | 0.13 | 0.603 | 0.990 | 53.0 | 35.48 | no | no |
-| 0.6 | 0.2 | 0.18 | 0.641 | 1.027 | 47.5 | 35.48 | no | yes |
-| 0.6 | 0.2 | 0.25 | 0.723 | 1.149 | 45.4 | 35.48 | no | yes |
-| 0.6 | 0.3 | 0.13 | 0.668 | 1.154 | 64.7 | 35.48 | no | no |
-| 0.6 | 0.3 | 0.18 | 0.623 | 1.010 | 54.9 | 35.48 | no | no |
-| 0.6 | 0.3 | 0.25 | 0.656 | 1.037 | 51.4 | 35.48 | no | yes |
-| 0.7 | 0.15 | 0.13 | 0.519 | 0.869 | 50.4 | 35.48 | no | yes |
-| 0.7 | 0.15 | 0.18 | 0.614 | 1.016 | 45.6 | 35.48 | no | yes |
-| 0.7 | 0.15 | 0.25 | 0.756 | 1.256 | 43.7 | 35.48 | no | yes |
-| 0.7 | 0.2 | 0.13 | 0.538 | 0.879 | 51.0 | 35.48 | no | yes |
-| 0.7 | 0.2 | 0.18 | 0.606 | 0.964 | 47.0 | 35.48 | no | yes |
-| 0.7 | 0.2 | 0.25 | 0.704 | 1.115 | 45.6 | 35.48 | no | yes |
-| 0.7 | 0.3 | 0.13 | 0.549 | 0.910 | 59.5 | 35.48 | no | no |
-| 0.7 | 0.3 | 0.18 | 0.559 | 0.888 | 53.0 | 35.48 | no | yes |
-| 0.7 | 0.3 | 0.25 | 0.614 | 0.959 | 50.6 | 35.48 | no | yes |
-| 0.8 | 0.15 | 0.13 | 0.486 | 0.817 | 49.8 | 35.48 | no | yes |
-| 0.8 | 0.15 | 0.18 | 0.602 | 0.999 | 45.9 | 35.48 | no | yes |
-| 0.8 | 0.15 | 0.25 | 0.758 | 1.265 | 44.4 | 35.48 | no | yes |
-| 0.8 | 0.2 | 0.13 | 0.502 | 0.819 | 50.3 | 35.48 | no | yes |
-| 0.8 | 0.2 | 0.18 | 0.589 | 0.935 | 47.2 | 35.48 | no | yes |
-| 0.8 | 0.2 | 0.25 | 0.698 | 1.107 | 46.1 | 35.48 | no | yes |
-| 0.8 | 0.3 | 0.13 | 0.486 | 0.790 | 57.0 | 35.48 | no | yes |
-| 0.8 | 0.3 | 0.18 | 0.524 | 0.822 | 52.2 | 35.48 | no | yes |
-| 0.8 | 0.3 | 0.25 | 0.593 | 0.920 | 50.6 | 35.48 | no | yes |
-| 1 | 0.15 | 0.13 | 0.458 | 0.777 | 50.1 | 35.48 | no | yes |
-| 1 | 0.15 | 0.18 | 0.603 | 1.009 | 47.3 | 35.48 | no | yes |
-| 1 | 0.15 | 0.25 | 0.785 | 1.318 | 46.3 | 35.48 | no | yes |
-| 1 | 0.2 | 0.13 | 0.472 | 0.770 | 50.5 | 35.48 | no | yes |
-| 1 | 0.2 | 0.18 | 0.583 | 0.926 | 48.4 | 35.48 | no | yes |
-| 1 | 0.2 | 0.25 | 0.712 | 1.129 | 47.8 | 35.48 | no | yes |
-| 1 | 0.3 | 0.13 | 0.428 | 0.683 | 55.4 | 35.48 | no | yes |
-| 1 | 0.3 | 0.18 | 0.495 | 0.767 | 52.4 | 35.48 | no | yes |
-| 1 | 0.3 | 0.25 | 0.581 | 0.896 | 51.5 | 35.48 | no | yes |
-| 1.2 | 0.15 | 0.13 | 0.455 | 0.777 | 51.5 | 35.48 | no | yes |
-| 1.2 | 0.15 | 0.18 | 0.622 | 1.047 | 49.3 | 35.48 | no | yes |
-| 1.2 | 0.15 | 0.25 | 0.825 | 1.395 | 48.6 | 35.48 | no | yes |
-| 1.2 | 0.2 | 0.13 | 0.467 | 0.765 | 51.8 | 35.48 | no | yes |
-| 1.2 | 0.2 | 0.18 | 0.597 | 0.949 | 50.3 | 35.48 | no | yes |
-| 1.2 | 0.2 | 0.25 | 0.742 | 1.180 | 49.9 | 35.48 | no | yes |
-| 1.2 | 0.3 | 0.13 | 0.407 | 0.645 | 55.9 | 35.48 | no | yes |
-| 1.2 | 0.3 | 0.18 | 0.491 | 0.758 | 53.7 | 35.48 | no | yes |
-| 1.2 | 0.3 | 0.25 | 0.590 | 0.909 | 53.2 | 35.48 | no | yes |
+| w_n um | w_p um | l_p um | tt worst arc ns | ss worst arc ns | energy tt fJ | area um2 | wired | Metal3 tracks | flips |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 0.15 | 0.13 | 0.702 | 1.170 | 56.3 | 45.16 | no | - | no |
+| 0.5 | 0.15 | 0.18 | 0.702 | 1.157 | 46.8 | 45.16 | no | - | yes |
+| 0.5 | 0.15 | 0.25 | 0.800 | 1.320 | 43.4 | 45.16 | no | - | yes |
+| 0.5 | 0.2 | 0.13 | 0.732 | 1.223 | 57.4 | 45.16 | no | - | no |
+| 0.5 | 0.2 | 0.18 | 0.712 | 1.153 | 49.0 | 45.16 | no | - | yes |
+| 0.5 | 0.2 | 0.25 | 0.769 | 1.230 | 46.0 | 45.16 | no | - | yes |
+| 0.5 | 0.3 | 0.13 | 0.941 | 1.818 | 76.9 | 45.16 | no | - | no |
+| 0.5 | 0.3 | 0.18 | 0.748 | 1.265 | 59.2 | 45.16 | no | - | no |
+| 0.5 | 0.3 | 0.25 | 0.738 | 1.193 | 53.5 | 45.16 | no | - | yes |
+| 0.6 | 0.15 | 0.13 | 0.580 | 0.968 | 52.2 | 45.16 | no | - | no |
+| 0.6 | 0.15 | 0.18 | 0.643 | 1.060 | 45.7 | 45.16 | no | - | yes |
+| 0.6 | 0.15 | 0.25 | 0.767 | 1.269 | 43.3 | 45.16 | no | - | yes |
+| 0.6 | 0.2 | 0.13 | 0.603 | 0.990 | 53.0 | 45.16 | no | - | no |
+| 0.6 | 0.2 | 0.18 | 0.641 | 1.027 | 47.5 | 45.16 | no | - | yes |
+| 0.6 | 0.2 | 0.25 | 0.723 | 1.149 | 45.4 | 45.16 | no | - | yes |
+| 0.6 | 0.3 | 0.13 | 0.668 | 1.154 | 64.7 | 45.16 | no | - | no |
+| 0.6 | 0.3 | 0.18 | 0.623 | 1.010 | 54.9 | 45.16 | no | - | no |
+| 0.6 | 0.3 | 0.25 | 0.656 | 1.037 | 51.4 | 45.16 | no | - | yes |
+| 0.7 | 0.15 | 0.13 | 0.519 | 0.869 | 50.4 | 45.16 | no | - | yes |
+| 0.7 | 0.15 | 0.18 | 0.614 | 1.016 | 45.6 | 45.16 | no | - | yes |
+| 0.7 | 0.15 | 0.25 | 0.756 | 1.256 | 43.7 | 45.16 | no | - | yes |
+| 0.7 | 0.2 | 0.13 | 0.538 | 0.879 | 51.0 | 45.16 | no | - | yes |
+| 0.7 | 0.2 | 0.18 | 0.606 | 0.964 | 47.0 | 45.16 | no | - | yes |
+| 0.7 | 0.2 | 0.25 | 0.704 | 1.115 | 45.6 | 45.16 | no | - | yes |
+| 0.7 | 0.3 | 0.13 | 0.549 | 0.910 | 59.5 | 45.16 | no | - | no |
+| 0.7 | 0.3 | 0.18 | 0.559 | 0.888 | 53.0 | 45.16 | no | - | yes |
+| 0.7 | 0.3 | 0.25 | 0.614 | 0.959 | 50.6 | 45.16 | no | - | yes |
+| 0.8 | 0.15 | 0.13 | 0.486 | 0.817 | 49.8 | 45.16 | no | - | yes |
+| 0.8 | 0.15 | 0.18 | 0.602 | 0.999 | 45.9 | 45.16 | no | - | yes |
+| 0.8 | 0.15 | 0.25 | 0.758 | 1.265 | 44.4 | 45.16 | no | - | yes |
+| 0.8 | 0.2 | 0.13 | 0.502 | 0.819 | 50.3 | 45.16 | no | - | yes |
+| 0.8 | 0.2 | 0.18 | 0.589 | 0.935 | 47.2 | 45.16 | no | - | yes |
+| 0.8 | 0.2 | 0.25 | 0.698 | 1.107 | 46.1 | 45.16 | no | - | yes |
+| 0.8 | 0.3 | 0.13 | 0.486 | 0.790 | 57.0 | 45.16 | no | - | yes |
+| 0.8 | 0.3 | 0.18 | 0.524 | 0.822 | 52.2 | 45.16 | no | - | yes |
+| 0.8 | 0.3 | 0.25 | 0.593 | 0.920 | 50.6 | 45.16 | no | - | yes |
+| 1 | 0.15 | 0.13 | 0.458 | 0.777 | 50.1 | 45.16 | no | - | yes |
+| 1 | 0.15 | 0.18 | 0.603 | 1.009 | 47.3 | 45.16 | no | - | yes |
+| 1 | 0.15 | 0.25 | 0.785 | 1.318 | 46.3 | 45.16 | no | - | yes |
+| 1 | 0.2 | 0.13 | 0.472 | 0.770 | 50.5 | 45.16 | no | - | yes |
+| 1 | 0.2 | 0.18 | 0.583 | 0.926 | 48.4 | 45.16 | no | - | yes |
+| 1 | 0.2 | 0.25 | 0.712 | 1.129 | 47.8 | 45.16 | no | - | yes |
+| 1 | 0.3 | 0.13 | 0.428 | 0.683 | 55.4 | 45.16 | no | - | yes |
+| 1 | 0.3 | 0.18 | 0.495 | 0.767 | 52.4 | 45.16 | no | - | yes |
+| 1 | 0.3 | 0.25 | 0.581 | 0.896 | 51.5 | 45.16 | no | - | yes |
+| 1.2 | 0.15 | 0.13 | 0.455 | 0.777 | 51.5 | 45.16 | no | - | yes |
+| 1.2 | 0.15 | 0.18 | 0.622 | 1.047 | 49.3 | 45.16 | no | - | yes |
+| 1.2 | 0.15 | 0.25 | 0.825 | 1.395 | 48.6 | 45.16 | no | - | yes |
+| 1.2 | 0.2 | 0.13 | 0.467 | 0.765 | 51.8 | 45.16 | no | - | yes |
+| 1.2 | 0.2 | 0.18 | 0.597 | 0.949 | 50.3 | 45.16 | no | - | yes |
+| 1.2 | 0.2 | 0.25 | 0.742 | 1.180 | 49.9 | 45.16 | no | - | yes |
+| 1.2 | 0.3 | 0.13 | 0.407 | 0.645 | 55.9 | 45.16 | no | - | yes |
+| 1.2 | 0.3 | 0.18 | 0.491 | 0.758 | 53.7 | 45.16 | no | - | yes |
+| 1.2 | 0.3 | 0.25 | 0.590 | 0.909 | 53.2 | 45.16 | no | - | yes |
 
-No point is chosen, because no size is wired under the rules (the present generator routes fa_cvsl_1 on Metal3, see below). Were every size wired, the rule would take NMOS 1.2 um with PMOS 0.3/0.13 um: 0.407 ns at tt (C rising to S_N with A = 0, B = 1), 0.645 ns at ss and 55.9 fJ per transition. NMOS 1.0 um with the same PMOS is the only other point within 10 % (0.428 ns). All 30 samples of mos_sf_mismatch flip at that point.
+No point is chosen, because no size is wired. The verdicts of the sizes with a PMOS of L = 0.13 um were:
+
+| PMOS width | verdict at every NMOS width |
+|---|---|
+| 0.15 um | the generator fails: a contact column of CO leaves no node on the router's grid (the narrow PMOS draws a dog-bone diffusion) |
+| 0.2 um | 2 to 8 nets still in conflict after the first wiring |
+| 0.3 um | at NMOS 0.5 um every net is wired but pin A holds one free crossing; at 0.6 and 0.8 um the nets are wired, but clearing crossings for one to three pins (C; A, B_N and C) leaves 12 and 15 nets in conflict; at 0.7, 1.0 and 1.2 um 4 to 8 nets are in conflict after the first wiring |
+
+The sizes with longer PMOS are not drawn, because the placer draws every device at L = 0.13 um. Were every size wired, the rule would take NMOS 1.2 um with PMOS 0.3/0.13 um: 0.407 ns at tt (C rising to S_N with A = 0, B = 1), 0.645 ns at ss and 55.9 fJ per transition. NMOS 1.0 um with the same PMOS is the only other point within 10 % (0.428 ns). All 30 samples of mos_sf_mismatch flip at that point.
 
 Findings of the sweep:
 
@@ -112,7 +120,7 @@ tests/faults/pmos_double_width.patch doubles the PMOS width in a copy of the cel
 
 The third revision of the plan wires every cell on the block router's own grid: GatPoly and Metal1 in any direction, Metal2 only on the vertical tracks, Metal3 only on the four middle horizontal tracks. oscvsl/grid.py is the router for it (doc/template.md describes it), and `layout_verdict` in oscvsl/cells/fa_cvsl_1.py wires the cell at each size of the sweep with it, in one attempt, and holds a wired cell to the template check. The plan it wires (`grid_plan`) puts the carry tree left of the sum tree in one NMOS row and the two PMOS pairs beyond the ends of that row.
 
-What the router wires on commit e5252bd (a script that calls the router's steps, run outside the tree):
+What the router wires on commit e3b3614 (a script that calls the router's steps, run outside the tree):
 
 - At NMOS 0.8 um with PMOS 0.3/0.13 um, all 17 nets are wired without conflict after the first wiring (21 s). Seven of the ten pins then hold two free track crossings at once. A, B_N and C do not, and wiring the nets again around crossings cleared for them leaves nets in conflict.
 - At NMOS 1.0 um, five nets are still in conflict after the first wiring (128 s).
@@ -125,4 +133,4 @@ Trials in a scratch copy before that commit, not kept in the tree, led to this a
 - The negotiation converged only once a layer change cost about as much as 0.7 um of Metal1 (VIA_COST) and the present-congestion cost grew by 15 % a round instead of 60 %.
 - Pins: taking two crossings for every pin before the first wiring, or holding them while the nets were wired, left more nets in conflict than taking them afterwards. Clearing crossings for the three pins left without them at NMOS 0.8 um did not converge either, whether the nets were wired again from the start around all twenty crossings, only the nets in conflict were wired again, or the crossing was the one cheapest to clear past the other nets; each left 12 to 14 nets in conflict.
 
-So no size is wired yet, and the study cannot choose one. The deliverables that wait on a chosen size (the redraw, the flip check passing at ss, the routed chain and array) stand in signoff/pending. A cell with every pin at two free crossings needs either a router that gives the pins' crossings priority as the nets are wired, or more room beside the pins.
+So no size is wired yet, and the study cannot choose one. The deliverables that wait on a chosen size (the redraw, the flip check passing at ss, the routed chain and array) stand in signoff/pending. A cell with every pin at two free crossings needs a better way to make room for the last pins' crossings than the repairs tried here, or more room beside the pins.
