@@ -133,4 +133,18 @@ Trials in a scratch copy before that commit, not kept in the tree, led to this a
 - The negotiation converged only once a layer change cost about as much as 0.7 um of Metal1 (VIA_COST) and the present-congestion cost grew by 15 % a round instead of 60 %.
 - Pins: taking two crossings for every pin before the first wiring, or holding them while the nets were wired, left more nets in conflict than taking them afterwards. Clearing crossings for the three pins left without them at NMOS 0.8 um did not converge either, whether the nets were wired again from the start around all twenty crossings, only the nets in conflict were wired again, or the crossing was the one cheapest to clear past the other nets; each left 12 to 14 nets in conflict.
 
+After the sweep, a scratch script on commit 55402d0 opened a gap between the carry and the sum tree (the sum strip moved right by the gap, everything else as in `grid_plan`) and wired the cell with `grid.wire`:
+
+| NMOS um | gap um | attempts | result |
+|---|---|---|---|
+| 0.5 | 0.96 | 1 | wired in 11 to 14 s, every pin with two free crossings, 13.92 um wide |
+| 0.8 | 0.48 | 3 | 13 nets in conflict after clearing crossings for B and B_N |
+| 0.8 | 0.96 | 1 and 3 | A_N and C in conflict after the first wiring; 14 nets after clearing crossings for B_N and C |
+| 0.8 | 1.44 | 3 | B and sx2 in conflict after the first wiring |
+| 0.8 | 2.40 | 1 | nets wired; pin B holds one free crossing |
+| 1.0 | 0.96 | 1 | 12 nets in conflict after clearing crossings for A_N, B_N and C |
+| 1.2 | 0.96 | 3 | 6 nets in conflict after the first wiring |
+
+The wired cell at NMOS 0.5 um passes the template check with no finding. In a `signoff run --only drc,lvs` on a throwaway clone with that GDS in place of the built one, lvs passed and drc failed 13 rules (Cnt.b, Cnt.e, Cnt.f, Gat.d and M1.b at a gate contact near (11.2, 2.5), and the ContBar, Cnt.g2 and M1.c1 rules at the diffusion contacts near (11.3, 0.5)), all at the sum tree's right end. These were not looked into further. NMOS 0.5 um fails the flip check in any case, so this cell is no candidate, but it is the first drawing of fa_cvsl_1 that meets every wiring rule of the template.
+
 So no size is wired yet, and the study cannot choose one. The deliverables that wait on a chosen size (the redraw, the flip check passing at ss, the routed chain and array) stand in signoff/pending. A cell with every pin at two free crossings needs a better way to make room for the last pins' crossings than the repairs tried here, or more room beside the pins.
