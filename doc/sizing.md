@@ -141,10 +141,14 @@ After the sweep, a scratch script on commit 55402d0 opened a gap between the car
 | 0.8 | 0.48 | 3 | 13 nets in conflict after clearing crossings for B and B_N |
 | 0.8 | 0.96 | 1 and 3 | A_N and C in conflict after the first wiring; 14 nets after clearing crossings for B_N and C |
 | 0.8 | 1.44 | 3 | B and sx2 in conflict after the first wiring |
-| 0.8 | 2.40 | 1 | nets wired; pin B holds one free crossing |
+| 0.8 | 1.92 | 3 | 13 nets in conflict after clearing crossings for B, B_N and C |
+| 0.8 | 2.40 | 1 and 3 | nets wired; pin B holds one free crossing |
+| 0.8 | 2.88 | 3 | wired in 117 s, every pin with two free crossings, 15.84 um wide |
 | 1.0 | 0.96 | 1 | 12 nets in conflict after clearing crossings for A_N, B_N and C |
+| 1.0 | 2.40 | 3 | CO_N and cp1 in conflict after the first wiring |
 | 1.2 | 0.96 | 3 | 6 nets in conflict after the first wiring |
+| 1.2 | 2.40 | 3 | 8 nets in conflict after the first wiring |
 
-The wired cell at NMOS 0.5 um passes the template check with no finding. In a `signoff run --only drc,lvs` on a throwaway clone with that GDS in place of the built one, lvs passed and drc failed 13 rules (Cnt.b, Cnt.e, Cnt.f, Gat.d and M1.b at a gate contact near (11.2, 2.5), and the ContBar, Cnt.g2 and M1.c1 rules at the diffusion contacts near (11.3, 0.5)), all at the sum tree's right end. These were not looked into further. NMOS 0.5 um fails the flip check in any case, so this cell is no candidate, but it is the first drawing of fa_cvsl_1 that meets every wiring rule of the template.
+The wired cell at NMOS 0.5 um passes the template check with no finding. In a `signoff run --only drc,lvs` on a throwaway clone with that GDS in place of the built one, lvs passed and drc failed 13 rules: Cnt.b, Cnt.e, Cnt.f, Gat.d and M1.b around one gate contact, and the ContBar rules, Cnt.g2 and M1.c1 around diffusion contacts next to a pSD patch. The places are given in signoff's checked layout, which holds the cells together with other cells, so they were not traced back to the cell and not looked into further. The cell at NMOS 0.8 um with a 2.88 um gap was also wired (15.84 um wide, 53.2 um2, 117 s in up to three attempts) and is clean in the template check. Its drc in the same run failed 6 rules of the same kinds (and Gat.a1), and its lvs failed on the NMOS widths, as the schematic is still drawn at 0.5 um (every message shown names a width). NMOS 0.5 um fails the flip check in any case, so the cell at that size is no candidate. These two cells are the first drawings of fa_cvsl_1 that meet every wiring rule of the template.
 
-So no size is wired yet, and the study cannot choose one. The deliverables that wait on a chosen size (the redraw, the flip check passing at ss, the routed chain and array) stand in signoff/pending. A cell with every pin at two free crossings needs a better way to make room for the last pins' crossings than the repairs tried here, or more room beside the pins.
+So the committed plan wires no size, and the study cannot choose one. The deliverables that wait on a chosen size (the redraw, the flip check passing at ss, the routed chain and array) stand in signoff/pending. The trials point to a gap between the trees as the next step, at a cost in area (53.2 um2 at NMOS 0.8 um with a 2.88 um gap, against 45.36 um2 for the kit-cell adder), with the drc failures above to be understood first.
