@@ -9,8 +9,8 @@ import numpy as np
 import klayout.db as db
 
 from oscvsl import template as tp
-from oscvsl.layout import (CONT, DBU, GRID_X, GRID_Y, MIN_AREA, SPACE, VIA, VIA_SPACE, WIDTH, CellBuilder, Router,
-                           _grid_up, _um_box, net_span, um)
+from oscvsl.layout import (CONT, DBU, GRID_X, GRID_Y, SPACE, VIA, VIA_SPACE, WIDTH, CellBuilder, Router,
+                           _um_box, net_span, um)
 
 GREED = 1.5                       # weight on the A* estimate: faster, slightly longer wires
 WINDOW = 1.4                      # um searched beyond a connection's ends first
@@ -56,6 +56,7 @@ class GridRouter(Router):
     """
 
     ROUNDS = 120
+    ALONG = {"Metal2": "upright", "Metal3": "flat"}
     GROWTH = 1.15                 # present-congestion cost, per round
     START = 0.5
 
@@ -580,24 +581,6 @@ class GridRouter(Router):
         pin.track_x, pin.track_y = free[0]
         x, y = free[0]
         return db.Box(um(x - 0.08), um(y - 0.08), um(x + 0.08), um(y + 0.08))
-
-    def _grow(self, layer, net, bbox):
-        """Fill the island's bounding box, stretched along one axis until the area is met."""
-        x0, y0, x1, y1 = _um_box(bbox)
-        short = max(MIN_AREA[layer] - (x1 - x0) * (y1 - y0), 0.0)
-        vertical = _grid_up(short / (x1 - x0))
-        horizontal = _grid_up(short / (y1 - y0))
-        half_v = _grid_up(short / (x1 - x0) / 2)
-        half_h = _grid_up(short / (y1 - y0) / 2)
-        upright = [(x0, y0, x1, y1 + vertical), (x0, y0 - vertical, x1, y1), (x0, y0 - half_v, x1, y1 + half_v)]
-        flat = [(x0, y0, x1 + horizontal, y1), (x0 - horizontal, y0, x1, y1), (x0 - half_h, y0, x1 + half_h, y1)]
-        options = {"Metal2": upright, "Metal3": flat}.get(layer, upright[:2] + flat[:2] + upright[2:] + flat[2:])
-        for box in options:
-            box = tuple(round(v, 3) for v in box)
-            if self.b.free(layer, net, box):
-                self.b.box(layer, *box, net)
-                return
-        raise RuntimeError(f"{self.b.name}: {net} on {layer} is under minimum area and cannot grow")
 
 
 

@@ -537,6 +537,7 @@ class Router:
     COST = {"Metal1": (4.0, 4.0), "Metal2": (6.0, 1.0), "Metal3": (1.0, 6.0)}  # (x step, y step)
     VIA_COST = 1.0
     ROUNDS = 60
+    ALONG = {}                    # layer -> the only way its islands may grow
 
     def __init__(self, builder, layers):
         self.b = builder
@@ -951,11 +952,10 @@ class Router:
         horizontal = _grid_up(short / (y1 - y0))
         half_v = _grid_up(short / (x1 - x0) / 2)
         half_h = _grid_up(short / (y1 - y0) / 2)
-        options = [
-            (x0, y0, x1, y1 + vertical), (x0, y0 - vertical, x1, y1),
-            (x0, y0, x1 + horizontal, y1), (x0 - horizontal, y0, x1, y1),
-            (x0, y0 - half_v, x1, y1 + half_v), (x0 - half_h, y0, x1 + half_h, y1),
-        ]
+        upright = [(x0, y0, x1, y1 + vertical), (x0, y0 - vertical, x1, y1), (x0, y0 - half_v, x1, y1 + half_v)]
+        flat = [(x0, y0, x1 + horizontal, y1), (x0 - horizontal, y0, x1, y1), (x0 - half_h, y0, x1 + half_h, y1)]
+        options = {"upright": upright, "flat": flat}.get(self.ALONG.get(layer),
+                                                         upright[:2] + flat[:2] + upright[2:] + flat[2:])
         for box in options:
             box = tuple(round(v, 3) for v in box)
             if self.b.free(layer, net, box):
