@@ -21,6 +21,7 @@ RUN = {"Metal1": 0.21, "Metal2": 0.43, "Metal3": 0.43}   # um between the two cu
 ACCESS = 2                        # free track crossings a pin holds
 TRACK_ROW = 0.6                   # Metal1 cost along a horizontal track
 REPAIR = 50.0                     # present-congestion cost when a pin's crossing is cleared
+PIN_ROUNDS = 3                    # rounds of taking crossings and wiring again around them
 # half sizes of the landings of a cut: Metal1 either way round, Metal2 upright, Metal3 flat
 KINDS = {"GatPoly": ("wire", "via"), "Metal1": ("wire", "via", "via_v", "cont", "cont_v"),
          "Metal2": ("wire", "via"), "Metal3": ("wire", "via")}
@@ -243,6 +244,7 @@ class GridRouter(Router):
         """
         net = pin.net
         held = self.crossings.setdefault(net, [])
+        held[:] = [(x, y) for x, y in held if self.crossing_holds(net, x, y) is not None]
         taken = {c for other, crossings in self.crossings.items() if other != net for c in crossings}
         fixed = self._blocked(net)
         route = self.routes[net]
@@ -265,7 +267,8 @@ class GridRouter(Router):
         candidates.sort()
 
         # inside the net, then reached past the others as they lie
-        strict = {key: fixed[key] | ((self.usage[key] - route["stamps"].get(key, 0)) > 0) for key in self.kinds}
+        strict = {key: fixed[key] | ((self.usage[key] - route["stamps"].get(key, 0)) > 0)
+                  | ((self.held[key] - route["held"].get(key, 0)) > 0) for key in self.kinds}
         strict.update({cut: (self.usage[cut] - route["stamps"].get(cut, 0)) > 0 for cut in self.cuts})
         for outside, _, x, y in candidates:
             if len(held) >= ACCESS:
@@ -592,7 +595,8 @@ def wire(plan, attempts=3):
     """Places and wires one cell on the grid; returns the builder and its router.
 
     The nets are wired first, then each pin takes track crossings near its
-    net and the nets are wired again around the crossings' landings.  A net
+    net and the nets are wired again around the crossings' landings, for up
+    to PIN_ROUNDS rounds while a pin has lost one.  A net
     left in conflict moves to the front of the order and the wiring starts
     again, a fixed number of times.
     """
@@ -608,12 +612,15 @@ def wire(plan, attempts=3):
             order = sorted(builder.terminals, key=lambda n: net_span(builder, n))
         router = GridRouter(builder, plan.layers)
         failed, stage = router.route(order), "the first wiring"
-        if not failed:
+        for _ in range(PIN_ROUNDS):
+            if failed:
+                break
             again = [pin.net for pin in builder.late_pins if router.choose_crossings(pin)]
-            if again:
-                router.START = REPAIR
-                failed = router.route(order, start=again)
-                stage = f"clearing track crossings for pins {', '.join(again)}"
+            if not again:
+                break
+            router.START = REPAIR
+            failed = router.route(order, start=again)
+            stage = f"clearing track crossings for pins {', '.join(again)}"
         if not failed:
             break
         for net in failed:

@@ -81,6 +81,7 @@ class Strip:
     devices: list
     x: float = None                # left edge of the first Activ; placed when None
     over: tuple = None             # (strip, column[, shift]): first contact column above that one
+    gap: float = 0.0               # space beyond the kit's minimum to the strip before it
 
 
 @dataclass
@@ -169,7 +170,7 @@ class CellBuilder:
         last_n = max(k for k, strip in enumerate(plan.strips) if strip.kind == "n")
         left_strap = None
         for index, strip in enumerate(plan.strips):
-            x = strip.x if strip.x is not None else cursor[strip.kind]
+            x = strip.x if strip.x is not None else cursor[strip.kind] + strip.gap
             if strip.over is not None:
                 where, shift = strip.over[:2], (strip.over[2] if len(strip.over) > 2 else 0.0)
                 x = round(self.strap_x[where] - 0.15 + shift, 4)

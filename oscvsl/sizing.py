@@ -48,6 +48,7 @@ COMPLEMENT_RAILS = ("S_N", "CO_N")
 GRID = {"w_n": (0.5, 0.6, 0.7, 0.8, 1.0, 1.2), "w_p": (0.15, 0.2, 0.3), "l_p": (0.13, 0.18, 0.25)}
 NEAR = 0.10                # candidates within this share of the best delay
 FIELDS = ("w_n", "w_p", "l_p", "delay_tt_ns", "area_um2", "wired", "flips")
+LAYOUT_FIELDS = ("area_um2", "wired", "why", "tracks")
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -428,11 +429,38 @@ def choose(points):
 # SWEEP
 def layout_judge():
     try:
-        from oscvsl.cells.fa_cvsl_1 import layout_verdict
+        from oscvsl.cells.fa_cvsl_1 import GAPS, layout_verdict
     except ImportError as error:
-        raise SizingError(f"the sweep needs layout_verdict(w_n, w_p, l_p) from oscvsl.cells.{CELL} "
-                          f"for area and wiring ({error})") from None
-    return layout_verdict
+        raise SizingError(f"the sweep needs layout_verdict(w_n, w_p, l_p, gap) and GAPS from "
+                          f"oscvsl.cells.{CELL} for area and wiring ({error})") from None
+    return layout_verdict, GAPS
+
+
+def layout_trial(w_n, w_p, l_p, gap):
+    verdict = layout_judge()[0](w_n, w_p, l_p, gap)
+    missing = [key for key in LAYOUT_FIELDS if key not in verdict]
+    if missing:
+        raise SizingError(f"point {point_name(w_n, w_p, l_p)}, gap {gap:g} um: layout_verdict gave no "
+                          f"{', '.join(missing)}")
+    return dict(verdict, gap_um=gap)
+
+
+def first_wired(trials):
+    """The verdict of a size: its first wired trial in the order the gaps were tried, else why none was."""
+    if not trials:
+        raise SizingError("no layout trial to judge")
+    for trial in trials:
+        missing = [key for key in LAYOUT_FIELDS + ("gap_um",) if key not in trial]
+        if missing:
+            raise SizingError(f"a layout trial has no {', '.join(missing)}")
+    for trial in trials:
+        if trial["wired"]:
+            return trial
+    reasons = sorted({trial["why"] for trial in trials})
+    gaps = f"{trials[0]['gap_um']:g} to {trials[-1]['gap_um']:g} um" if len(trials) > 1 \
+        else f"{trials[0]['gap_um']:g} um"
+    why = reasons[0] if len(reasons) == 1 else f"at gap {trials[0]['gap_um']:g} um: {trials[0]['why']}"
+    return dict(trials[0], wired=False, tracks=[], why=f"not wired at any gap of {gaps}; {why}", gap_um=None)
 
 
 def read_cell(path, cell):
@@ -452,7 +480,7 @@ def flip_corners():
 
 
 def sweep_point(w_n, w_p, l_p, out):
-    """Delay and energy at tt, delay at ss, the flip check at its three corners and the layout's verdict."""
+    """Delay and energy at tt, delay at ss and the flip check at its three corners."""
     name = point_name(w_n, w_p, l_p)
     folder = Path(out) / name
     try:
@@ -467,19 +495,19 @@ def sweep_point(w_n, w_p, l_p, out):
         for corner_ in flip_corners():
             failures[corner_["name"]] = flip_check(folder, corner_["name"], model_lines(corner_), cell_text,
                                                    load_text, corner_["vdd"], constants)
-        verdict = layout_judge()(w_n, w_p, l_p)
     except (SizingError, CharacteriseError, measure.MeasureError, OSError) as error:
         raise SizingError(f"point {name}: {error}") from None
-    missing = [key for key in ("area_um2", "wired", "why", "tracks") if key not in verdict]
-    if missing:
-        raise SizingError(f"point {name}: layout_verdict gave no {', '.join(missing)}")
     return {"w_n": w_n, "w_p": w_p, "l_p": l_p,
             "delay_tt_ns": runs["tt"]["worst"]["delay_ns"], "delay_ss_ns": runs["ss"]["worst"]["delay_ns"],
             "energy_tt_fJ": runs["tt"]["energy_fJ"],
-            "area_um2": float(verdict["area_um2"]), "wired": bool(verdict["wired"]), "why": verdict["why"],
-            "tracks": list(verdict["tracks"]),
             "flip_failures": failures, "flips": not any(n for sides in failures.values() for n in sides.values()),
             "runs": runs}
+
+
+def with_layout(point, trials):
+    verdict = first_wired(trials)
+    return dict(point, area_um2=float(verdict["area_um2"]), wired=bool(verdict["wired"]), why=verdict["why"],
+                tracks=list(verdict["tracks"]), gap_um=verdict["gap_um"], trials=trials)
 
 
 def mismatch_run(seed, cell_text, load_text, out):
@@ -492,21 +520,27 @@ def mismatch_run(seed, cell_text, load_text, out):
 
 def table(points):
     lines = ["| w_n um | w_p um | l_p um | tt worst arc ns | ss worst arc ns | energy tt fJ | area um2 | wired "
-             "| Metal3 tracks | flips |", "|---|---|---|---|---|---|---|---|---|---|"]
+             "| gap um | Metal3 tracks | flips |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for point in points:
+        gap = "-" if point["gap_um"] is None else f"{point['gap_um']:g}"
         lines.append(f"| {point['w_n']:g} | {point['w_p']:g} | {point['l_p']:g} | {point['delay_tt_ns']:.3f} "
                      f"| {point['delay_ss_ns']:.3f} | {point['energy_tt_fJ']:.1f} | {point['area_um2']:.2f} "
-                     f"| {'yes' if point['wired'] else 'no'} | {' '.join(f'{y:g}' for y in point['tracks']) or '-'} "
+                     f"| {'yes' if point['wired'] else 'no'} | {gap} "
+                     f"| {' '.join(f'{y:g}' for y in point['tracks']) or '-'} "
                      f"| {'yes' if point['flips'] else 'no'} |")
     return "\n".join(lines)
 
 
 def sweep(out, jobs):
-    layout_judge()
+    """Every point's bench and, for each point, the cell wired at every gap; the layout trials share the pool."""
+    gaps = layout_judge()[1]
     out = Path(out)
     grid = [(w_n, w_p, l_p) for w_n in GRID["w_n"] for w_p in GRID["w_p"] for l_p in GRID["l_p"]]
     with ProcessPoolExecutor(jobs) as pool:
-        points = list(pool.map(sweep_point, *zip(*grid), [out] * len(grid)))
+        trials = {size: [pool.submit(layout_trial, *size, gap) for gap in gaps] for size in grid}
+        benches = {size: pool.submit(sweep_point, *size, out) for size in grid}
+        points = [with_layout(benches[size].result(), [trial.result() for trial in trials[size]])
+                  for size in grid]
     record = {"grid": GRID, "points": points, "choice": None, "mismatch": None}
     out.mkdir(parents=True, exist_ok=True)
     (out / "sweep.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -534,7 +568,9 @@ def sweep(out, jobs):
     (out / "sweep.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"{label}: NMOS width {choice['w_n']:g} um, PMOS {choice['w_p']:g}/{choice['l_p']:g} um, "
           f"tt worst arc {choice['delay_tt_ns']:.3f} ns ({arc_text(choice['runs']['tt']['worst'])}), "
-          f"energy {choice['energy_tt_fJ']:.1f} fJ, area {choice['area_um2']:.2f} um2")
+          f"energy {choice['energy_tt_fJ']:.1f} fJ, area {choice['area_um2']:.2f} um2"
+          + (f", gap {choice['gap_um']:g} um, Metal3 tracks {' '.join(f'{y:g}' for y in choice['tracks'])}"
+             if label == "chosen" else ""))
     print(f"mismatch score: {sum(flips)} of {len(flips)} samples of mos_{MISMATCH_CORNER['process']} flip "
           f"at {MISMATCH_CORNER['vdd']:g} V, {MISMATCH_CORNER['temp']:g} C")
     print(f"wrote {out / 'sweep.json'}")

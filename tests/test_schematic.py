@@ -102,7 +102,7 @@ def test_fa_cvsl_1_devices(netlists):
     for line in FA_CVSL_1.split("\n"):
         if line:
             name, drain, gate, source = line.split()
-            bulk, model, width = ("VSS", NMOS, "0.5u") if name.startswith("MN") else ("VDD", PMOS, "0.3u")
+            bulk, model, width = ("VSS", NMOS, "1.0u") if name.startswith("MN") else ("VDD", PMOS, "0.3u")
             expected.add(f"M{name} {drain} {gate} {source} {bulk} {model} w={width} l=0.13u ng=1 m=1")
     lines = set(netlists["fa_cvsl_1"].read_text().splitlines())
     assert expected <= lines

@@ -64,7 +64,7 @@ def test_netlist_with_a_device_line_short_of_a_node_fails():
 
 
 def test_netlist_with_a_device_without_width_fails():
-    garbled = schematic_text().replace("w=0.5u ", "", 1)
+    garbled = schematic_text().replace("w=1.0u ", "", 1)
     with pytest.raises(sz.SizingError, match="no w or l"):
         sz.netlist_at(garbled, 0.8, 0.2, 0.18)
 
@@ -179,6 +179,46 @@ def test_no_candidate_or_a_missing_field_fails():
     del incomplete["area_um2"]
     with pytest.raises(sz.SizingError, match="point 1 has no area_um2"):
         sz.choose([point(1.2, 0.30, 20.0), incomplete])
+
+
+# LAYOUT VERDICT OF A SIZE
+def trial(gap, wired, area=50.0, why="wired on the grid and clean in the template check"):
+    return {"gap_um": gap, "area_um2": area + 3.36 * gap, "wired": wired, "why": why,
+            "tracks": [1.05, 1.47] if wired else []}
+
+
+@pytest.mark.parametrize("wired", [(True, False), (False, True)])
+def test_the_first_wired_gap_in_trial_order_is_the_verdict(wired):
+    trials = [trial(0.48, wired[0]), trial(0.96, wired[1])]
+    assert sz.first_wired(trials) is trials[wired.index(True)]
+    both = [trial(0.48, True), trial(0.96, True)]
+    assert sz.first_wired(both) is both[0]
+    assert sz.first_wired(both[::-1]) is both[1]
+
+
+def test_no_wired_gap_says_why_and_has_no_gap():
+    trials = [trial(0.0, False, why="2 of 17 nets still in conflict"), trial(0.48, False, why="pin B holds 1")]
+    verdict = sz.first_wired(trials)
+    assert verdict["wired"] is False and verdict["gap_um"] is None and verdict["tracks"] == []
+    assert verdict["why"] == "not wired at any gap of 0 to 0.48 um; at gap 0 um: 2 of 17 nets still in conflict"
+    same = [trial(0.0, False, why="not drawn"), trial(0.48, False, why="not drawn")]
+    assert sz.first_wired(same)["why"] == "not wired at any gap of 0 to 0.48 um; not drawn"
+
+
+def test_no_trial_or_a_trial_short_of_a_field_fails():
+    with pytest.raises(sz.SizingError, match="no layout trial"):
+        sz.first_wired([])
+    short = trial(0.48, True)
+    del short["tracks"]
+    with pytest.raises(sz.SizingError, match="has no tracks"):
+        sz.first_wired([trial(0.0, False), short])
+
+
+def test_a_verdict_short_of_a_field_fails(monkeypatch):
+    monkeypatch.setattr(sz, "layout_judge", lambda: (lambda w_n, w_p, l_p, gap: {"area_um2": 1.0, "wired": False,
+                                                                                 "why": "x"}, (0.0,)))
+    with pytest.raises(sz.SizingError, match="gap 0.96 um: layout_verdict gave no tracks"):
+        sz.layout_trial(1.0, 0.3, 0.13, 0.96)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -118,52 +118,52 @@ C {devices/lab_pin.sym} 660 -700 0 0 {name=l5 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 740 -760 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 -640 0 1 {name=l7 sig_type=std_logic lab=S_N}
 C {devices/lab_pin.sym} 820 -700 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MN7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MN7 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -400 0 0 {name=l9 sig_type=std_logic lab=A_N}
 C {devices/lab_pin.sym} 420 -460 0 1 {name=l10 sig_type=std_logic lab=S_N}
 C {devices/lab_pin.sym} 420 -340 0 1 {name=l11 sig_type=std_logic lab=sy1}
 C {devices/lab_pin.sym} 500 -400 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -400 0 0 {name=MN8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -400 0 0 {name=MN8 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 -400 0 0 {name=l13 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 740 -460 0 1 {name=l14 sig_type=std_logic lab=S_N}
 C {devices/lab_pin.sym} 740 -340 0 1 {name=l15 sig_type=std_logic lab=sy2}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MN9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MN9 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l17 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1060 -460 0 1 {name=l18 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 1060 -340 0 1 {name=l19 sig_type=std_logic lab=sy1}
 C {devices/lab_pin.sym} 1140 -400 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -400 0 0 {name=MN10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -400 0 0 {name=MN10 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -400 0 0 {name=l21 sig_type=std_logic lab=A_N}
 C {devices/lab_pin.sym} 1380 -460 0 1 {name=l22 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 1380 -340 0 1 {name=l23 sig_type=std_logic lab=sy2}
 C {devices/lab_pin.sym} 1460 -400 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -200 0 0 {name=l25 sig_type=std_logic lab=B_N}
 C {devices/lab_pin.sym} 420 -260 0 1 {name=l26 sig_type=std_logic lab=sy1}
 C {devices/lab_pin.sym} 420 -140 0 1 {name=l27 sig_type=std_logic lab=sx1}
 C {devices/lab_pin.sym} 500 -200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -200 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -200 0 0 {name=MN4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 -200 0 0 {name=l29 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 740 -260 0 1 {name=l30 sig_type=std_logic lab=sy2}
 C {devices/lab_pin.sym} 740 -140 0 1 {name=l31 sig_type=std_logic lab=sx1}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=MN5 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l33 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1060 -260 0 1 {name=l34 sig_type=std_logic lab=sy1}
 C {devices/lab_pin.sym} 1060 -140 0 1 {name=l35 sig_type=std_logic lab=sx2}
 C {devices/lab_pin.sym} 1140 -200 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -200 0 0 {name=MN6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -200 0 0 {name=MN6 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -200 0 0 {name=l37 sig_type=std_logic lab=B_N}
 C {devices/lab_pin.sym} 1380 -260 0 1 {name=l38 sig_type=std_logic lab=sy2}
 C {devices/lab_pin.sym} 1380 -140 0 1 {name=l39 sig_type=std_logic lab=sx2}
 C {devices/lab_pin.sym} 1460 -200 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=MN1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l41 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 580 -60 0 1 {name=l42 sig_type=std_logic lab=sx1}
 C {devices/lab_pin.sym} 580 60 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l45 sig_type=std_logic lab=C_N}
 C {devices/lab_pin.sym} 1220 -60 0 1 {name=l46 sig_type=std_logic lab=sx2}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l47 sig_type=std_logic lab=VSS}
@@ -178,42 +178,42 @@ C {devices/lab_pin.sym} 2180 -700 0 0 {name=l53 sig_type=std_logic lab=CO}
 C {devices/lab_pin.sym} 2260 -760 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2260 -640 0 1 {name=l55 sig_type=std_logic lab=CO_N}
 C {devices/lab_pin.sym} 2340 -700 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -400 0 0 {name=MN17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -400 0 0 {name=MN17 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -400 0 0 {name=l57 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 2260 -460 0 1 {name=l58 sig_type=std_logic lab=CO_N}
 C {devices/lab_pin.sym} 2260 -340 0 1 {name=l59 sig_type=std_logic lab=cy}
 C {devices/lab_pin.sym} 2340 -400 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -400 0 0 {name=MN18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -400 0 0 {name=MN18 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -400 0 0 {name=l61 sig_type=std_logic lab=A_N}
 C {devices/lab_pin.sym} 2580 -460 0 1 {name=l62 sig_type=std_logic lab=CO}
 C {devices/lab_pin.sym} 2580 -340 0 1 {name=l63 sig_type=std_logic lab=cy}
 C {devices/lab_pin.sym} 2660 -400 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -200 0 0 {name=MN13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -200 0 0 {name=MN13 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1860 -200 0 0 {name=l65 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 1940 -260 0 1 {name=l66 sig_type=std_logic lab=CO_N}
 C {devices/lab_pin.sym} 1940 -140 0 1 {name=l67 sig_type=std_logic lab=cp1}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -200 0 0 {name=MN14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -200 0 0 {name=MN14 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -200 0 0 {name=l69 sig_type=std_logic lab=C_N}
 C {devices/lab_pin.sym} 2260 -260 0 1 {name=l70 sig_type=std_logic lab=cy}
 C {devices/lab_pin.sym} 2260 -140 0 1 {name=l71 sig_type=std_logic lab=cp1}
 C {devices/lab_pin.sym} 2340 -200 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -200 0 0 {name=MN15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -200 0 0 {name=MN15 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -200 0 0 {name=l73 sig_type=std_logic lab=C_N}
 C {devices/lab_pin.sym} 2580 -260 0 1 {name=l74 sig_type=std_logic lab=CO}
 C {devices/lab_pin.sym} 2580 -140 0 1 {name=l75 sig_type=std_logic lab=cp2}
 C {devices/lab_pin.sym} 2660 -200 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -200 0 0 {name=MN16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -200 0 0 {name=MN16 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -200 0 0 {name=l77 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 2900 -260 0 1 {name=l78 sig_type=std_logic lab=cy}
 C {devices/lab_pin.sym} 2900 -140 0 1 {name=l79 sig_type=std_logic lab=cp2}
 C {devices/lab_pin.sym} 2980 -200 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MN11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MN11 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l81 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 2100 -60 0 1 {name=l82 sig_type=std_logic lab=cp1}
 C {devices/lab_pin.sym} 2100 60 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2180 0 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 0 0 0 {name=MN12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 0 0 0 {name=MN12 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 0 0 0 {name=l85 sig_type=std_logic lab=B_N}
 C {devices/lab_pin.sym} 2740 -60 0 1 {name=l86 sig_type=std_logic lab=cp2}
 C {devices/lab_pin.sym} 2740 60 0 1 {name=l87 sig_type=std_logic lab=VSS}

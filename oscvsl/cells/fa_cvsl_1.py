@@ -5,7 +5,8 @@ sy2 = its complement), A and A_N pull S_N or S down.  Carry tree: B and B_N at
 the foot (cp1, cp2), C and C_N above (cy = B ^ C), A and A_N on cy; CO_N falls
 through B.C or A.cy, CO through B_N.C_N or A_N.cy.  Two cross-coupled PMOS
 pairs hold the rails.  Each tree is one diffusion strip along an Euler path,
-and each PMOS pair sits above the two output columns it drives.
+the carry tree left of the sum tree, and the PMOS pairs stand at the two ends
+of the row.
 """
 
 import os
@@ -24,8 +25,11 @@ FUNCTIONS = {
 }
 PAIRS = {"A": "A_N", "B": "B_N", "C": "C_N"}
 
-W_N = 0.5
+W_N = 1.0
 W_P = 0.3
+GAP = 3.36                 # um between the trees: the first of GAPS that wires at W_N and W_P
+GAPS = tuple(round(k * tp.SITE_WIDTH, 2) for k in range(9))   # tried in turn by the sizing sweep
+ATTEMPTS = 3
 
 # Euler paths chosen for the least overlap of horizontal nets (seven at most): name, gate, left, right
 CARRY = (("MN15", "C_N", "cp2", "CO"), ("MN18", "A_N", "CO", "cy"), ("MN17", "A", "cy", "CO_N"),
@@ -41,41 +45,15 @@ def tree(devices):
     return [Device(*device) for device in devices]
 
 
-def plan(w_n=W_N, w_p=W_P):
-    """The cell at a given NMOS and PMOS width."""
-    carry = Strip("n", w_n, tree(CARRY))
-    sum_ = Strip("n", w_n, tree(SUM))
-    # the carry outputs are diffusion columns 1 and 3, the sum outputs columns 6 and 8
-    carry_pullup = Strip("p", w_p, [
-        Device("MP3", "CO_N", "CO", "VDD"),
-        Device("MP4", "CO", "VDD", "CO_N"),
-    ], x=0.19 + 1 * 0.51)
-    sum_pullup = Strip("p", w_p, [
-        Device("MP2", "S", "S_N", "VDD"),
-        Device("MP1", "S_N", "VDD", "S"),
-    ], x=4.78 + 6 * 0.51)
-    return CellPlan(
-        name="fa_cvsl_1",
-        strips=[carry, sum_, carry_pullup, sum_pullup],
-        pins=[Pin(net, None, None) for net in
-              ("A", "A_N", "B", "B_N", "C", "C_N", "S", "S_N", "CO", "CO_N")],
-        trunk_nets=("A", "A_N", "B", "B_N", "C", "C_N"),
-        layers=("Metal1", "Metal2", "Metal3"),
-    )
-
-
-PLAN = plan()
-
-
-def grid_plan(w_n=W_N, w_p=W_P):
+def grid_plan(w_n=W_N, w_p=W_P, gap=GAP):
     """The cell on the block router's grid: carry tree left of the sum tree in one NMOS row.
 
     Every gate runs on its own GatPoly column to a contact the router places.
     The PMOS pairs stand beyond the ends of the NMOS row, where no tree net
-    has to pass under them.
+    has to pass under them, and gap opens room between the two trees.
     """
     carry = Strip("n", w_n, tree(CARRY), x=1.0)
-    sum_ = Strip("n", w_n, tree(SUM))
+    sum_ = Strip("n", w_n, tree(SUM), gap=gap)
     carry_pullup = Strip("p", w_p, [
         Device("MP3", "CO_N", "CO", "VDD"),
         Device("MP4", "CO", "VDD", "CO_N"),
@@ -94,20 +72,27 @@ def grid_plan(w_n=W_N, w_p=W_P):
     )
 
 
-def layout_verdict(w_n, w_p, l_p):
-    """Area, wiring and Metal3 tracks of the cell on the block router's grid at a size, for the sizing sweep.
+def draw(out_dir):
+    builder, _ = grid.wire(grid_plan(), attempts=ATTEMPTS)
+    builder.write(os.path.join(out_dir, "fa_cvsl_1.gds"))
+    return builder
+
+
+def layout_verdict(w_n, w_p, l_p, gap=GAP):
+    """Area, wiring and Metal3 tracks of the cell on the block router's grid at a size and gap, for the
+    sizing sweep.
 
     A wired cell is held to the template check as well.  The placer draws
     every device at L = 0.13 um, so a longer PMOS is not drawn.
     """
-    size = grid_plan(w_n, w_p)
+    size = grid_plan(w_n, w_p, gap)
     builder = CellBuilder(size.name)
     builder.place_strips(size)
     verdict = {"area_um2": round(builder.width * tp.HEIGHT, 4), "wired": False, "tracks": []}
     if abs(l_p - 0.13) > 1e-9:
         return dict(verdict, why=f"not drawn: the placer has no PMOS of L = {l_p:g} um")
     try:
-        builder, _ = grid.wire(size, attempts=1)
+        builder, _ = grid.wire(size, attempts=ATTEMPTS)
     except grid.WiringError as error:
         return dict(verdict, why=str(error))
     except (RuntimeError, ValueError) as error:
