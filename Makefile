@@ -47,7 +47,7 @@ build/extracted/.stamp: $(GDS) $(NETLISTS) signoff/oscvsl.toml
 # CHARACTERISATION
 models: $(LIBERTY) build/verilog/.stamp
 
-build/char/tt/%.json: build/extracted/.stamp $(MODEL_CODE)
+build/char/tt/%.json: build/extracted/.stamp lef/%.lef $(MODEL_CODE)
 	$(STEP) characterisation:tt:$* -- $(PYTHON) -m oscvsl.characterise $* tt
 
 # every other corner takes the typical max_capacitance

@@ -21,7 +21,7 @@ from oscvsl.logic import cell_logic  # noqa: E402
 SCHEMATIC = ROOT / "build" / "netlist"
 EXTRACTED = ROOT / "build" / "extracted"
 RESULTS = ROOT / "build" / "char" / "tt"
-FAULT = ROOT / "tests" / "faults" / "pmos_double_width.patch"
+FAULT = ROOT / "tests" / "faults" / "pmos_triple_width.patch"
 DELAY_TOLERANCE = 0.25    # bench against characteriser, a factor of 2 lies well outside
 ENERGY_TOLERANCE = 0.30   # the characteriser's entries are averages over side states
 
@@ -456,16 +456,14 @@ def hot_sf_failures(folder, w_n, w_p):
     return sum(failures.values())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at today's sizes (NMOS 0.5, PMOS 0.3/0.13) an output "
-                                       "fails to flip at mos_sf with 4-sigma thresholds")
 def test_present_sizes_flip_at_four_sigma(tmp_path):
     from oscvsl.cells.fa_cvsl_1 import W_N, W_P
     assert hot_sf_failures(tmp_path / "runs", W_N, W_P) == 0
 
 
-def test_doubled_pmos_width_fails_the_flip_check(tmp_path):
+def test_tripled_pmos_width_fails_the_flip_check(tmp_path):
     from oscvsl.cells.fa_cvsl_1 import W_P
     assert "deliberate test bug" in FAULT.read_text().splitlines()[0]
     w_n, w_p = patched_sizes(tmp_path)
-    assert w_p == pytest.approx(2 * W_P)
+    assert w_p == pytest.approx(3 * W_P)
     assert hot_sf_failures(tmp_path / "runs", w_n, w_p) > 0

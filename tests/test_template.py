@@ -26,9 +26,6 @@ VSS_RAIL = (0, -150, 1440, 150)
 PIN_A = (640, 970, 800, 1550)
 PIN_A_RECT = "        RECT 0.64 0.97 0.8 1.55 ;\n"
 ADDER = "fa_mirror_1"             # a cell that may draw Metal3, here a renamed copy of inv_1
-LAYER_KINDS = ("a layer the template does not allow", "leaves the track lanes", "of a rail centre",
-               "is not a 0.19 um cut", "free track crossing", "outside its Metal1.pin", "joins pins",
-               "lacks its net's Metal2", "lacks its net's Metal3", "holds Metal2 of pin", "holds Metal3 of pin")
 
 
 def run(*args):
@@ -50,22 +47,11 @@ def symbol(cell):
 
 
 # BUILT CELLS
-REDRAW = pytest.mark.xfail(strict=True, reason="fa_cvsl_1 draws Metal2, Metal3 and Via2 off the tracks and "
-                                               "near the rails until its redraw for the block router")
-
-
-@pytest.mark.parametrize("cell", [pytest.param(c, marks=REDRAW) if c == "fa_cvsl_1" else c for c in CELLS])
+@pytest.mark.parametrize("cell", CELLS)
 def test_built_cell_follows_template(cell):
     assert check_cell(*built(cell), symbol(cell), cell) == []
 
 
-def test_fa_cvsl_1_breaks_only_layer_rules():
-    found = check_cell(*built("fa_cvsl_1"), symbol("fa_cvsl_1"), "fa_cvsl_1")
-    assert found
-    assert [line for line in found if not any(kind in line for kind in LAYER_KINDS)] == []
-
-
-# EDITED COPIES OF inv_1
 def edited_gds(path, changes, name="inv_1"):
     """Write inv_1, renamed to name, to path after changes of (layer, old box or None, new box or None).
 
