@@ -99,7 +99,6 @@ class CellPlan:
     strips: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     shared_gates: list = field(default_factory=list)   # (n device, p device) on one poly
-    trunk_nets: tuple = ()         # NMOS gate nets wired by Metal1 trunks on the horizontal tracks
     width_sites: int = None
     layers: tuple = ("Metal1", "Metal2")
     align: bool = False            # every NMOS contact column within a Via1's reach of a vertical track
@@ -122,7 +121,6 @@ class CellBuilder:
         self.pin_boxes = []
         self.late_pins = []        # placed after routing, at a free track crossing
         self.grid_x0 = None
-        self.trunk_boxes = {}
         self.keepout = False       # Metal2 and Metal3 keep RAIL_KEEPOUT from the rail centres
         self.strap_x = {}          # (strip, column) -> x
         self.columns = set()       # contact and gate columns, on the router's grid
@@ -307,7 +305,7 @@ class CellBuilder:
         skip = set(shared.values())
         for strip in plan.strips:
             for dev in strip.devices:
-                if dev.name in skip or (strip.kind == "n" and dev.gate in plan.trunk_nets):
+                if dev.name in skip:
                     continue
                 kind, gx, y, width = self.gate_x[dev.name]
                 if dev.name in shared:
@@ -324,53 +322,6 @@ class CellBuilder:
                 pad = self.box("Metal1", gx - 0.08, cy - CONT / 2 - M1_ENDCAP,
                                gx + 0.08, cy + CONT / 2 + M1_ENDCAP, dev.gate)
                 self.terminal(dev.gate, "Metal1", pad)
-
-    def trunks(self, plan):
-        """Input nets as Metal1 trunks on the tracks above the NMOS, poly up to each.
-
-        An input whose gates cannot share one track is split between the strips,
-        and the router joins the two pieces.
-        """
-        if not plan.trunk_nets:
-            return
-        gates = {}
-        for strip_index, strip in enumerate(plan.strips):
-            if strip.kind != "n":
-                continue
-            for dev in strip.devices:
-                if dev.gate in plan.trunk_nets:
-                    gates.setdefault(dev.gate, []).append((strip_index, self.gate_x[dev.name][1]))
-        blocked = self._pmos_spans()
-        for splits in _split_choices(sorted(gates)):
-            segments = []
-            for net in sorted(gates):
-                parts = {}
-                for strip_index, x in gates[net]:
-                    parts.setdefault(strip_index if net in splits else 0, []).append(x)
-                segments += [(net, min(xs), max(xs), xs) for xs in parts.values()]
-            tracks = _assign_tracks(segments, TRUNK_TRACKS, blocked)
-            if tracks is not None:
-                break
-        else:
-            raise RuntimeError(f"{self.name}: the input trunks do not fit the tracks")
-        for (net, lo, hi, xs), y in zip(segments, tracks):
-            half = CONT / 2 + CONT_POLY_ENCLOSURE
-            for x in xs:
-                self.box("GatPoly", x - 0.065, tp.NMOS_ACTIVE_BOTTOM, x + 0.065, y)
-                self.box("GatPoly", x - half, y - half, x + half, y + half)
-                self.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
-            end = CONT / 2 + M1_ENDCAP
-            trunk = self.box("Metal1", lo - end, y - 0.08, hi + end, y + 0.08, net)
-            self.terminal(net, "Metal1", trunk)
-            self.trunk_boxes.setdefault(net, []).append(trunk)
-
-    def _pmos_spans(self):
-        """x ranges where the PMOS and their gate contacts take the upper tracks."""
-        spans = []
-        for name, (kind, gx, y, width) in self.gate_x.items():
-            if kind == "p":
-                spans.append((gx - 0.255 - 0.08 - 0.18, gx + 0.255 + 0.08 + 0.18))
-        return spans
 
     # TEMPLATE
     def rails(self):
@@ -407,9 +358,6 @@ class CellBuilder:
 
     def pins(self, plan):
         for pin in plan.pins:
-            if pin.net in self.trunk_boxes:
-                self.pin_boxes.append((pin, self.trunk_pin(pin)))
-                continue
             if pin.track_x is None:
                 self.late_pins.append(pin)
                 continue
@@ -425,16 +373,6 @@ class CellBuilder:
             b = self.box("Metal1", x0, y0, x1, y1, pin.net)
             self.terminal(pin.net, "Metal1", b)
             self.pin_boxes.append((pin, b))
-
-    def trunk_pin(self, pin):
-        """A track crossing on the longest trunk of the net."""
-        trunk = max(self.trunk_boxes[pin.net], key=lambda b: b.width())
-        x0, y0, x1, y1 = _um_box(trunk)
-        inside = [x for x in tp.tracks_x(self.width) if x0 + 0.08 <= x <= x1 - 0.08]
-        if not inside:
-            raise ValueError(f"{self.name}: trunk of {pin.net} covers no vertical track")
-        pin.track_x, pin.track_y = inside[len(inside) // 2], round((y0 + y1) / 2, 3)
-        return trunk
 
     def free(self, layer, net, box):
         """True where box keeps its spacing to every other net on layer."""
@@ -480,51 +418,10 @@ class CellBuilder:
 
 GRID_X = 0.085
 GRID_Y = 0.07
-TRUNK_TRACKS = (1.05, 1.47, 1.89, 2.31, 2.73)
 GREED = 1.5                       # weight on the A* estimate: faster, slightly longer wires
 WINDOW = 16                       # grid columns searched beyond a connection's ends first
 FAR = (-1, -1)                    # search state: no via within RUN steps
 RUN = 6                           # grid steps on a layer between two vias: minimum area and cut spacing
-UPPER_TRACKS = (2.31, 2.73)       # cross the PMOS rows, so kept clear of them
-
-
-def _split_choices(nets):
-    """Sets of nets split between strips, fewest first."""
-    for count in range(len(nets) + 1):
-        for chosen in itertools.combinations(nets, count):
-            yield set(chosen)
-
-
-def _assign_tracks(segments, tracks, blocked):
-    """One track per segment; segments on a track keep Metal1 spacing; upper tracks avoid PMOS."""
-    reach = CONT / 2 + M1_ENDCAP + 0.18 / 2
-    order = sorted(range(len(segments)), key=lambda k: segments[k][1])
-    chosen = [None] * len(segments)
-
-    def fits(k, y):
-        _, lo, hi, _ = segments[k]
-        if y in UPPER_TRACKS and any(lo - reach < b and hi + reach > a for a, b in blocked):
-            return False
-        for other, oy in enumerate(chosen):
-            if oy == y:
-                _, olo, ohi, _ = segments[other]
-                if lo - reach < ohi + reach and olo - reach < hi + reach:
-                    return False
-        return True
-
-    def place(n):
-        if n == len(order):
-            return True
-        k = order[n]
-        for y in tracks:
-            if fits(k, y):
-                chosen[k] = y
-                if place(n + 1):
-                    return True
-                chosen[k] = None
-        return False
-
-    return list(chosen) if place(0) else None
 
 
 class Router:
@@ -988,7 +885,6 @@ def build(plan, out_dir="build/gds", attempts=3):
         builder = CellBuilder(plan.name)
         builder.place_strips(plan)
         builder.gate_contacts(plan)
-        builder.trunks(plan)
         builder.rails_and_wells()
         builder.rail_taps()
         builder.pins(copy.deepcopy(plan))

@@ -39,7 +39,7 @@ Each pin needs two such crossings. In the GDS, a pin's net is its Metal1.pin sha
 
 tests/test_template.py holds each of these rules to a case just past its limit and one at it, on edited copies of inv_1. Where a case needs Metal3, the copy is renamed fa_mirror_1.
 
-inv_1 meets the rules with two bars and no Metal2 or Metal3. A runs on x = 0.72 over the tracks at 1.05 and 1.47, and Y on x = 1.20 from 0.63 to 2.31, so Y's wire keeps clear of A's landings. fa_cvsl_1 does not meet them yet (doc/sizing.md).
+inv_1 meets the rules with two bars and no Metal2 or Metal3. A runs on x = 0.72 over the tracks at 1.05 and 1.47, and Y on x = 1.20 from 0.63 to 2.31, so Y's wire keeps clear of A's landings. fa_cvsl_1 is wired by the grid router below and meets them too (tests/test_template.py holds every built cell to the check).
 
 ## Taps
 
@@ -71,13 +71,16 @@ The envelope fails at the next site up, as the template predicts. fa_cvsl_1 alon
 
 Each cell module lists its devices as strips of the kit's single-finger sg13_lv_nmos and sg13_lv_pmos PCells from SG13_dev. Neighbours in a strip share a diffusion at the contacted pitch of 0.51 um, so a strip follows an Euler path of the transistor network. The generator keeps the PCells' Activ, GatPoly and Cont and draws its own Metal1 over the contacts.
 
-fa_cvsl_1 uses two NMOS strips (the carry tree, then the sum tree) along the Euler paths with the least overlap of horizontal nets, and each cross-coupled PMOS pair sits above the two output columns it drives. The six inputs are Metal1 trunks on the tracks above the NMOS, with each gate's poly run up to its own trunk and contacted there. Six trunks overlap where the strips meet, there are five tracks, and the upper two are closed where the PMOS pairs stand. A and A_N are therefore each split into two trunks between the strips, and the router joins the pieces.
+inv_1 is wired by the router in oscvsl/layout.py: a maze router on a 0.085 by 0.07 um grid over Metal1 to Metal3 whose spacing, via and minimum-area rules come from the kit's rule values. Nets that come too close are ripped up and routed again with the shared places made dearer each round (negotiated congestion), until no two nets conflict. Every piece of a pin's net on Metal1 is drawn as pin and labelled, so that Metal2 which joins the pieces belongs to the pin in the LEF.
 
-The rest is wired by the router in oscvsl/layout.py: a maze router on a 0.085 by 0.07 um grid over Metal1 to Metal3 whose spacing, via and minimum-area rules come from the kit's rule values. Nets that come too close are ripped up and routed again with the shared places made dearer each round (negotiated congestion), until no two nets conflict. Pins that have no trunk are reached last, at the nearest free track crossing. Every piece of a pin's net on Metal1 is drawn as pin and labelled, so that Metal2 which joins the pieces belongs to the pin in the LEF. The router is deterministic. In the run of doc/ci_time.md the generator of fa_cvsl_1 took 40 of the 43 core-seconds of the gds step.
+fa_cvsl_1 is wired by a second router, in oscvsl/grid.py, on the block router's grid. Its NMOS stand in one row, the carry tree and then the sum tree, each along the Euler path with the least overlap of horizontal nets, and the two cross-coupled PMOS pairs stand beyond the two ends of that row, where no tree net has to pass under them. A gap between the two trees (GAP in the cell module, 3.36 um) gives the wiring room where the trees meet; the sizing sweep finds it (doc/sizing.md).
 
-fa_cvsl_1 as drawn uses Metal3 and Metal2 off the tracks, which the template does not allow. The template check finds both, and the cell stays a listed miss in signoff/pending until it is redrawn on the grid.
+- Every gate is a GatPoly terminal that may run up or down its own column (keeping Gat.d from the other row's diffusion) to a contact that the router places anywhere on it (Cnt.e from its own).
+- Metal1 runs in any direction, Metal2 only on the vertical tracks and Metal3 only on the four middle tracks, with the landings of each cut sized as the kit's Via1_XY and Via2.
+- Before wiring, each NMOS strip is shifted until every contact column off the rails lies within a Via1's reach of a vertical track, so that a diffusion column can leave through Metal2 between the gate columns around it.
+- The nets are wired by negotiated congestion. Then every pin takes two track crossings, inside its net's Metal1 where that works and otherwise past the other nets and the landings other pins hold, and each crossing's Via1 pads, Metal2 landing and way out are held free. Where a pin has lost a crossing to a later net, it takes another and the nets in conflict are wired again, for up to three rounds. A net still in conflict moves to the front of the order and the wiring starts again, up to three attempts.
 
-The redraw uses a second router, in oscvsl/grid.py, which wires on the block router's grid. Every gate is a GatPoly terminal that may run up or down its own column (keeping Gat.d from the other row's diffusion) to a contact that the router places anywhere on it (Cnt.e from its own). Metal1 runs in any direction, Metal2 only on the vertical tracks and Metal3 only on the four middle tracks, with the landings of each cut sized as the kit's Via1_XY and Via2. Before wiring, each NMOS strip is shifted until every contact column off the rails lies within a Via1's reach of a vertical track, so that a diffusion column can leave through Metal2 between the gate columns around it. The nets are wired first; then every pin takes two track crossings, inside its net's Metal1 where that works and otherwise past the other nets, and each crossing's Via1 pads, Metal2 landing and way out are held free. doc/sizing.md gives what it wires today.
+Both routers are deterministic.
 
 ## Areas
 
