@@ -551,9 +551,11 @@ findings, T1 to T4. The rows below name what covers each of them so far.
      - oscvsl/check_template.py and tests/test_template.py: Metal2 and
        Metal3 at 0.35 um from either rail centre fail, at 0.36 um pass. The
        grid router keeps its Metal2 and Metal3 inside the same band
-       (tests/test_grid.py). The routed chain and array with taps and the
-       power grid are not built yet: they come with the routing proof, and
-       no fa_cvsl_1 is wired on the grid yet (doc/sizing.md).
+       (tests/test_grid.py), and fa_cvsl_1 as drawn by it passes the
+       check (test_built_cell_follows_template). The routed chain and
+       array of fa_cvsl_1 with taps and the power grid are not built yet:
+       they come with the routing proof (``make routecheck``), which is
+       the next step.
    * - T2
      - fa_lscvsl_1 adds eight devices and five nets to trees that could not
        be wired at 0.8 um under the second revision, so a study on

@@ -21,7 +21,7 @@ from oscvsl.logic import cell_logic  # noqa: E402
 SCHEMATIC = ROOT / "build" / "netlist"
 EXTRACTED = ROOT / "build" / "extracted"
 RESULTS = ROOT / "build" / "char" / "tt"
-FAULT = ROOT / "tests" / "faults" / "pmos_triple_width.patch"
+FAULTS = ROOT / "tests" / "faults"
 DELAY_TOLERANCE = 0.25    # bench against characteriser, a factor of 2 lies well outside
 ENERGY_TOLERANCE = 0.30   # the characteriser's entries are averages over side states
 
@@ -432,9 +432,10 @@ def test_confirm_without_netlist_or_with_a_garbled_setting_fails(tmp_path):
 
 
 # PLANTED FAULT
-def patched_sizes(tmp_path):
+def patched_sizes(tmp_path, fault):
+    assert "deliberate test bug" in fault.read_text().splitlines()[0]
     shutil.copytree(ROOT / "oscvsl", tmp_path / "oscvsl", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=tmp_path, check=True)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(fault)], cwd=tmp_path, check=True)
     result = subprocess.run([sys.executable, "-c", "from oscvsl.cells.fa_cvsl_1 import W_N, W_P; "
                              "print(W_N, W_P)"], cwd=tmp_path, capture_output=True, text=True, check=True)
     return [float(word) for word in result.stdout.split()]
@@ -461,9 +462,17 @@ def test_present_sizes_flip_at_four_sigma(tmp_path):
     assert hot_sf_failures(tmp_path / "runs", W_N, W_P) == 0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: at NMOS 1.0 um a PMOS of twice the width still flips at "
+                                       "mos_sf with 4-sigma thresholds, so this fault is not caught")
+def test_doubled_pmos_width_fails_the_flip_check(tmp_path):
+    from oscvsl.cells.fa_cvsl_1 import W_P
+    w_n, w_p = patched_sizes(tmp_path, FAULTS / "pmos_double_width.patch")
+    assert w_p == pytest.approx(2 * W_P)
+    assert hot_sf_failures(tmp_path / "runs", w_n, w_p) > 0
+
+
 def test_tripled_pmos_width_fails_the_flip_check(tmp_path):
     from oscvsl.cells.fa_cvsl_1 import W_P
-    assert "deliberate test bug" in FAULT.read_text().splitlines()[0]
-    w_n, w_p = patched_sizes(tmp_path)
+    w_n, w_p = patched_sizes(tmp_path, FAULTS / "pmos_triple_width.patch")
     assert w_p == pytest.approx(3 * W_P)
     assert hot_sf_failures(tmp_path / "runs", w_n, w_p) > 0
