@@ -13,7 +13,7 @@ Two commands are used from the root of the tree:
 | `make` | builds the library's views: netlists, GDS, LEF, extracted netlists, Liberty at tt and ss, and Verilog models |
 | `make test` | runs the unit tests and `signoff run signoff/oscvsl.toml` |
 
-`make sizing` runs the sizing study of fa_cvsl_1 outside CI (14 minutes on six cores with `SIZING_JOBS=6`, doc/sizing.md).
+`make sizing` runs the sizing study of fa_cvsl_1 outside CI (92 minutes on six cores with `SIZING_JOBS=6`, most of it in wiring every size at every gap, doc/sizing.md).
 
 Generated views go to build/, which git ignores. The LEF, Liberty and Verilog views are committed in lef/, lib/ and verilog/, and sign-off holds each to the one just rebuilt.
 
@@ -54,4 +54,4 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 
 ## Status
 
-The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 is still drawn by its first generator, with Metal3 and Metal2 off the router's tracks and pins that lack the two free track crossings that the template check asks for a block router, so it is not fit for routing yet. A router on the block router's grid (oscvsl/grid.py) wires its nets but does not yet give every pin two free crossings (doc/sizing.md). The sizing study of fa_cvsl_1 (`make sizing`, outside CI) and its confirmation after extraction in `signoff run` are described in doc/sizing.md. The study chose no size, because no size is wired under the rules yet, and after extraction the cell at its first sizes takes 1.39 ns for its worst arc against a goal of 0.50 ns and fails the 4-sigma flip check at ss (figures of the CI run named in doc/sizing.md). The row template, the choice of the well edge, the tap distance and the cell areas beside the kit's are in doc/template.md. In the `signoff run` recorded there (commit c91ee70), fa_cvsl_1 takes 35.48 um2 against 45.36 um2 for the kit-cell full adder, and misses the goal of 27 um2. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.
+The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`, and the template check of the block router's grid. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 is drawn on the block router's grid by oscvsl/grid.py at the size that the sizing study chose (NMOS 1.0/0.13 um, PMOS 0.3/0.13 um), with a 3.36 um gap between its two NMOS trees; doc/sizing.md gives the study and doc/template.md the generator. After extraction its worst arc at tt is 0.480 ns against the goal of 0.50 ns, it draws 55.6 fJ per transition, and it flips at ss with every threshold 4 sigma worse (figures of the CI run named in doc/sizing.md). It takes 56.45 um2, more than the 45.36 um2 of the kit-cell full adder and twice the goal of 27 um2. The cell has not been routed in a block yet; the routing proof is the next step. The row template, the choice of the well edge and the tap distance are in doc/template.md. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.

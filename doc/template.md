@@ -65,7 +65,7 @@ tests/test_taps.py checks this without the template's formula. It runs OpenROAD'
 | fa_cvsl_1, substrate | 19.73 um | 19.97 um |
 | fa_cvsl_1, NWell | 19.73 um | 19.97 um |
 
-The envelope fails at the next site up, as the template predicts. fa_cvsl_1 alone would still pass there, because its NMOS stop at y = 0.83. The placed database and the routed GDS of a block are not checked yet. That test and the project's LU.a check come with the routed block.
+The envelope fails at the next site up, as the template predicts. The fa_cvsl_1 rows are of its first drawing, whose NMOS stopped at y = 0.83; it would still pass there. The test runs on the cell as built, in every CI run. The placed database and the routed GDS of a block are not checked yet. That test and the project's LU.a check come with the routed block.
 
 ## Layout generation
 
@@ -84,13 +84,13 @@ Both routers are deterministic.
 
 ## Areas
 
-From `signoff run signoff/oscvsl.toml` in the clean-clone run of doc/ci_time.md (commit c91ee70, figures CELL.area_um2 of report.json). The kit cells are taken from the kit's LEF at 3.78 um height.
+From `signoff run signoff/oscvsl.toml` in clean-clone CI runs (figures CELL.area_um2 of report.json): inv_1, tap_1 and fill_1 from the run of doc/ci_time.md (commit c91ee70), fa_cvsl_1 from the run of de74c96. The kit cells are taken from the kit's LEF at 3.78 um height.
 
 | cell | oscvsl | kit counterpart |
 |---|---|---|
 | inv_1 | 4.84 um2 (3 sites) | sg13g2_inv_1, 5.44 um2 |
 | tap_1 | 4.84 um2 (3 sites) | none in the kit |
 | fill_1 | 1.61 um2 (1 site) | sg13g2_fill_1, 1.81 um2 |
-| fa_cvsl_1 | 35.48 um2 (22 sites) | kit-cell full adder of two sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1, 45.36 um2 |
+| fa_cvsl_1 | 56.45 um2 (35 sites) | kit-cell full adder of two sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1, 45.36 um2 |
 
-fa_cvsl_1 misses the goal of 27 um2. Its 18 NMOS stand in one row at the contacted pitch, which alone takes 10.2 um of width. The miss is listed in signoff/pending.
+fa_cvsl_1 misses the goal of 27 um2 and is larger than the kit-cell adder. Its 18 NMOS stand in one row at the contacted pitch, which alone takes 10.2 um of width; the gap of 3.36 um that the grid router needs between the trees at NMOS 1.0 um and the PMOS pairs beyond the row ends take the rest (doc/sizing.md). The miss is listed in signoff/pending.
