@@ -41,3 +41,12 @@ The projection fits a straight line through the measured core-seconds of inv_1 a
 | total | 1,301 | 10.8 min on two cores |
 
 The projection has no margin against the 12 minutes of the characterisation row, because the machine's own spread is as large as the gap. fa_cvsl_1 took 247 core-s here, 248 in the clean-clone run of 82800cf, 282 in that of ce71942 and 298 in that of 77565b3, whose characterisers differ from this one only in their windows and sizing stages. Those runs projected 1,487 and 1,574 core-s, 12.4 and 13.1 min on two cores. A run of `make -j4` on the whole machine without taskset (run 20261220T213417Z-30401, code of 77565b3) projected 1,260 core-s. The miss stands in signoff/pending. Looser local-error control is not the way to close it. In a trial on a copy of 77565b3 with trtol 2 and reltol 2e-3, slews of inv_1 and fa_cvsl_1 came out up to 7.8 % off signoff's ngspice, past its 5 %. The cut has to come from fewer transients before fa_lscvsl_1 is characterised.
+
+## After the redraw of fa_cvsl_1
+
+The clean-clone CI run of de74c96 (run 20261221T072341Z-19486, `CI=true taskset -c 0,1 bash .ci/run`, SIGNOFF OPEN) booked 896 core-s in all. It ran while the sizing sweep held six other cores of the machine, and took 14 min 11 s of wall time, so only its core-seconds are comparable.
+
+- gds: 176 core-s, against 37 before. The grid router wires fa_cvsl_1 in up to three attempts; this leaves 64 of the 240 core-s of the netlists, GDS, LEF and extraction row.
+- characterisation of fa_cvsl_1: 188 core-s at tt and ss, against 247 before, and the projection of the twelve cells fell to 994 core-s, 8.3 min on two cores.
+- unit: 92 core-s. tests/test_sizing.py now runs a second planted PMOS fault, which adds about 25 core-s in later runs.
+- signoff: 431 core-s, against 216 before. The fault cvsl_pmos_gate_cut rebuilds the cell's GDS with the grid router (234 s for the faults check).
