@@ -591,16 +591,17 @@ class WiringError(RuntimeError):
     pass
 
 
-def wire(plan, attempts=3):
+def wire(plan, attempts=3, order=None):
     """Places and wires one cell on the grid; returns the builder and its router.
 
-    The nets are wired first, then each pin takes track crossings near its
-    net and the nets are wired again around the crossings' landings, for up
-    to PIN_ROUNDS rounds while a pin has lost one.  A net
-    left in conflict moves to the front of the order and the wiring starts
-    again, a fixed number of times.
+    The nets are wired first, in the order given or else shortest first, then
+    each pin takes track crossings near its net and the nets are wired again
+    around the crossings' landings, for up to PIN_ROUNDS rounds while a pin
+    has lost one.  A net left in conflict moves to the front of the order and
+    the wiring starts again, a fixed number of times.  router.order is the
+    order of the attempt that wired the cell.
     """
-    order = None
+    order = list(order) if order is not None else None
     for _ in range(attempts):
         builder = CellBuilder(plan.name)
         builder.place_strips(plan)
@@ -610,6 +611,8 @@ def wire(plan, attempts=3):
         builder.pins(copy.deepcopy(plan))
         if order is None:
             order = sorted(builder.terminals, key=lambda n: net_span(builder, n))
+        elif sorted(order) != sorted(builder.terminals):
+            raise WiringError(f"{plan.name}: the net order given is not the plan's nets")
         router = GridRouter(builder, plan.layers)
         failed, stage = router.route(order), "the first wiring"
         for _ in range(PIN_ROUNDS):
@@ -637,6 +640,7 @@ def wire(plan, attempts=3):
     router.draw()
     router.fix_min_area()
     builder.finish_pins()
+    router.order = list(order)
     return builder, router
 
 

@@ -57,6 +57,18 @@ def wired():
     return builder, router
 
 
+def test_wiring_from_the_order_it_ended_with_gives_the_same_cell(wired):
+    builder, router = wired
+    again, _ = grid.wire(nand2(), attempts=1, order=router.order)
+    assert sorted(router.order) == ["A", "B", "Y", "n1"]
+    assert boxes(again, "Metal1") == boxes(builder, "Metal1") and boxes(again, "Via1") == boxes(builder, "Via1")
+
+
+def test_an_order_short_of_a_net_fails():
+    with pytest.raises(grid.WiringError, match="not the plan's nets"):
+        grid.wire(nand2(), attempts=1, order=["A", "B", "Y"])
+
+
 def test_small_cell_wires_on_the_grid(wired):
     builder, _ = wired
     tracks = tp.tracks_x(builder.width)

@@ -30,6 +30,10 @@ W_P = 0.3
 GAP = 3.36                 # um between the trees: the first of GAPS that wires at W_N and W_P
 GAPS = tuple(round(k * tp.SITE_WIDTH, 2) for k in range(9))   # tried in turn by the sizing sweep
 ATTEMPTS = 3
+# The order of nets in which the grid router wires the cell at the first attempt: the one its third
+# attempt reached from the shortest-first order.  Starting there draws the same cell in a third of the time.
+ORDER = ("A_N", "A", "B", "C_N", "B_N", "C", "sx1", "CO", "cy", "cp1", "sx2", "sy1", "sy2", "CO_N", "S", "cp2",
+         "S_N")
 
 # Euler paths chosen for the least overlap of horizontal nets (seven at most): name, gate, left, right
 CARRY = (("MN15", "C_N", "cp2", "CO"), ("MN18", "A_N", "CO", "cy"), ("MN17", "A", "cy", "CO_N"),
@@ -73,7 +77,7 @@ def grid_plan(w_n=W_N, w_p=W_P, gap=GAP):
 
 
 def draw(out_dir):
-    builder, _ = grid.wire(grid_plan(), attempts=ATTEMPTS)
+    builder, _ = grid.wire(grid_plan(), attempts=ATTEMPTS, order=ORDER)
     builder.write(os.path.join(out_dir, "fa_cvsl_1.gds"))
     return builder
 
