@@ -6,6 +6,9 @@ CELLS := inv_1 tap_1 fill_1 fa_cvsl_1
 # One name for each run of make; make's PID keeps two runs in one second apart.
 export OSCVSL_RUN := $(shell date -u +%Y%m%dT%H%M%SZ-$$PPID)
 STEP := $(PYTHON) -m oscvsl.steptime
+# every core that the run is given: independent steps side by side, ngspice processes of one thread each
+JOBS ?= $(shell nproc)
+MAKEFLAGS += --jobs=$(JOBS)
 LAYOUT_CODE := oscvsl/layout.py oscvsl/template.py
 
 LIBERTY := build/lib/oscvsl_tt_1p20V_25C.lib build/lib/oscvsl_ss_1p08V_125C.lib
@@ -15,7 +18,7 @@ MODEL_CODE := oscvsl/characterise.py oscvsl/measure.py oscvsl/logic.py $(wildcar
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists gds lef extract models unit signoff test report sizing clean
+.PHONY: all views netlists gds lef extract models unit signoff test report sizing routecheck clean
 .DELETE_ON_ERROR:
 
 all: views extract models
@@ -48,11 +51,11 @@ build/extracted/.stamp: $(GDS) $(NETLISTS) signoff/oscvsl.toml
 models: $(LIBERTY) build/verilog/.stamp
 
 build/char/tt/%.json: build/extracted/.stamp lef/%.lef $(MODEL_CODE)
-	$(STEP) characterisation:tt:$* -- $(PYTHON) -m oscvsl.characterise $* tt
+	$(STEP) characterisation:tt:$* -- $(PYTHON) -m oscvsl.characterise $* tt --jobs $(JOBS)
 
 # every other corner takes the typical max_capacitance
 build/char/ss/%.json: build/char/tt/%.json
-	$(STEP) characterisation:ss:$* -- $(PYTHON) -m oscvsl.characterise $* ss
+	$(STEP) characterisation:ss:$* -- $(PYTHON) -m oscvsl.characterise $* ss --jobs $(JOBS)
 
 build/lib/oscvsl_tt_1p20V_25C.lib: $(CELLS:%=build/char/tt/%.json) oscvsl/liberty.py oscvsl/templates/liberty.lib.j2
 	$(STEP) liberty -- $(PYTHON) -m oscvsl.liberty tt
@@ -70,6 +73,10 @@ SIZING_JOBS ?= 4
 
 sizing: $(NETLISTS) oscvsl/sizing.py
 	$(STEP) sizing -- $(PYTHON) -m oscvsl.sizing sweep --jobs $(SIZING_JOBS)
+
+# ROUTING PROOF, outside CI: fa_cvsl_1 and kit-cell blocks placed and routed, judged by signoff's routed check
+routecheck: views
+	$(STEP) routecheck -- $(PYTHON) -m oscvsl.routecheck
 
 unit: all
 	$(STEP) unit -- $(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 """Runs one build step and books its core-seconds, or prints the booked steps of one run."""
 
 import argparse
+import datetime
 import os
 import resource
 import subprocess
@@ -107,7 +108,15 @@ def projection(steps):
     return rows
 
 
-def report(path, name):
+def started(name):
+    """The start of a run of make, from its name."""
+    try:
+        return datetime.datetime.strptime(name.split("-")[0], "%Y%m%dT%H%M%SZ").replace(tzinfo=datetime.timezone.utc)
+    except ValueError:
+        raise ValueError(f"run {name!r} does not begin with its start time") from None
+
+
+def report(path, name, now=None):
     steps = read(path, name)
     lines = [f"run {name}", "", "| step | core-s | wall-s | core-s over two cores |", "|---|---|---|---|"]
     for step, (core, wall, status) in steps.items():
@@ -116,6 +125,10 @@ def report(path, name):
     core = sum(v[0] for v in steps.values())
     wall = sum(v[1] for v in steps.values())
     lines.append(f"| total | {core:.0f} | {wall:.0f} | {core / 2:.0f} |")
+    if now is not None:
+        elapsed = (now - started(name)).total_seconds()
+        ratio = f", {elapsed / (core / 2):.2f} times the core-seconds over two cores" if core > 0 else ""
+        lines += ["", f"wall time from the start of the run to this report: {elapsed:.0f} s{ratio}"]
     rows = projection(steps)
     if rows:
         lines += ["", f"characterisation of the plan's {len(PLANNED)} cells at {', '.join(CORNERS)}", "",
@@ -140,7 +153,7 @@ def main(argv=None):
         if not options.run:
             parser.error(f"no run to report: pass --run NAME or set {RUN}")
         try:
-            print(report(options.log, options.run))
+            print(report(options.log, options.run, now=datetime.datetime.now(datetime.timezone.utc)))
         except (OSError, ValueError) as error:
             parser.exit(1, f"{parser.prog}: {error}\n")
         return 0

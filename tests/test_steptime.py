@@ -1,3 +1,4 @@
+import datetime
 import sys
 from pathlib import Path
 
@@ -21,6 +22,23 @@ def test_steps_add_up_and_halve(tmp_path):
     assert text.splitlines()[0] == f"run {EARLY}"
     assert "| gds | 42 | 42 | 21 |" in text
     assert "| total | 72 | 52 | 36 |" in text
+
+
+def test_wall_time_runs_from_the_start_in_the_run_name(tmp_path):
+    log = tmp_path / "steps.tsv"
+    log.write_text(f"{EARLY}\tgds\t40.0\t41.0\t0\n{EARLY}\tsignoff\t30.0\t10.0\t0\n")
+    now = datetime.datetime(2026, 12, 20, 20, 16, 10, tzinfo=datetime.timezone.utc)
+    text = steptime.report(str(log), EARLY, now=now)
+    assert text.endswith("wall time from the start of the run to this report: 70 s, "
+                         "2.00 times the core-seconds over two cores")
+    assert "wall time" not in steptime.report(str(log), EARLY)
+
+
+def test_a_run_name_without_its_start_fails(tmp_path):
+    log = tmp_path / "steps.tsv"
+    log.write_text("run-1234\tgds\t40.0\t41.0\t0\n")
+    with pytest.raises(ValueError, match="start time"):
+        steptime.report(str(log), "run-1234", now=datetime.datetime.now(datetime.timezone.utc))
 
 
 @pytest.mark.parametrize("order", [(EARLY, LATE), (LATE, EARLY)])
