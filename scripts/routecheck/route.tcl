@@ -4,6 +4,8 @@ set design $::env(ROUTE_DESIGN)
 set out $::env(ROUTE_OUT)
 set stock $::env(FLOW_HOME)/platforms/ihp-sg13g2
 
+set_thread_count 1
+
 # VIEWS
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 if {$library eq "oscvsl"} {
