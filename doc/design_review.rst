@@ -552,10 +552,11 @@ findings, T1 to T4. The rows below name what covers each of them so far.
        Metal3 at 0.35 um from either rail centre fail, at 0.36 um pass. The
        grid router keeps its Metal2 and Metal3 inside the same band
        (tests/test_grid.py), and fa_cvsl_1 as drawn by it passes the
-       check (test_built_cell_follows_template). The routed chain and
-       array of fa_cvsl_1 with taps and the power grid are not built yet:
-       they come with the routing proof (``make routecheck``), which is
-       the next step.
+       check (test_built_cell_follows_template). ``make routecheck``
+       routes an 8-bit chain and a 6 by 6 array of fa_cvsl_1 with tap_1
+       and a power grid of Metal1 followpins and TopMetal1 straps with
+       their via stacks; both have no violation after detailed routing
+       and pass signoff's routed check (doc/routing.md, run of cc5c000).
    * - T2
      - fa_lscvsl_1 adds eight devices and five nets to trees that could not
        be wired at 0.8 um under the second revision, so a study on

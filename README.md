@@ -13,6 +13,8 @@ Two commands are used from the root of the tree:
 | `make` | builds the library's views: netlists, GDS, LEF, extracted netlists, Liberty at tt and ss, and Verilog models |
 | `make test` | runs the unit tests and `signoff run signoff/oscvsl.toml` |
 
+`make routecheck` places and routes an 8-bit chain and a 6 by 6 array of fa_cvsl_1, with taps and a power grid, and judges them with signoff's routed check, beside the same blocks of kit cells on the stock platform (two minutes, doc/routing.md).
+
 `make sizing` runs the sizing study of fa_cvsl_1 outside CI (92 minutes on six cores with `SIZING_JOBS=6`, most of it in wiring every size at every gap, doc/sizing.md).
 
 Generated views go to build/, which git ignores. The LEF, Liberty and Verilog views are committed in lef/, lib/ and verilog/, and sign-off holds each to the one just rebuilt.
@@ -54,4 +56,4 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 
 ## Status
 
-The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`, and the template check of the block router's grid. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 is drawn on the block router's grid by oscvsl/grid.py at the size that the sizing study chose (NMOS 1.0/0.13 um, PMOS 0.3/0.13 um), with a 3.36 um gap between its two NMOS trees; doc/sizing.md gives the study and doc/template.md the generator. After extraction its worst arc at tt is 0.480 ns against the goal of 0.50 ns, it draws 55.6 fJ per transition, and it flips at ss with every threshold 4 sigma worse (figures of the CI run named in doc/sizing.md). It takes 56.45 um2, more than the 45.36 um2 of the kit-cell full adder and twice the goal of 27 um2. The cell has not been routed in a block yet; the routing proof is the next step. The row template, the choice of the well edge and the tap distance are in doc/template.md. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.
+The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`, and the template check of the block router's grid. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 is drawn on the block router's grid by oscvsl/grid.py at the size that the sizing study chose (NMOS 1.0/0.13 um, PMOS 0.3/0.13 um), with a 3.36 um gap between its two NMOS trees; doc/sizing.md gives the study and doc/template.md the generator. After extraction its worst arc at tt is 0.480 ns against the goal of 0.50 ns, it draws 55.6 fJ per transition, and it flips at ss with every threshold 4 sigma worse (figures of the CI run named in doc/sizing.md). It takes 56.45 um2, more than the 45.36 um2 of the kit-cell full adder and twice the goal of 27 um2. An 8-bit chain and a 6 by 6 array of it, placed and routed with taps and a power grid, pass signoff's routed check (doc/routing.md). The row template, the choice of the well edge and the tap distance are in doc/template.md. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.

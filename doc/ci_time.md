@@ -48,5 +48,5 @@ The clean-clone CI run of de74c96 (run 20261221T072341Z-19486, `CI=true taskset 
 
 - gds: 176 core-s, against 37 before. The grid router wires fa_cvsl_1 in up to three attempts; this leaves 64 of the 240 core-s of the netlists, GDS, LEF and extraction row.
 - characterisation of fa_cvsl_1: 188 core-s at tt and ss, against 247 before, and the projection of the twelve cells fell to 994 core-s, 8.3 min on two cores.
-- unit: 92 core-s. tests/test_sizing.py now runs a second planted PMOS fault, which adds about 25 core-s in later runs.
+- unit: 92 core-s. The clean-clone run of 45cf63b (run 20261221T082912Z-25517), which adds the second planted PMOS fault to tests/test_sizing.py, booked 124.
 - signoff: 431 core-s, against 216 before. The fault cvsl_pmos_gate_cut rebuilds the cell's GDS with the grid router (234 s for the faults check).

@@ -133,4 +133,4 @@ How the arrangement was found, in trials run outside the tree and not kept:
 
 The drc failures that the notes of c9c9443 gave for the trial cells (13 and 6 rules) were not in the cells. signoff places the cells side by side by their committed LEF, which was still that of the first drawing, 10.56 um wide, so a tap_1 stood over the wider trial cell. With the trial cell's own LEF in lef/, drc passed on the 0.8 um cell.
 
-The routed chain and array of the chosen cell, with taps and the power grid, come with the routing proof, the next step.
+An 8-bit chain and a 6 by 6 array of the chosen cell, placed and routed with taps and a power grid, have no violation after detailed routing and pass signoff's routed check (doc/routing.md), so the next candidate is not drawn.
