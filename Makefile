@@ -18,7 +18,7 @@ MODEL_CODE := oscvsl/characterise.py oscvsl/measure.py oscvsl/logic.py $(wildcar
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists gds lef extract models unit signoff test report sizing routecheck clean
+.PHONY: all views netlists gds lef extract models unit unit-netlists signoff test report sizing routecheck clean
 .DELETE_ON_ERROR:
 
 all: views extract models
@@ -79,12 +79,16 @@ routecheck: views
 	$(STEP) routecheck -- $(PYTHON) -m oscvsl.routecheck
 
 unit: all
-	$(STEP) unit -- $(PYTHON) -m pytest -q tests
+	$(STEP) unit -- $(PYTHON) -m pytest -q -p no:cacheprovider -m "not netlists" tests
+
+# the flip checks on the schematic netlists run beside the layout and characterisation
+unit-netlists: netlists
+	$(STEP) unit -- $(PYTHON) -m pytest -q -p no:cacheprovider -m netlists tests
 
 signoff: all
 	$(STEP) signoff -- signoff run signoff/oscvsl.toml
 
-test: unit signoff
+test: unit unit-netlists signoff
 	$(STEP) report
 
 report:

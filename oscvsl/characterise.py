@@ -247,19 +247,27 @@ def side_key(state, sides):
     return "".join("1" if state[pin] else "0" for pin in sides)
 
 
-def run_group(logic, ports, corner_, netlist, work, pin, grid, label):
-    """Runs and measures every point of one moving input; returns {(state key, i, j): edges}."""
+def side_keys(logic, pin):
+    partner = logic.complements.get(pin)
+    sides = [p for p in logic.free_inputs if p not in (pin, partner)]
+    return sorted({side_key(state, sides) for state in logic.states() if not state[pin]})
+
+
+def run_group(logic, ports, corner_, netlist, work, pin, grid, label, side):
+    """Runs and measures every point of one moving input in one side state; returns {(state key, i, j): edges}."""
     vdd = corner_["vdd"]
     partner = logic.complements.get(pin)
     sides = [p for p in logic.free_inputs if p not in (pin, partner)]
-    states = [s for s in logic.states() if not s[pin]]
+    states = [s for s in logic.states() if not s[pin] and side_key(s, sides) == side]
+    if not states:
+        raise CharacteriseError(f"{logic.name}: {pin} has no side state {side!r}")
     points = []
     for state in states:
         key = side_key(state, sides)
         for i, j, slew, load, transition in grid:
             points.append((f"s{key}_{i}_{j}", state, slew, load, transition))
-    folder = Path(work) / f"{pin}"
-    deck = edge_deck(logic, ports, corner_, netlist, pin, points, f"{logic.name} {pin} {label}")
+    folder = Path(work) / f"{pin}" / f"s{side}"
+    deck = edge_deck(logic, ports, corner_, netlist, pin, points, f"{logic.name} {pin} s{side} {label}")
     run_ngspice(folder, deck, [f"{name}_{edge}.raw" for name, *_ in points for edge, _ in EDGES])
     results = {}
     for name, state, slew, load, transition in points:
@@ -285,13 +293,23 @@ def worst_transitions(logic, ports, corner_, netlist, work, jobs, loads):
     grid = [(0, j, SLEWS_NS[0], load, SIZING_GUESS[0] + SIZING_GUESS[1] * load)
             for j, load in enumerate(loads)]
     worst = {}
-    with ThreadPoolExecutor(jobs) as pool:
-        runs = {pin: pool.submit(run_group, logic, ports, corner_, netlist, Path(work) / "sizing", pin, grid,
-                                 f"sizing {corner_['name']}") for pin in logic.free_inputs}
-        for pin, run in runs.items():
-            found = worst_transition(run.result())
-            worst[pin] = [found[j] * 1e9 for j in range(len(loads))]
+    results = run_pins(logic, ports, corner_, netlist, Path(work) / "sizing", jobs,
+                       {pin: grid for pin in logic.free_inputs}, f"sizing {corner_['name']}")
+    for pin, found in results.items():
+        found = worst_transition(found)
+        worst[pin] = [found[j] * 1e9 for j in range(len(loads))]
     return worst
+
+
+def run_pins(logic, ports, corner_, netlist, work, jobs, grids, label):
+    """Every moving input over its grid, one ngspice process for each input and side state."""
+    with ThreadPoolExecutor(jobs) as pool:
+        runs = [(pin, pool.submit(run_group, logic, ports, corner_, netlist, work, pin, grid, label, side))
+                for pin, grid in grids.items() for side in side_keys(logic, pin)]
+        results = {pin: {} for pin in grids}
+        for pin, run in runs:
+            results[pin].update(run.result())
+    return results
 
 
 def transition_curve(logic, ports, corner_, netlist, work, jobs, stages=SIZING_LOADS_PF):
@@ -507,10 +525,8 @@ def characterise(cell, corner_name, extracted=ROOT / "build" / "extracted", work
         return [(i, j, slew, load, transition_at(sizing_loads, curves[pin], load))
                 for i, slew in enumerate(SLEWS_NS) for j, load in enumerate(loads)]
 
-    with ThreadPoolExecutor(jobs) as pool:
-        runs = {pin: pool.submit(run_group, logic, ports, corner_, netlist, work, pin, grid(pin), corner_name)
-                for pin in logic.free_inputs}
-        results = {pin: run.result() for pin, run in runs.items()}
+    results = run_pins(logic, ports, corner_, netlist, work, jobs, {pin: grid(pin) for pin in logic.free_inputs},
+                       corner_name)
     record.update({
         "inputs": logic.inputs, "outputs": logic.outputs, "functions": logic.functions,
         "slews": list(SLEWS_NS), "loads": loads, "max_capacitance": largest,

@@ -380,3 +380,16 @@ def test_results_missing_a_section_fail(tmp_path, drop):
     (tmp_path / "tt" / "inv_1.json").write_text(json.dumps(record))
     with pytest.raises(lib.LibertyError):
         lib.render(lib.load(tmp_path, "tt", ["inv_1"]), ch.corner("tt"))
+
+
+# ONE PROCESS FOR EACH INPUT AND SIDE STATE
+def test_side_states_of_a_moving_input():
+    logic = ch.cell_logic("fa_cvsl_1")
+    assert ch.side_keys(logic, "A") == ["00", "01", "10", "11"]
+    assert ch.side_keys(ch.cell_logic("inv_1"), "A") == [""]
+
+
+def test_a_side_state_that_the_input_does_not_have_fails(tmp_path):
+    logic = ch.cell_logic("fa_cvsl_1")
+    with pytest.raises(ch.CharacteriseError, match="no side state '111'"):
+        ch.run_group(logic, [], ch.corner("tt"), "", tmp_path, "A", [], "test", "111")

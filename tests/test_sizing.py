@@ -457,11 +457,13 @@ def hot_sf_failures(folder, w_n, w_p):
     return sum(failures.values())
 
 
+@pytest.mark.netlists
 def test_present_sizes_flip_at_four_sigma(tmp_path):
     from oscvsl.cells.fa_cvsl_1 import W_N, W_P
     assert hot_sf_failures(tmp_path / "runs", W_N, W_P) == 0
 
 
+@pytest.mark.netlists
 @pytest.mark.xfail(strict=True, reason="listed miss: at NMOS 1.0 um a PMOS of twice the width still flips at "
                                        "mos_sf with 4-sigma thresholds, so this fault is not caught")
 def test_doubled_pmos_width_fails_the_flip_check(tmp_path):
@@ -471,6 +473,7 @@ def test_doubled_pmos_width_fails_the_flip_check(tmp_path):
     assert hot_sf_failures(tmp_path / "runs", w_n, w_p) > 0
 
 
+@pytest.mark.netlists
 def test_tripled_pmos_width_fails_the_flip_check(tmp_path):
     from oscvsl.cells.fa_cvsl_1 import W_P
     w_n, w_p = patched_sizes(tmp_path, FAULTS / "pmos_triple_width.patch")
