@@ -4,7 +4,7 @@ The Liberty and Verilog views of the cells come from simulation of the netlists 
 
 ## Simulation
 
-oscvsl/characterise.py runs ngspice 45 with the corner's section of the kit's cornerMOSlv.lib and the PSP103 OSDI model. Every ngspice process has its own folder under build/char/CORNER/CELL and one thread. For each input that can move on its own (a single-rail input, or the true rail of a pair with its complement moving the other way), one process covers every side state of the other inputs, all 49 points of the grid, both edges and all outputs. The options are `klu method=gear reltol=1e-3 trtol=1`.
+oscvsl/characterise.py runs ngspice 45 with the corner's section of the kit's cornerMOSlv.lib and the PSP103 OSDI model. Every ngspice process has its own folder under build/char/CORNER/CELL and one thread. For each input that can move on its own (a single-rail input, or the true rail of a pair with its complement moving the other way) and each side state of the other inputs, one process covers all 49 points of the grid, both edges and all outputs. `make` runs as many processes at once as it has cores (`--jobs`); fa_cvsl_1 has twelve at each corner, so two cores stay busy to the end. The options are `klu method=gear reltol=1e-3 trtol=1`.
 
 Each edge is its own transient from the operating point. In a first version the fall edge followed the rise edge in one transient, and at ss the inner nodes of the CVSL trees still held the charge of the first edge. In `signoff run --only liberty,logic,arcs` on that version, three fall delays of fa_cvsl_1 at ss were 7 % shorter than signoff's from the operating point, which is also where a multiplier that has sat idle starts.
 

@@ -50,3 +50,25 @@ The clean-clone CI run of de74c96 (run 20261221T072341Z-19486, `CI=true taskset 
 - characterisation of fa_cvsl_1: 188 core-s at tt and ss, against 247 before, and the projection of the twelve cells fell to 994 core-s, 8.3 min on two cores.
 - unit: 92 core-s. The clean-clone run of 45cf63b (run 20261221T082912Z-25517), which adds the second planted PMOS fault to tests/test_sizing.py, booked 124.
 - signoff: 431 core-s, against 216 before. The fault cvsl_pmos_gate_cut rebuilds the cell's GDS with the grid router (234 s for the faults check).
+
+## CI on every core
+
+`make` now runs independent steps side by side on every core that it is given (`JOBS`, by default `nproc`, which follows taskset). The characteriser runs one ngspice process, of one thread, for each moving input and side state, as many at once as there are cores; fa_cvsl_1 has twelve at each corner. The flip checks of tests/test_sizing.py need only the schematic netlists, so they run as their own pytest run beside the drawing and characterisation of the cells. fa_cvsl_1 is drawn from the net order that wires it at the first attempt (29 core-s instead of 176). The Liberty files come out the same.
+
+The clean-clone CI run of 5ae30db (run 20261221T085723Z-31068, `CI=true taskset -c 0,1 bash .ci/run` on an otherwise idle machine, SIGNOFF OPEN):
+
+| step | core-s | wall-s | core-s over two cores |
+|---|---|---|---|
+| gds | 29 | 29 | 14 |
+| extract | 2 | 2 | 1 |
+| characterisation, inv_1, tap_1 and fill_1 at tt and ss | 2 | 2 | 1 |
+| characterisation, fa_cvsl_1 at tt | 104 | 63 | 52 |
+| characterisation, fa_cvsl_1 at ss | 87 | 46 | 43 |
+| liberty and verilog | 2 | 3 | 1 |
+| unit (both pytest runs) | 118 | 155 | 59 |
+| signoff | 198 | 157 | 99 |
+| total | 543 | 458 | 271 |
+
+The report gave 302 s of wall time from the start of `make test` to its end, 1.11 times the 271 s of core-seconds over two cores. The whole CI run took 319 s; the 17 s more are the apt and venv set-up, which the report does not book, and with them the ratio is 1.18. The run before these changes (5ae30db's parent's parent, ffbfc0b, run 20261221T084651Z-28793) took 416 s for `make test`, 1.27 times its figure, and the run of aa9b72a that the issue of this work quotes took 1.75 times.
+
+Against the plan's rows, set-up and unit tests take 118 of their 120 core-s, so the next tests need room made for them; netlists, GDS, LEF and extraction take 31 of 240; characterisation 194 of 1,440, with the twelve cells projected at 8.4 min on two cores against 12; `signoff run` 198 of 2,400.
