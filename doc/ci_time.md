@@ -53,7 +53,7 @@ The clean-clone CI run of de74c96 (run 20261221T072341Z-19486, `CI=true taskset 
 
 ## CI on every core
 
-`make` now runs independent steps side by side on every core that it is given (`JOBS`, by default `nproc`, which follows taskset). The characteriser runs one ngspice process, of one thread, for each moving input and side state, as many at once as there are cores; fa_cvsl_1 has twelve at each corner. The flip checks of tests/test_sizing.py need only the schematic netlists, so they run as their own pytest run beside the drawing and characterisation of the cells. fa_cvsl_1 is drawn from the net order that wires it at the first attempt (29 core-s instead of 176). The Liberty files come out the same.
+`make` now runs independent steps side by side on every core that it is given (`JOBS`, by default `nproc`, which follows taskset). The characteriser runs one ngspice process, of one thread, for each moving input and side state, as many at once as there are cores; fa_cvsl_1 has twelve at each corner. The flip checks of tests/test_sizing.py need only the schematic netlists, so they run as their own pytest run beside the drawing and characterisation of the cells. fa_cvsl_1 is drawn from the net order that wires it at the first attempt (the gds step took 29 core-s below, against 176 in the run of de74c96). The Liberty files come out the same.
 
 The clean-clone CI run of 5ae30db (run 20261221T085723Z-31068, `CI=true taskset -c 0,1 bash .ci/run` on an otherwise idle machine, SIGNOFF OPEN):
 
@@ -69,6 +69,6 @@ The clean-clone CI run of 5ae30db (run 20261221T085723Z-31068, `CI=true taskset 
 | signoff | 198 | 157 | 99 |
 | total | 543 | 458 | 271 |
 
-The report gave 302 s of wall time from the start of `make test` to its end, 1.11 times the 271 s of core-seconds over two cores. The whole CI run took 319 s; the 17 s more are the apt and venv set-up, which the report does not book, and with them the ratio is 1.18. The run before these changes (5ae30db's parent's parent, ffbfc0b, run 20261221T084651Z-28793) took 416 s for `make test`, 1.27 times its figure, and the run of aa9b72a that the issue of this work quotes took 1.75 times.
+The report gave 302 s of wall time from the start of `make test` to its end, 1.11 times the 271 s of core-seconds over two cores. The whole CI run took 319 s; the 17 s more are the apt and venv set-up, which the report does not book, and with them the ratio is 1.18. The clean-clone run of ffbfc0b (run 20261221T084651Z-28793), with make's jobs and the net order but one characterisation process for each input and every unit test after the models, took 416 s for `make test`, 1.27 times its figure.
 
 Against the plan's rows, set-up and unit tests take 118 of their 120 core-s, so the next tests need room made for them; netlists, GDS, LEF and extraction take 31 of 240; characterisation 194 of 1,440, with the twelve cells projected at 8.4 min on two cores against 12; `signoff run` 198 of 2,400.
