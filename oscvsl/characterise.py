@@ -261,11 +261,8 @@ def run_group(logic, ports, corner_, netlist, work, pin, grid, label, side):
     states = [s for s in logic.states() if not s[pin] and side_key(s, sides) == side]
     if not states:
         raise CharacteriseError(f"{logic.name}: {pin} has no side state {side!r}")
-    points = []
-    for state in states:
-        key = side_key(state, sides)
-        for i, j, slew, load, transition in grid:
-            points.append((f"s{key}_{i}_{j}", state, slew, load, transition))
+    points = [(f"s{side}_{i}_{j}", state, slew, load, transition)
+              for state in states for i, j, slew, load, transition in grid]
     folder = Path(work) / f"{pin}" / f"s{side}"
     deck = edge_deck(logic, ports, corner_, netlist, pin, points, f"{logic.name} {pin} s{side} {label}")
     run_ngspice(folder, deck, [f"{name}_{edge}.raw" for name, *_ in points for edge, _ in EDGES])

@@ -71,13 +71,13 @@ def adders_of(block):
 
 def verilog(block, library):
     """Structural Verilog of a block: fa_cvsl_1 with both rails, or the kit-cell adder on single rails."""
+    if library not in LIBRARIES:
+        raise RouteCheckError(f"no library {library}")
     adders = adders_of(block)
     inputs, outputs = ports(adders)
     internal = [net for net in dict.fromkeys(n for adder in adders for n in adder[4:]) if net not in outputs]
     name = module_name(block, library)
     rails = (lambda net: [net, f"{net}_N"]) if library == "oscvsl" else (lambda net: [net])
-    if library not in LIBRARIES:
-        raise RouteCheckError(f"no library {library}")
     port_list = [p for net in inputs + outputs for p in rails(net)]
     lines = [f"// written by oscvsl.routecheck: {block} of {library} cells",
              f"module {name} ({', '.join(port_list)});"]
@@ -184,10 +184,12 @@ def place_and_route(block, library, out):
 
 def instances(def_path):
     text = Path(def_path).read_text()
-    found = re.search(r"^COMPONENTS (\d+) ;", text, re.M)
+    found = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", text, re.M | re.S)
     if not found:
         raise RouteCheckError(f"{def_path}: no COMPONENTS section")
-    masters = re.findall(r"^\s+- \S+ (\S+) ", text[found.end():text.index("END COMPONENTS")], re.M)
+    masters = re.findall(r"^\s+- \S+ (\S+) ", found.group(2), re.M)
+    if len(masters) != int(found.group(1)):
+        raise RouteCheckError(f"{def_path}: {len(masters)} components read of {found.group(1)}")
     return dict(sorted({m: masters.count(m) for m in set(masters)}.items()))
 
 

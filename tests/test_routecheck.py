@@ -193,3 +193,17 @@ def test_def_without_components_fails(tmp_path):
     (tmp_path / "block.def").write_text("VERSION 5.8 ;\nEND DESIGN\n")
     with pytest.raises(rc.RouteCheckError, match="no COMPONENTS"):
         rc.instances(tmp_path / "block.def")
+    (tmp_path / "block.def").write_text("COMPONENTS 2 ;\n    - u0 fa_cvsl_1 + PLACED ( 0 0 ) N ;\nEND DESIGN\n")
+    with pytest.raises(rc.RouteCheckError, match="no COMPONENTS"):
+        rc.instances(tmp_path / "block.def")
+
+
+@pytest.mark.parametrize("count, fails", [(2, False), (3, True)])
+def test_components_are_counted_against_the_header(tmp_path, count, fails):
+    rows = "    - u0 fa_cvsl_1 + PLACED ( 0 0 ) N ;\n    - t0 tap_1 + FIXED ( 0 0 ) N ;\n"
+    (tmp_path / "block.def").write_text(f"COMPONENTS {count} ;\n{rows}END COMPONENTS\n")
+    if fails:
+        with pytest.raises(rc.RouteCheckError, match="2 components read of 3"):
+            rc.instances(tmp_path / "block.def")
+    else:
+        assert rc.instances(tmp_path / "block.def") == {"fa_cvsl_1": 1, "tap_1": 1}
