@@ -18,7 +18,8 @@ MODEL_CODE := oscvsl/characterise.py oscvsl/measure.py oscvsl/logic.py $(wildcar
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists gds lef extract models unit unit-netlists signoff test report sizing routecheck clean
+.PHONY: all views netlists gds lef extract models block unit unit-netlists unit-block signoff test report sizing \
+	routecheck add8-kit clean
 .DELETE_ON_ERROR:
 
 all: views extract models
@@ -78,17 +79,51 @@ sizing: $(NETLISTS) oscvsl/sizing.py
 routecheck: views
 	$(STEP) routecheck -- $(PYTHON) -m oscvsl.routecheck
 
+# ROUTED BLOCK: add8 through the own platform, and the tap floorplan
+ADD8 := build/add8
+BLOCK_INPUTS := $(wildcard platform/oscvsl/*) blocks/add8/config.mk blocks/add8/constraint.sdc \
+	$(CELLS:%=lef/%.lef) lef/site.lef lib/oscvsl_tt_1p20V_25C.lib lib/oscvsl_ss_1p08V_125C.lib
+BLOCK_CODE := oscvsl/add8.py oscvsl/taps.py oscvsl/blockreport.py oscvsl/routecheck.py scripts/lu_a.drc \
+	scripts/block/report.tcl
+
+block: $(ADD8)/products.stamp $(ADD8)/add8.json build/taps/checked.stamp
+
+$(ADD8)/add8.v: oscvsl/add8.py
+	$(STEP) routing -- $(PYTHON) -m oscvsl.add8 netlist --out $@
+
+$(ADD8)/products.stamp: $(ADD8)/add8.v $(wildcard verilog/*.v)
+	$(STEP) routing -- $(PYTHON) -m oscvsl.add8 products $< --folder $(ADD8)/products
+	touch $@
+
+$(ADD8)/add8.json: $(ADD8)/add8.v $(GDS) $(BLOCK_INPUTS) $(BLOCK_CODE) $(wildcard verilog/*.v)
+	$(STEP) routing -- $(PYTHON) -m oscvsl.add8 route --out $(ADD8)
+
+build/taps/taps.gds: $(GDS) $(BLOCK_INPUTS) $(BLOCK_CODE)
+	$(STEP) routing -- $(PYTHON) -m oscvsl.taps floorplan --out build/taps
+
+build/taps/checked.stamp: build/taps/taps.gds
+	$(STEP) routing -- $(PYTHON) -m oscvsl.taps check --placed build/taps/taps.odb --gds $< --top taps
+	touch $@
+
+# KIT-CELL ADD8, outside CI: the same adder from sg13g2_stdcell through the stock platform
+add8-kit:
+	$(STEP) add8-kit -- $(PYTHON) -m oscvsl.blockreport kit --out build/add8_kit --jobs $(JOBS)
+
 unit: all
-	$(STEP) unit -- $(PYTHON) -m pytest -q -p no:cacheprovider -m "not netlists" tests
+	$(STEP) unit -- $(PYTHON) -m pytest -q -p no:cacheprovider -m "not netlists and not block" tests
 
 # the flip checks on the schematic netlists run beside the layout and characterisation
 unit-netlists: netlists
 	$(STEP) unit -- $(PYTHON) -m pytest -q -p no:cacheprovider -m netlists tests
 
-signoff: all
+# the tap floorplan and its planted cases belong to the routed block
+unit-block: gds lef
+	$(STEP) routing -- $(PYTHON) -m pytest -q -p no:cacheprovider -m block tests
+
+signoff: all block
 	$(STEP) signoff -- signoff run signoff/oscvsl.toml
 
-test: unit unit-netlists signoff
+test: unit unit-netlists unit-block signoff
 	$(STEP) report
 
 report:

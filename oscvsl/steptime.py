@@ -108,6 +108,35 @@ def projection(steps):
     return rows
 
 
+# BUDGET
+# rows of the plan's CI budget in core-seconds, and the steps booked against each
+BUDGET = (
+    ("set-up and unit tests", 2 * 60, ("unit",)),
+    ("netlists, GDS, LEF, extraction", 4 * 60, ("netlists", "gds", "lef", "extract")),
+    ("characterisation, tt and ss", 24 * 60, (CHARACTERISATION, "liberty", "verilog")),
+    ("benches, studies and the output-region bench", 10 * 60, ("bench",)),
+    ("routed block", 24 * 60, ("routing",)),
+    ("signoff run", 40 * 60, ("signoff",)),
+)
+OUTSIDE_CI = ("sizing", "routecheck", "add8-kit")
+
+
+def budget(steps):
+    """Core-seconds of each budget row, and of the steps that CI does not run; an unknown step is an error."""
+    rows = {name: 0.0 for name, _, _ in BUDGET}
+    outside = 0.0
+    for step, (core, _, _) in steps.items():
+        kind = step.split(":")[0]
+        owners = [name for name, _, kinds in BUDGET if kind in kinds]
+        if owners:
+            rows[owners[0]] += core
+        elif kind in OUTSIDE_CI:
+            outside += core
+        else:
+            raise ValueError(f"step {step}: no row of the budget")
+    return rows, outside
+
+
 def started(name):
     """The start of a run of make, from its name."""
     try:
@@ -129,6 +158,15 @@ def report(path, name, now=None):
         elapsed = (now - started(name)).total_seconds()
         ratio = f", {elapsed / (core / 2):.2f} times the core-seconds over two cores" if core > 0 else ""
         lines += ["", f"wall time from the start of the run to this report: {elapsed:.0f} s{ratio}"]
+        cores = sorted(os.sched_getaffinity(0))
+        lines.append(f"cores this report may run on: {len(cores)} ({', '.join(map(str, cores))})")
+    booked, outside = budget(steps)
+    lines += ["", "| budget row | core-s | budget core-s | two cores, min | budget, min |", "|---|---|---|---|---|"]
+    for name, limit, _ in BUDGET:
+        mark = " (over)" if booked[name] > limit else ""
+        lines.append(f"| {name}{mark} | {booked[name]:.0f} | {limit} | {booked[name] / 120:.1f} | {limit / 120:.0f} |")
+    if outside:
+        lines.append(f"| outside CI | {outside:.0f} | - | {outside / 120:.1f} | - |")
     rows = projection(steps)
     if rows:
         lines += ["", f"characterisation of the plan's {len(PLANNED)} cells at {', '.join(CORNERS)}", "",

@@ -1,2 +1,3 @@
 def pytest_configure(config):
     config.addinivalue_line("markers", "netlists: needs only the schematic netlists, so it runs beside the layout")
+    config.addinivalue_line("markers", "block: the routed block's tap floorplan, booked with the routing step")

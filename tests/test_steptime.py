@@ -29,8 +29,9 @@ def test_wall_time_runs_from_the_start_in_the_run_name(tmp_path):
     log.write_text(f"{EARLY}\tgds\t40.0\t41.0\t0\n{EARLY}\tsignoff\t30.0\t10.0\t0\n")
     now = datetime.datetime(2026, 12, 20, 20, 16, 10, tzinfo=datetime.timezone.utc)
     text = steptime.report(str(log), EARLY, now=now)
-    assert text.endswith("wall time from the start of the run to this report: 70 s, "
-                         "2.00 times the core-seconds over two cores")
+    assert ("\nwall time from the start of the run to this report: 70 s, "
+            "2.00 times the core-seconds over two cores\n") in text
+    assert "\ncores this report may run on: " in text
     assert "wall time" not in steptime.report(str(log), EARLY)
 
 
@@ -184,3 +185,28 @@ def test_projection_on_incomplete_unknown_or_shrinking_steps_fails(tmp_path, row
     log.write_text(booked(rows))
     with pytest.raises(ValueError):
         steptime.projection(steptime.read(str(log), EARLY))
+
+
+# BUDGET
+def test_steps_book_against_their_budget_rows(tmp_path):
+    log = tmp_path / "steps.tsv"
+    log.write_text(f"{EARLY}\tgds\t40.0\t41.0\t0\n{EARLY}\textract\t2.0\t1.0\t0\n{EARLY}\trouting\t100.0\t90.0\t0\n"
+                   f"{EARLY}\trouting\t20.0\t10.0\t0\n{EARLY}\tsizing\t600.0\t600.0\t0\n")
+    text = steptime.report(str(log), EARLY)
+    assert "| netlists, GDS, LEF, extraction | 42 | 240 | 0.3 | 2 |" in text
+    assert "| routed block | 120 | 1440 | 1.0 | 12 |" in text
+    assert "| outside CI | 600 | - | 5.0 | - |" in text
+
+
+@pytest.mark.parametrize("core, over", [(120.0, False), (120.1, True)])
+def test_row_just_past_its_budget_is_marked(tmp_path, core, over):
+    log = tmp_path / "steps.tsv"
+    log.write_text(f"{EARLY}\tunit\t{core}\t{core}\t0\n")
+    assert ("| set-up and unit tests (over) |" in steptime.report(str(log), EARLY)) == over
+
+
+def test_step_of_no_budget_row_fails(tmp_path):
+    log = tmp_path / "steps.tsv"
+    log.write_text(f"{EARLY}\tplotting\t1.0\t1.0\t0\n")
+    with pytest.raises(ValueError, match="plotting: no row of the budget"):
+        steptime.report(str(log), EARLY)
