@@ -476,8 +476,7 @@ Review of the block-router revision
 
 The second part of the plan's review ("Review of the second revision")
 covers the revision that added the wiring rules for the block router, the
-sizing study and add8, and lists five findings, S1 to S5. Rows S2 and S3 are
-covered here. S1, S4 and S5 come with the routed block.
+sizing study and add8, and lists five findings, S1 to S5.
 
 .. list-table::
    :header-rows: 1
@@ -500,11 +499,12 @@ covered here. S1, S4 and S5 come with the routed block.
      - oscvsl/sizing.py with tests/test_sizing.py (choice on unequal values
        in both orders, a point just inside and just past 10 %, no
        candidate). The sweep of doc/sizing.md lists every point with its
-       delay, energy, area and wiring. It chose no point, because the
-       generator wires no size under the rules, and that miss stands in
-       signoff/pending (plan:study:sizing, plan:template:fa_cvsl_1). The
-       study's target, NMOS 1.2 um, is where the case predicts; the present
-       generator fails there even with Metal3.
+       delay, energy, area and the first gap between the trees at which the
+       grid router wires it. It chose NMOS 1.0/0.13 um with PMOS
+       0.3/0.13 um, and NMOS 1.2 um is wired at no gap, as the case
+       predicts. PMOS longer than 0.13 um are not drawn, and the sweep runs
+       the template check but not the kit's DRC on every point; both stand
+       in signoff/pending (plan:study:sizing).
    * - S3
      - A delay-driven sizing of fa_lscvsl_1 trades away the reduced swing,
        and mismatch sampled at mos_ss_mismatch misses the worst case of an
@@ -517,11 +517,52 @@ covered here. S1, S4 and S5 come with the routed block.
        a score.
      - The flip check of oscvsl/sizing.py runs at ss and at mos_sf (1.08 V,
        125 C and -40 C) with gate sources of 4 sigma, and CI runs it at ss
-       after extraction (row fa_cvsl_1_flips). The planted copy with a PMOS
-       twice as wide (tests/faults/pmos_double_width.patch) fails it, but
-       so do today's sizes, which stand in signoff/pending
-       (oscvsl:spec:fa_cvsl_1_flips). The low-swing part comes with
-       fa_lscvsl_1.
+       after extraction (row fa_cvsl_1_flips, 0 failures). At the chosen
+       NMOS 1.0 um the planted copy with a PMOS twice as wide
+       (tests/faults/pmos_double_width.patch) still flips, so that test is
+       a strict expected failure and a listed miss. A PMOS three times as
+       wide (pmos_triple_width.patch) fails the check. The low-swing part
+       comes with fa_lscvsl_1.
+   * - S1
+     - signoff's routed check needs a block that uses every row cell as now
+       drawn. add8 holds inv_1, fa_cvsl_1, tap_1 and fill_1 only, so the
+       check fails from the day the next row cell lands until mul8 routes.
+     - high
+     - add8 grows with the library. Every issue that adds a row cell adds it
+       to the block in a use that the exhaustive Icarus run checks, and
+       routes it.
+     - ``[routed]`` in signoff/oscvsl.toml judges add8, placed and routed by
+       the own platform in CI (doc/add8.md): every row cell used as now
+       drawn, the kit's LVS and DRC clean. The exhaustive run of 131,072
+       inputs checks the generator's and the final netlist, and
+       tests/test_add8.py plants a wrong sum rail and a non-complementary
+       pair. The growth comes with each later cell, fa_lscvsl_1 first.
+   * - S4
+     - add8's rows are shorter than the tap distance, so tapcell places
+       row-end taps only and the tap checks pass any distance.
+     - medium
+     - The tap-distance test and the LU.a check also run on a tap
+       floorplan of four rows at least three tap distances long, holding
+       tap_1 and fill_1 only, with a case that removes one interior tap
+       column and must fail.
+     - tests/test_block_taps.py on the floorplan of oscvsl/taps.py (four
+       rows of 3.25 tap distances). The clean floorplan passes both checks,
+       and the copy without one interior column fails the tap-distance test.
+       On that bare copy LU.a has nothing to flag, because tap_1 and fill_1
+       draw no P+ Activ in NWell: a strict expected failure and a listed
+       miss. A copy with P+ Activ on every free site fails LU.a, at the
+       places the kit's own LU.a rule flags. add8 as routed has 46 um rows
+       with interior taps and passes both checks in CI.
+   * - S5
+     - The CI budget had no row for the routed block, the sizing sweep or
+       the kit-cell blocks.
+     - medium
+     - The routed block shares the mul8 row; the sizing sweep, the kit-cell
+       blocks and the random fault draw are make targets outside CI.
+     - The step report of `make test` books the routing step against the
+       routed-block row and prints every budget row (doc/ci_time.md,
+       section "The routed block"). `make sizing`, `make routecheck` and
+       `make add8-kit` run outside CI and are booked as such.
 
 Review of the third revision
 ----------------------------

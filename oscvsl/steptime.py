@@ -109,25 +109,25 @@ def projection(steps):
 
 
 # BUDGET
-# rows of the plan's CI budget in core-seconds, and the steps booked against each
+# rows of the plan's CI budget: core-seconds, minutes on two cores, and the steps booked against each
 BUDGET = (
-    ("set-up and unit tests", 2 * 60, ("unit",)),
-    ("netlists, GDS, LEF, extraction", 4 * 60, ("netlists", "gds", "lef", "extract")),
-    ("characterisation, tt and ss", 24 * 60, (CHARACTERISATION, "liberty", "verilog")),
-    ("benches, studies and the output-region bench", 10 * 60, ("bench",)),
-    ("routed block", 24 * 60, ("routing",)),
-    ("signoff run", 40 * 60, ("signoff",)),
+    ("set-up and unit tests", 2 * 60, 2, ("unit",)),
+    ("netlists, GDS, LEF, extraction", 4 * 60, 2, ("netlists", "gds", "lef", "extract")),
+    ("characterisation, tt and ss", 24 * 60, 12, (CHARACTERISATION, "liberty", "verilog")),
+    ("benches, studies and the output-region bench", 10 * 60, 5, ("bench",)),
+    ("routed block", 24 * 60, 14, ("routing",)),
+    ("signoff run", 40 * 60, 20, ("signoff",)),
 )
 OUTSIDE_CI = ("sizing", "routecheck", "add8-kit")
 
 
 def budget(steps):
     """Core-seconds of each budget row, and of the steps that CI does not run; an unknown step is an error."""
-    rows = {name: 0.0 for name, _, _ in BUDGET}
+    rows = {name: 0.0 for name, _, _, _ in BUDGET}
     outside = 0.0
     for step, (core, _, _) in steps.items():
         kind = step.split(":")[0]
-        owners = [name for name, _, kinds in BUDGET if kind in kinds]
+        owners = [name for name, _, _, kinds in BUDGET if kind in kinds]
         if owners:
             rows[owners[0]] += core
         elif kind in OUTSIDE_CI:
@@ -162,9 +162,9 @@ def report(path, name, now=None):
         lines.append(f"cores this report may run on: {len(cores)} ({', '.join(map(str, cores))})")
     booked, outside = budget(steps)
     lines += ["", "| budget row | core-s | budget core-s | two cores, min | budget, min |", "|---|---|---|---|---|"]
-    for name, limit, _ in BUDGET:
+    for name, limit, minutes, _ in BUDGET:
         mark = " (over)" if booked[name] > limit else ""
-        lines.append(f"| {name}{mark} | {booked[name]:.0f} | {limit} | {booked[name] / 120:.1f} | {limit / 120:.0f} |")
+        lines.append(f"| {name}{mark} | {booked[name]:.0f} | {limit} | {booked[name] / 120:.1f} | {minutes} |")
     if outside:
         lines.append(f"| outside CI | {outside:.0f} | - | {outside / 120:.1f} | - |")
     rows = projection(steps)

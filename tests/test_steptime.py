@@ -194,7 +194,7 @@ def test_steps_book_against_their_budget_rows(tmp_path):
                    f"{EARLY}\trouting\t20.0\t10.0\t0\n{EARLY}\tsizing\t600.0\t600.0\t0\n")
     text = steptime.report(str(log), EARLY)
     assert "| netlists, GDS, LEF, extraction | 42 | 240 | 0.3 | 2 |" in text
-    assert "| routed block | 120 | 1440 | 1.0 | 12 |" in text
+    assert "| routed block | 120 | 1440 | 1.0 | 14 |" in text
     assert "| outside CI | 600 | - | 5.0 | - |" in text
 
 

@@ -11,7 +11,9 @@ Two commands are used from the root of the tree:
 | command | what it does |
 |---|---|
 | `make` | builds the library's views: netlists, GDS, LEF, extracted netlists, Liberty at tt and ss, and Verilog models |
-| `make test` | runs the unit tests and `signoff run signoff/oscvsl.toml` |
+| `make test` | routes add8, runs the unit tests and `signoff run signoff/oscvsl.toml` |
+
+`make block` places and routes add8, an 8-bit adder of inv_1 and fa_cvsl_1, through the project's own OpenROAD-flow-scripts platform (platform/oscvsl) and checks it (doc/add8.md). `make test` runs it, and signoff's routed check judges the block. `make add8-kit` builds the same adder from the kit's cells on the stock platform, outside CI.
 
 `make routecheck` places and routes an 8-bit chain and a 6 by 6 array of fa_cvsl_1, with taps and a power grid, and judges them with signoff's routed check, beside the same blocks of kit cells on the stock platform (two minutes, doc/routing.md).
 
@@ -28,7 +30,8 @@ The project needs the following tools:
 - ngspice 45, for the characteriser
 - Icarus Verilog (iverilog and vvp), for the test of the Verilog models
 - Magic and netgen, as signoff uses them
-- OpenROAD, whose tapcell the tap-distance test runs
+- OpenROAD and OpenSTA, and OpenROAD-flow-scripts in $FLOW_HOME with Yosys, for the routed block and the tap-distance test
+- GNU time, which OpenROAD-flow-scripts calls
 - `signoff`, the sign-off command
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
@@ -46,6 +49,9 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 |---|---|
 | oscvsl/ | Python package with the row template, the placer and the router |
 | oscvsl/cells/ | one layout generator module per cell |
+| platform/oscvsl/ | OpenROAD-flow-scripts platform of the row cells |
+| blocks/ | flow configurations and constraints of add8, and of the kit-cell add8 |
+| scripts/ | netlisting, the block report for OpenSTA, the LU.a check and the routing proof |
 | xschem/ | schematics and symbols of the cells |
 | signoff/ | sign-off configuration, limits and the list of open items (pending) |
 | lef/ | LEF views of the cells |
@@ -56,4 +62,4 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 
 ## Status
 
-The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`, and the template check of the block router's grid. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 is drawn on the block router's grid by oscvsl/grid.py at the size that the sizing study chose (NMOS 1.0/0.13 um, PMOS 0.3/0.13 um), with a 3.36 um gap between its two NMOS trees; doc/sizing.md gives the study and doc/template.md the generator. After extraction its worst arc at tt is 0.480 ns against the goal of 0.50 ns, it draws 55.6 fJ per transition, and it flips at ss with every threshold 4 sigma worse (figures of the CI run named in doc/sizing.md). It takes 56.45 um2, more than the 45.36 um2 of the kit-cell full adder and twice the goal of 27 um2. An 8-bit chain and a 6 by 6 array of it, placed and routed with taps and a power grid, pass signoff's routed check (doc/routing.md). The row template, the choice of the well edge and the tap distance are in doc/template.md. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.
+The cells built so far are inv_1, tap_1, fill_1 and fa_cvsl_1. They pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`, and the template check of the block router's grid. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 is drawn on the block router's grid by oscvsl/grid.py at the size that the sizing study chose (NMOS 1.0/0.13 um, PMOS 0.3/0.13 um), with a 3.36 um gap between its two NMOS trees; doc/sizing.md gives the study and doc/template.md the generator. After extraction its worst arc at tt is 0.480 ns against the goal of 0.50 ns, it draws 55.6 fJ per transition, and it flips at ss with every threshold 4 sigma worse (figures of the CI run named in doc/sizing.md). It takes 56.45 um2, more than the 45.36 um2 of the kit-cell full adder and twice the goal of 27 um2. An 8-bit chain and a 6 by 6 array of it, placed and routed with taps and a power grid, pass signoff's routed check (doc/routing.md). add8, the library's routed block, is placed and routed in CI through the own platform and passes the routed check, the tap-distance test and the LU.a check. Its worst path at tt is 4.15 ns, against 0.86 ns for the same adder synthesised from kit cells, with 534 um2 of cells against 1,009 um2 (820 um2 without the kit block's port buffers) and 4.2 nW of leakage against 13.3 nW (doc/add8.md). The row template, the choice of the well edge and the tap distance are in doc/template.md. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.

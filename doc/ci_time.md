@@ -72,3 +72,22 @@ The clean-clone CI run of 5ae30db (run 20261221T085723Z-31068, `CI=true taskset 
 The report gave 302 s of wall time from the start of `make test` to its end, 1.11 times the 271 s of core-seconds over two cores. The whole CI run took 319 s; the 17 s more are the apt and venv set-up, which the report does not book, and with them the ratio is 1.18. The clean-clone run of ffbfc0b (run 20261221T084651Z-28793), with make's jobs and the net order but one characterisation process for each input and every unit test after the models, took 416 s for `make test`, 1.27 times its figure.
 
 Against the plan's rows, set-up and unit tests take 118 of their 120 core-s, so the next tests need room made for them; netlists, GDS, LEF and extraction take 31 of 240; characterisation 194 of 1,440, with the twelve cells projected at 8.4 min on two cores against 12; `signoff run` 198 of 2,400.
+
+## The routed block
+
+add8 is placed and routed in every CI run, and its checks are booked as the routing step: the netlist and its exhaustive run, the flow on one OpenROAD thread with the final netlist's own exhaustive run, the tap-distance and LU.a checks and OpenSTA at tt and ss, the tap floorplan, and the pytest run of its planted cases (tests/test_block_taps.py). The report now sums the steps into the rows of the plan's budget and prints the cores that the run was given.
+
+The clean-clone CI run of 6665ebf (run 20261221T094129Z-1285, `CI=true taskset -c 0,1 bash .ci/run` on an otherwise idle machine, SIGNOFF OPEN) took 380 s from the start of `make test` to its report, 1.09 times its 347 s of core-seconds over two cores, and 397 s in all. The report printed the cores 0 and 1.
+
+| budget row | core-s | budget core-s | two cores, min | budget on two cores, min |
+|---|---|---|---|---|
+| set-up and unit tests | 114 | 120 | 0.9 | 2 |
+| netlists, GDS, LEF, extraction | 32 | 240 | 0.3 | 2 |
+| characterisation, tt and ss | 216 | 1,440 | 1.8 | 12 |
+| benches, studies and the output-region bench | 0 | 600 | 0.0 | 5 |
+| routed block | 138 | 1,440 | 1.2 | 14 |
+| signoff run | 195 | 2,400 | 1.6 | 20 |
+| margin | | | | 5 |
+| total | 694 | | 5.8 | 60 |
+
+The routing step took 138 core-s and 185 s of wall time, the latter shared with characterisation. Of its core-seconds the flow of add8 takes about 90, most of it in pin access for fa_cvsl_1 during global and detailed routing, and the planted cases of the tap floorplan about 40. signoff's routed check, which runs the kit's DRC and LVS on add8, took 94 s inside the signoff step. The unit tests leave 6 core-s of their row, so the next tests need room made for them. mul8 will share the routed-block row with add8.

@@ -38,4 +38,4 @@ Instances count taps and fillers: chain8 holds 8 fa_cvsl_1, 11 tap_1 and 143 fil
 
 Both blocks of fa_cvsl_1 route with no violation after detailed routing and pass the routed check with taps and the power grid in place, so the sizing study's choice stands and no other candidate is drawn. Most of our detailed-routing time goes to pin access, 31 of the 34 s of chain8 in the router's log; the kit's blocks route in a half to a tenth of that time.
 
-Not covered here: timing of the routed blocks, antennas, and blocks mixing fa_cvsl_1 with other row cells. The routed check of the library's own configuration (signoff/oscvsl.toml) stays open until mul8 is routed.
+Not covered here: timing of the routed blocks, antennas, and blocks mixing fa_cvsl_1 with other row cells. The routed check of the library's own configuration (signoff/oscvsl.toml) judges add8, which the own platform routes in CI (doc/add8.md).
