@@ -152,6 +152,7 @@ def read_netlist(text):
                                            "supply1"):
             continue
         cell, name, connections = found.groups()
+        name = name.lstrip("\\")
         pins = {}
         for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", connections):
             pins[pin] = " ".join(net.split())
@@ -159,7 +160,7 @@ def read_netlist(text):
             raise Add8Error(f"{name}: connections not read: {connections.strip()}")
         if name in cells:
             raise Add8Error(f"{name}: instance written twice")
-        cells[name.lstrip("\\")] = (cell, pins)
+        cells[name] = (cell, pins)
     if not cells:
         raise Add8Error("no instance read")
     return cells
@@ -194,6 +195,8 @@ def route(out, threads=1):
     netlist = out / "add8.v"
     if not netlist.exists():
         raise Add8Error(f"{netlist}: no netlist")
+    if not os.environ.get("FLOW_HOME"):
+        raise Add8Error("FLOW_HOME is not set")
     for folder in FLOW_FOLDERS:
         shutil.rmtree(out / folder, ignore_errors=True)
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
@@ -221,7 +224,8 @@ def flow_verdict(logs):
         for line in log.read_text(errors="replace").splitlines():
             found = re.match(r"\[(ERROR|WARNING) ([A-Z]+-\d+)\]", line)
             if found and (found.group(1) == "ERROR" or found.group(2) in FATAL_WARNINGS):
-                problems.append(f"{log.name}: {line.strip()}")
+                reason = FATAL_WARNINGS.get(found.group(2), "an error")
+                problems.append(f"{log.name}: {line.strip()} ({reason})")
     try:
         counts = violations(route_log.read_text())
     except RouteCheckError as error:

@@ -111,6 +111,7 @@ def test_flow_style_netlist_reads():
 @pytest.mark.parametrize("text, message", [
     ("module add8 ();\nendmodule\n", "no instance"),
     ("inv_1 u0 (.A(a), .Y(b));\ninv_1 u0 (.A(a), .Y(c));\n", "written twice"),
+    ("inv_1 u0 (.A(a), .Y(b));\ninv_1 \\u0  (.A(a), .Y(c));\n", "written twice"),
     ("inv_1 u0 (a, b);\n", "connections not read"),
 ])
 def test_garbled_netlist_fails(text, message):
@@ -133,14 +134,16 @@ def test_clean_logs_pass(tmp_path):
     assert add8.flow_verdict(logs) == {"iterations": [3, 0], "violations": 0, "problems": []}
 
 
-@pytest.mark.parametrize("line", [
-    "[WARNING ODB-0383] fa0 is marked do not touch and will be skipped in global connections.",
-    "[WARNING PDN-0189] Supply pin TAP_1/VDD is not connected to any net.",
-    "[ERROR DRT-0073] No access point for fa0/C_N.",
+@pytest.mark.parametrize("line, reason", [
+    ("[WARNING ODB-0383] fa0 is marked do not touch and will be skipped in global connections.",
+     "an instance marked dont_touch is left out of global connections"),
+    ("[WARNING PDN-0189] Supply pin TAP_1/VDD is not connected to any net.", "a supply pin is not connected"),
+    ("[ERROR DRT-0073] No access point for fa0/C_N.", "a pin has no access point"),
+    ("[ERROR GPL-0302] Use a higher -density.", "an error"),
 ])
-def test_fatal_messages_are_problems(tmp_path, line):
+def test_fatal_messages_are_problems(tmp_path, line, reason):
     logs = write_logs(tmp_path, **{"2_4_floorplan_pdn": f"{line}\n"})
-    assert add8.flow_verdict(logs)["problems"] == [f"2_4_floorplan_pdn.log: {line}"]
+    assert add8.flow_verdict(logs)["problems"] == [f"2_4_floorplan_pdn.log: {line} ({reason})"]
 
 
 def test_violations_left_are_the_last_count(tmp_path):
@@ -154,6 +157,13 @@ def test_violations_left_are_the_last_count(tmp_path):
 def test_missing_or_unfinished_route_log_fails(tmp_path, route, message):
     with pytest.raises(add8.Add8Error, match=message):
         add8.flow_verdict(write_logs(tmp_path, route=route))
+
+
+def test_route_without_flow_home_fails(tmp_path, monkeypatch):
+    (tmp_path / "add8.v").write_text(add8.verilog())
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(add8.Add8Error, match="FLOW_HOME"):
+        add8.route(tmp_path)
 
 
 # PLATFORM
