@@ -193,7 +193,7 @@ if {![regexp -line {^Total\s+\S+\s+\S+\s+(\S+)\s+\S+} $power -> leakage]} {
 # FIGURES
 figure openroad_version [ord::openroad_version]
 figure design $design
-figure liberty $liberty
+figure liberty [file tail $liberty]
 figure cell_area [format %.4f $cell_area]
 figure cell_count $cell_count
 foreach master [lsort [dict keys $masters]] {
