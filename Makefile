@@ -18,7 +18,7 @@ MODEL_CODE := oscvsl/characterise.py oscvsl/measure.py oscvsl/logic.py $(wildcar
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists gds lef extract models block unit unit-netlists unit-block signoff test report sizing \
+.PHONY: all views netlists gds lef extract models block benches unit unit-netlists unit-block signoff test report sizing \
 	routecheck add8-kit clean
 .DELETE_ON_ERROR:
 
@@ -105,6 +105,12 @@ build/taps/checked.stamp: build/taps/taps.gds
 	$(STEP) routing -- $(PYTHON) -m oscvsl.taps check --placed build/taps/taps.odb --gds $< --top taps
 	touch $@
 
+# BENCHES
+build/vth/vth.txt: oscvsl/vth.py oscvsl/characterise.py oscvsl/sizing.py
+	@mkdir -p $(@D)
+	$(STEP) bench:vth -- sh -c '$(PYTHON) -m oscvsl.vth > $@.part' && mv $@.part $@
+	cat $@
+
 # KIT-CELL ADD8, outside CI: the same adder from sg13g2_stdcell through the stock platform
 add8-kit:
 	$(STEP) add8-kit -- $(PYTHON) -m oscvsl.blockreport kit --out build/add8_kit --jobs $(JOBS)
@@ -123,7 +129,9 @@ unit-block: gds lef
 signoff: all block
 	$(STEP) signoff -- signoff run signoff/oscvsl.toml
 
-test: unit unit-netlists unit-block signoff
+benches: build/vth/vth.txt
+
+test: unit unit-netlists unit-block benches signoff
 	$(STEP) report
 
 report:
