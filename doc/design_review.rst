@@ -357,6 +357,97 @@ changes adopts the fixes. The second revision has had no review of its own.
        with 1 TOhm from the reference to VSS, which must be flagged.
 
 
+Review of the second revision of C2 and C3
+------------------------------------------
+
+The second revision of C2 and C3 (note of changes, section "Second
+revision") went to one fresh reviewer with the plan and the note of changes
+only. The reviewer ran ngspice on the kit's models with the sized buffer of
+the plan's probe (PMOS 0.15/0.25 um, NMOS 1.0/0.13 um, diode 0.3/0.13 um) as
+a stand-in for fa_lscvsl_1, at tt and ss on schematics, and stopped at five
+faults. The adder itself was not simulated in the review. The third revision
+in the note of changes adopts the fixes below; it has had no review of its
+own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The maximum, VDD - VTHn plus a margin of at most half of VTHn -
+       VGS(1 nA), is at most 0.794 V at tt and 0.699 V at ss, while the
+       idle level at the operating point is 1.017 V at tt and 0.897 V at ss
+       and the running level peaks at 1.24 V. The reference has no DC path
+       but its diode, which carries 2.9 fA at tt, so it idles 5 mV below
+       VDD. No 30-device design of this kind can meet the row idle.
+     - high
+     - The maximum stays the swing row for every state, because it states
+       the reduced swing that the cell is for. A design whose idle or
+       running level lies above it holds no reduced swing; the plan's rule
+       for that case applies (built as the reference draws it, the row in
+       signoff/pending with the measured levels). Applying the maximum to
+       the after-ramp state alone was not taken, because it would pass a
+       cell that reaches VDD in use.
+     - Not built yet: the swing bench on the extracted adder at tt and ss,
+       and its pending row.
+   * - G2
+     - Under one limit for every state, the drawn cell passes only with a
+       maximum above its own highest level (1.24 V running at tt), and the
+       shorted copy's after-ramp level stays at or below 1.021 V at tt and
+       0.915 V at ss for any wait up to 100 us, so the fault passes the
+       after-ramp row. It would still show as caught, through the running
+       bench's rule that the reference's running maximum exceed its idle
+       value.
+     - high
+     - The level at the wait W after the ramp is a row of its own, printed
+       by a bench of its own, with the same maximum. The running bench's
+       rule applies to the unfaulted cell only, and reference_shorted must
+       fail the after-ramp row by its value. In the review's stand-in, a
+       100 ns ramp and W = 0.2 us gave 0.669 V drawn and 0.907 V shorted
+       against 0.748 V at tt, and 0.632 V against 0.831 V with 0.699 V at
+       ss; at W = 1 us the drawn level was already 0.784 V at tt.
+     - Not built yet: reference_shorted under ``signoff run`` with
+       fa_lscvsl_1, failing the after-ramp row with a measured value.
+   * - G3
+     - The diode's current at the idle operating point is 2.9 fA at tt
+       against 12 pA for ten times gmin (1e-12 S) times V(ref), and every
+       reference fails at both corners, while the solution moves only
+       0.15 mV between gmin 1e-12 and 1e-15 S.
+     - medium
+     - The current ratio is dropped. The idle level is bounded from above
+       with the reference forced to VDD, and the reference and the idle
+       output must move by less than 1 mV between gmin 1e-12 and 1e-15 S.
+     - Not built yet: the operating point at both gmin values, and a copy
+       with the diode's drain left open, which must fail.
+   * - G4
+     - The lowest reference level of the running bench is a coupling dip
+       (0.632 V, 0.6 ns after an output falls). Released from ``.ic`` at
+       that level, the node recovers through its diode (0.732 V after
+       0.5 ns, 0.828 V after 10 ns), so the delay of the "lowest" deck
+       follows an edge time that the plan does not fix, and the 2 % check
+       fails only one way.
+     - medium
+     - The reference is sampled at the arc's start in each state, and the
+       ``.ic`` decks fix their edge time.
+     - Not built yet: edges at 0.1 ns and 2 ns in the ``.ic`` decks must
+       give delays within 1 %.
+   * - G5
+     - The maximum at ss is at most 0.672 V, while the least high level that
+       flips a stage of three stacked 1.0/0.13 um NMOS against PMOS
+       0.3/0.13 um lies between 0.85 and 0.90 V at ss, so the required gap
+       between the maximum and the ``levels`` lowest 1 is negative.
+     - medium
+     - The study evaluates both numbers on the schematic before the layout
+       is frozen. A negative gap means the design holds no usable reduced
+       swing, and the plan's rule for that case applies.
+     - Not built yet: the gap at ss in the study's record (doc/low_swing.md).
+
+
 Repairs of the project's checks
 -------------------------------
 

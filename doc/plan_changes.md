@@ -70,7 +70,7 @@ C2, path agreement. The characteriser keeps each starting state's tables as a Li
 
 ## Second revision
 
-A review of the revisions above, made with hand calculations on a subthreshold fit to the plan's probe figures, found five more faults (doc/design_review.rst, fourth table). The rules below replace the revisions that they name. They have not been through a review of their own yet, and signoff/pending says so.
+A review of the revisions above, made with hand calculations on a subthreshold fit to the plan's probe figures, found five more faults (doc/design_review.rst, fourth table). The rules below replace the revisions that they name. A review of them found five more faults (doc/design_review.rst, section "Review of the second revision of C2 and C3"), and the third revision below replaces the rules that they name.
 
 - One limit for every copy and state: the maximum high level is VDD - VTHn + margin (n = 1) at each corner. VDD - 2 VTHn is printed beside the levels as a reference figure only. With n = 2 the maximum would lie below every level that the cell can reach (about 0.26 V at tt against 0.6 V or more).
 - The maximum row is taken off the list of rows that reference_shorted must fail, because the drawn cell's highest level over all states is at least the faulted copy's. The state that separates them is the level after a supply ramp at a fixed wait W: about 0.6 V for the drawn cell against about 1.0 V with the reference shorted (hand estimates at tt). reference_shorted must fail that after-ramp row. No fault patch touches a limit.
@@ -78,3 +78,13 @@ A review of the revisions above, made with hand calculations on a subthreshold f
 - VTHn's source voltage at tt is the `levels` lowest 1 of ss, the only corner where the plan defines it.
 - The path bench runs from the same two `.ic` states as the characteriser for the per-state comparison, and from the three physical states once against lib/. The `.ic` cross-check covers one arc per output pair (S and CO), both edges. The running bench must switch both output pairs, and each reference node's running maximum must exceed its idle value, or the bench fails.
 - The gmin check is replaced. The idle level is bounded from above with the reference node forced to VDD, and the diode's current at the operating point is printed and must be at least 10 times gmin times V(ref).
+
+## Third revision
+
+The review of the second revision simulated the probe's sized buffer on the kit's models at tt and ss. It showed that the idle reference of a 30-device design sits within millivolts of VDD, because only its diode reaches the node, and that the running level bootstraps above VDD. The rules below replace the ones that they name. They have not been through a review of their own yet, and signoff/pending says so.
+
+- The maximum high level, VDD - VTHn + margin at each corner, stays the swing row for the idle, running and after-ramp states. It states the reduced swing that the cell is built for. A design whose idle or running level lies above it holds no reduced swing, and the plan's rule for that case applies: the cell is built as the reference draws it, and the row stands in signoff/pending with the measured levels.
+- The level at the wait W after the supply ramp is a row of its own, printed by a bench of its own and held to the same maximum. reference_shorted must fail that row by its measured value. The running bench's rule that each reference node's running maximum exceed its idle value applies to the unfaulted cell only.
+- The diode-current rule of the second revision is dropped. The idle level is bounded from above with the reference forced to VDD, and the reference and the idle output must move by less than 1 mV between gmin 1e-12 and 1e-15 S.
+- The `.ic` decks of the characteriser take the reference's level at the arc's start in each state, and fix their edge time. Edges at 0.1 ns and 2 ns must give delays within 1 %.
+- The study evaluates the maximum and the least high level that the next stage needs at ss on the schematic before the layout is frozen. A negative gap means the design holds no usable reduced swing, and the same rule applies.
