@@ -448,6 +448,87 @@ own.
      - Not built yet: the gap at ss in the study's record (doc/low_swing.md).
 
 
+Review of the third revision of C2 and C3
+-----------------------------------------
+
+The third revision went to another fresh reviewer with the plan and the note
+of changes only. The reviewer built a stand-in from the probe's sized buffer
+chain (three low-swing buffers and a full-swing one, 2 fF loads) and ran it
+on the kit's models at tt and ss, on schematics, with no mismatch. The adder
+itself was not simulated. Four faults were found; the reviewer found none in
+the rule on the ``.ic`` edge time (edges at 0.1 and 2 ns gave equal
+delays). The fourth revision in the note of changes adopts the fixes below
+as stated there; it has had no review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The kit's MOS models ignore ``.option gmin``: between 1e-9, 1e-12
+       and 1e-15 S the idle output (1.017888 V) and both references stay
+       equal to seven digits, so the 1 mV check cannot fail. A real
+       1e12 Ohm from one reference to ground moves it from 1.1955 to
+       1.0738 V and the output from 1.018 to 0.923 V.
+     - medium
+     - The gmin check is dropped. The idle level is a range: its upper
+       bound with the reference forced to VDD, its lower bound with a
+       stated shunt (``rshunt`` 1e12 Ohm) on every node, and the lower
+       bound is used wherever a least level is needed. A self-test shows
+       that the shunt moves a floating node.
+     - Not built yet: the idle range at tt and ss in the swing bench, with
+       its self-test.
+   * - H2
+     - With a 1 us ramp and the first stage's input rising with VDD, the
+       second stage resolves late in the ramp and its reference bootstraps
+       to 1.486 V. 10 ns after the ramp its output is 1.161 V at tt against
+       0.879 V for the shorted copy, and it stays above the shorted copy at
+       every wait from 10 ns to 1 us (tt) and 10 us (ss). Only a stage
+       whose inputs are fixed before the ramp separates the two (0.653 V
+       against 0.879 V at tt), and at ss that stage sits at 0.624 V, below
+       the 0.65 V that the next stage needs.
+     - high
+     - The after-ramp bench drives every input at full swing from before
+       the ramp, and its row is taken only on cells whose inputs do not
+       change. Stages that switch during the ramp are printed as a state of
+       their own.
+     - Not built yet: the after-ramp bench of the extracted adder, drawn
+       and shorted, at tt and ss.
+   * - H3
+     - At ss the maximum is 0.554 V plus the margin m, and the next stage
+       needs 0.65 V, so the gap is m - 96 mV and the verdict "usable reduced
+       swing" turns on a margin that the plan leaves free up to 145 mV.
+       The first revision's test of a positive gap at every corner and the
+       third revision's pending rule then disagree, and the least level is
+       defined at ss only.
+     - medium
+     - The margin is fixed by rule before the gap is evaluated (m = 0, the
+       reference's own equation), the first revision's gap test is
+       removed, and the gap is evaluated at ss only.
+     - Not built yet: unit cases at a gap of -10 mV (pending row, CI
+       passes) and +10 mV (no row).
+   * - H4
+     - A fault run is the same configuration on a patched copy, so the
+       running bench's rule cannot apply to the unfaulted cell only. With
+       the reference shorted, every reference sits at VDD idle and running,
+       so the rule fails by construction, while the drawn stand-in rises
+       from 1.1955 V idle to 1.486 V after switching.
+     - medium
+     - The rule applies to every copy. It is printed as a figure (the
+       reference's running rise over its idle level), and no row requires
+       the reference to rise, because that rise is the bootstrapping that
+       costs the swing. Where no 30-device design holds a reduced swing,
+       reference_shorted stays in the configuration and is listed in
+       signoff/pending with its measured levels, as the plan states.
+     - Not built yet: the rise printed for the drawn and the shorted copy
+       at tt and ss.
+
+
 Repairs of the project's checks
 -------------------------------
 

@@ -81,10 +81,19 @@ A review of the revisions above, made with hand calculations on a subthreshold f
 
 ## Third revision
 
-The review of the second revision simulated the probe's sized buffer on the kit's models at tt and ss. It showed that the idle reference of a 30-device design sits within millivolts of VDD, because only its diode reaches the node, and that the running level bootstraps above VDD. The rules below replace the ones that they name. They have not been through a review of their own yet, and signoff/pending says so.
+The review of the second revision simulated the probe's sized buffer on the kit's models at tt and ss. It showed that the idle reference of a 30-device design sits within millivolts of VDD, because only its diode reaches the node, and that the running level bootstraps above VDD. The rules below replace the ones that they name. A review of them found four more faults, and the fourth revision below replaces the rules that they name.
 
 - The maximum high level, VDD - VTHn + margin at each corner, stays the swing row for the idle, running and after-ramp states. It states the reduced swing that the cell is built for. A design whose idle or running level lies above it holds no reduced swing, and the plan's rule for that case applies: the cell is built as the reference draws it, and the row stands in signoff/pending with the measured levels.
 - The level at the wait W after the supply ramp is a row of its own, printed by a bench of its own and held to the same maximum. reference_shorted must fail that row by its measured value. The running bench's rule that each reference node's running maximum exceed its idle value applies to the unfaulted cell only.
 - The diode-current rule of the second revision is dropped. The idle level is bounded from above with the reference forced to VDD, and the reference and the idle output must move by less than 1 mV between gmin 1e-12 and 1e-15 S.
 - The `.ic` decks of the characteriser take the reference's level at the arc's start in each state, and fix their edge time. Edges at 0.1 ns and 2 ns must give delays within 1 %.
 - The study evaluates the maximum and the least high level that the next stage needs at ss on the schematic before the layout is frozen. A negative gap means the design holds no usable reduced swing, and the same rule applies.
+
+## Fourth revision
+
+A review of the third revision, on a stand-in chain built from the probe's sized buffer, found four more faults (doc/design_review.rst, section "Review of the third revision of C2 and C3"). The rules below replace the ones that they name. They have not been through a review of their own yet, and signoff/pending says so.
+
+- The gmin comparison of the third revision is dropped, because the kit's MOS models ignore gmin. The idle level is stated as a range. Its upper bound has the reference forced to VDD, its lower bound has `rshunt` of 1e12 Ohm on every node, and the lower bound is used wherever a least level is needed. A self-test shows that the shunt moves a floating node.
+- The after-ramp bench drives every input at full swing from before the ramp, and its row is taken only on cells whose inputs do not change. Stages that switch during the ramp are printed as a state of their own.
+- The margin is 0, the reference's own equation with n = 1, so the maximum is VDD - VTHn at each corner. The first revision's test of a positive gap at every corner is removed, and the gap between the maximum and the `levels` lowest 1 is evaluated at ss only.
+- The running bench's rule on the reference applies to every copy and is printed as a figure, the reference's running rise over its idle level. No row requires that rise. Where no 30-device design holds a reduced swing, reference_shorted stays in the configuration and is listed in signoff/pending with its measured levels.
