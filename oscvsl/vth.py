@@ -13,7 +13,7 @@ from oscvsl.characterise import ROOT, CharacteriseError, corner, run_ngspice
 from oscvsl.sizing import model_lines
 
 # DEVICES AND CONDITIONS
-DEVICES = {"series": (1.0, 0.13), "diode": (0.3, 0.13), "probe": (0.5, 0.13)}   # W and L in um
+DEVICES = {"series": (0.5, 0.13), "diode": (0.15, 0.13), "probe": (0.5, 0.13)}   # W and L in um
 STUDY_SOURCES_V = (0.3, 0.6, 0.9)
 CORNERS = ("tt", "ss")
 PROBE = {"device": "probe", "corner": "tt", "temp": 27.0, "source": 0.0}

@@ -91,8 +91,8 @@ def test_unknown_or_unsized_device_fails(monkeypatch):
 
 def test_deck_sweeps_each_source_with_bulk_at_vss():
     lines = vth.deck("series", {"name": "ss", "process": "ss", "vdd": 1.08, "temp": 125.0}, [0.0, 0.6])
-    assert lines[0].startswith("* vth of sg13_lv_nmos series 1/0.13 um at ss")
-    assert "XN d g s 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1" in lines
+    assert lines[0].startswith("* vth of sg13_lv_nmos series 0.5/0.13 um at ss")
+    assert "XN d g s 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in lines
     assert "VDS d s 0.05" in lines and ".temp 125" in lines
     assert [line for line in lines if line.startswith(("alter", "dc ", "write"))] == [
         "alter VS dc=0", "dc VGS 0 1.08 0.001", "write vs0p00.raw v(g) v(s) v(d) i(VDS)",
