@@ -777,10 +777,11 @@ findings, T1 to T4. The rows below name what covers each of them so far.
      - high
      - The low-swing study takes only sizes that the generator wires under
        the rules and counts the horizontal lanes of its netlist first.
-     - Not covered yet: the low-swing study comes with fa_lscvsl_1
-       (plan:study:low_swing). Its wiring verdict will be the grid router's,
-       as for fa_cvsl_1, whose sweep records for every point whether it was
-       wired, why not, and which Metal3 tracks it took.
+     - Partly: layout_verdict of oscvsl/cells/fa_lscvsl_1.py gives the grid
+       router's verdict for each arrangement and size, as fa_cvsl_1's does.
+       No point is drawn yet, because the placer cannot tie the diodes'
+       gates to VDD (doc/low_swing.md, section Layout). The lane count of
+       the 30-device netlist is not done (plan:cell:fa_lscvsl_1).
    * - T3
      - A pin on the track at y = 1.47 um with another net's Metal3 along it
        and other nets' Metal2 stopping 0.21 um above and below each

@@ -1,0 +1,89 @@
+# Low-swing study of fa_lscvsl_1
+
+fa_lscvsl_1 is fa_cvsl_1 with the low-swing devices of the reference ("Design of a Low-Power CVSL Full Adder Using Low-Swing Technique", Section II and Section III.1). Each PMOS of the two cross-coupled pairs pulls an inner node x_<output>, a series NMOS joins that node to its output, and a diode-connected NMOS from VDD charges the series device's gate, the reference node ref_<output>. With the four series and four diode devices the cell has 30 transistors. The reference expects a high level of VDD - n VTHn (its equation 2). This note records what the study found at 1.2 V on the kit's models. It covers schematics only: the cell is not drawn yet, so no figure here is after extraction.
+
+## Design chosen
+
+| item | value |
+|---|---|
+| arrangement | reference_outputs: each PMOS gate on the opposite output rail |
+| trees | as fa_cvsl_1, NMOS 1.0/0.13 um |
+| PMOS | 0.3/0.13 um |
+| series NMOS | 0.5/0.13 um |
+| diode NMOS | 0.15/0.13 um |
+
+xschem/fa_lscvsl_1.sch holds this design, and a test holds its netlist to the one that the study writes (oscvsl/lowswing.py). The reference does not say in its text whether the PMOS gates sit on the inner nodes or on the outputs. Only the outputs version switches with a PMOS of 0.13 um length, the only one the placer draws, so the study takes it.
+
+## Benches
+
+oscvsl/lowswing.py writes the 30-device netlist from fa_cvsl_1's schematic netlist and runs one ngspice deck per arrangement, size and corner (tt: mos_tt, 1.20 V, 25 C; ss: mos_ss, 1.08 V, 125 C). The cell under test drives a second copy of itself and a restoring fa_cvsl_1 on their A and A_N pins, and four inv_1 on each output rail. Each of these loads has a supply source of its own, so its current is not booked to the cell.
+
+- DC: the operating point at each of the 8 legal vectors. ngspice does not find these points unaided, so the deck ramps the supply with the inputs and pulls each output towards its logic level, then releases the pull.
+- Running: 20 toggles of A with B = 1 and C = 0, which switch both output pairs. The level is taken after the toggles, and the delay to half of each output's own high level.
+- Hold: 100 us with no input change after the running bench.
+- Ramp: a 1 us supply ramp with the inputs at full swing, and the level 1 us after it.
+- Idle range: the operating point with every reference forced to VDD (upper bound) and with `rshunt` of 1e12 Ohm on every node (lower bound). A self-test shows that the shunt moves a floating node.
+
+VTHn comes from oscvsl/vth.py (the vth bench, also run in CI): the constant-current threshold at 100 nA W/L of the series device at its own size, with its source at the lowest high level of that corner. The maximum-gm threshold is printed beside it as a second method. It sits about 0.1 V higher on these devices.
+
+## Arrangements
+
+`python -m oscvsl.lowswing study --jobs 3` ran three arrangements at series NMOS 0.5 and 1.0 um, diode 0.15 and 0.3 um, and PMOS 0.15/0.25 and 0.3/0.13 um, at tt and ss (64 runs).
+
+- reference, PMOS gates on the inner nodes. With PMOS 0.3/0.13 um the carry latch never flips. With PMOS 0.15/0.25 um it switches, 1.2 to 3.2 ns at tt.
+- reference_outputs, PMOS gates on the outputs. It switches at every size, 0.25 to 0.49 ns at tt.
+- shared_leaker, one reference per output pair held down by an off NMOS of L = 1 or 4 um. It keeps every level below VDD (0.78 to 0.82 V at tt, 0.66 to 0.70 V at ss), but falls to 0.45 to 0.53 V while running, and neither next stage ever flips. Its leaker is also longer than the placer draws.
+
+In reference and reference_outputs the outputs reach VDD while running and stay there through the 100 us hold. The reference nodes bootstrap to 1.9 to 2.1 V. The level stays below VDD only at the operating point and after the supply ramp. The table in build/lowswing/study.md of that run lists every point.
+
+## Results of the chosen design
+
+`python -m oscvsl.lowswing design --jobs 3` on the tree of 10dd7da:
+
+| figure | tt | ss |
+|---|---|---|
+| high level, operating point (8 vectors) | 0.951 to 0.972 V | 0.809 to 0.839 V |
+| idle range, shunt to references at VDD | 0.823 to 0.976 V | 0.751 to 0.859 V |
+| high level after 20 toggles | 1.199 to 1.200 V | 1.079 to 1.080 V |
+| high level after the 100 us hold | 1.200 V | 1.080 V |
+| high level 1 us after the supply ramp | 0.737 to 0.762 V | 0.693 to 0.722 V |
+| reference nodes while running | 0.60 to 2.08 V | 0.52 to 1.94 V |
+| VTHn, constant current (maximum gm) | 0.545 V (0.641 V) | 0.543 V (0.630 V) |
+| VDD - VTHn | 0.655 V | 0.537 V |
+| VDD - 2 VTHn | 0.109 V | -0.007 V |
+| next fa_lscvsl_1 and restoring fa_cvsl_1 switch | yes, every toggle | yes, every toggle |
+| worst delay while running, to half swing | 0.248 ns | 0.423 ns |
+| energy per toggle, fa_lscvsl_1 over fa_cvsl_1 | 82.2 / 85.6 fJ (0.96) | 64.1 / 67.0 fJ (0.96) |
+| leakage at the operating point, worst vector | 11.8 nA against 0.42 nA (28 times) | 32.4 nA against 1.51 nA (21 times) |
+
+### Answers
+
+- The cell holds no reduced swing in use. Every level that it reaches after switching is VDD at both corners, far above VDD - VTHn. Below VDD it sits only before its first transition: at the operating point, whose level is the end of the creep from below, and after a supply ramp.
+- The next stage switches. A second fa_lscvsl_1 and the restoring fa_cvsl_1 flip on every toggle at tt and ss.
+- It saves 4 % of the energy per transition of fa_cvsl_1 at both corners, within the noise of the bench, because its outputs swing to VDD once running.
+- It costs leakage. At the operating point the high output is 0.95 V at tt, so the cross-coupled PMOS whose gate it drives sees 0.25 V of gate drive and conducts through the series device and the open tree. That is 28 times fa_cvsl_1's leakage at tt and 21 times at ss. After activity the outputs sit at VDD and this path closes, so the leakage follows the cell's history.
+
+### Static current of the full-swing loads
+
+With the cell at its operating point, the four inv_1 on a high rail draw 55 to 88 nA at tt and 148 to 279 nA at ss, against 88 pA on a low rail. The restoring fa_cvsl_1 draws 0.17 to 0.19 nA at tt and 1.2 to 1.4 nA at ss. A hand calculation checks one inverter: from a DC sweep of inv_1's PMOS, the current at zero gate drive and the subthreshold slope (89 mV a decade at tt) give 24.1 nA at the 0.948 V level of vector 000, where the bench gives 22.0 nA (0.91). At ss the same gives 97.0 against 69.7 nA (0.72). A test holds the two within a factor of 2.
+
+### Voltage on the reference devices
+
+The reference nodes bootstrap to 2.1 V at tt while the bulk of the series device sits at VSS, well past the 1.2 V rating of sg13_lv_nmos. signoff does not check voltages across devices, and no bench here does yet.
+
+## The two numbers of the specification
+
+- The maximum high level, VDD - VTHn with no margin (note of changes, fourth revision): 0.655 V at tt and 0.537 V at ss. The cell reaches VDD, so the row is not met and stands in signoff/pending.
+- The least high level that the next stage needs at ss (the `levels` lowest 1): not measured yet. The benches show that the next stages switch at the levels the cell gives, not the least level at which they still would.
+
+Neither number is in signoff/oscvsl.toml yet, because fa_lscvsl_1 has no layout and cannot be listed there.
+
+## Layout
+
+fa_lscvsl_1 is not drawn. oscvsl/cells/fa_lscvsl_1.py places the cell on the block router's grid, but the placer cannot tie a gate to a rail, which every diode needs, and an NMOS diffusion on VDD is strapped across the whole cell height. In a trial with each diode gate moved onto a net of its own, the grid router left 13 to 20 of 27 to 29 nets in conflict at gaps of 3.36 and 3.84 um, with the sum pair's series devices between the trees where all six inputs cross. The placer work that moves each pull-up group to its own end of the cell is under way and not part of this record.
+
+## Not done
+
+- Every figure after extraction, the swing rows in signoff and the reference_shorted fault, because the cell has no layout.
+- The least high level that the next stage needs, at ss and at mos_sf with 4-sigma thresholds.
+- Characterisation. The cell reaches full swing once running, so by the first review (R1) it is characterised as a full-swing cell, from the reference states that the note of changes lists.
