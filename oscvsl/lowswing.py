@@ -11,8 +11,9 @@ import numpy as np
 from oscvsl import measure, vth
 from oscvsl.characterise import OPTIONS, ROOT, CharacteriseError, corner, run_ngspice
 from oscvsl.logic import cell_logic, directions
-from oscvsl.sizing import (SCHEMATIC, Mos, SizingError, as_instances, device_line, joined_lines, model_lines,
-                           mos_devices, read_cell, spice_number)
+from oscvsl.sizing import (FLIP_STRETCH, SCHEMATIC, SF_CORNERS, Mos, SizingError, as_instances, delvto_mm,
+                           device_line, interval_of, joined_lines, model_lines, mos_devices, read_cell, spice_number,
+                           with_offsets)
 
 CELL = "fa_lscvsl_1"
 BASE = "fa_cvsl_1"
@@ -67,6 +68,15 @@ VTH_SOURCE_STEP = 0.01     # V
 PMOS_STEP_V = 0.001
 HAND_FACTOR = 2.0          # bench against hand figure, either way
 DESIGN_OUT = OUT / "design"
+
+# LEAST LEVEL
+LEAST_STEPS = 8            # bisection steps from 0 V to VDD
+LEAST_RESOLUTION = 5e-3    # V
+LEAST_RAMP_NS = 0.5        # supply ramp from 0 V, the inputs with it
+SIDE_STATES = ((False, False), (False, True), (True, True), (True, False))   # B and C, in Gray order
+THRESHOLD_SIDES = ("true_stronger", "true_weaker")
+NOMINAL = "nominal"        # threshold side at ss, where no threshold is moved
+LEAST_OUT = OUT / "least"
 
 # The characteriser's options on ngspice's own sparse solver: with KLU, the operating points of this bench
 # fail gmin and source stepping and fall back to a transient.
@@ -1257,6 +1267,302 @@ def design_report(corners, out, jobs):
     return len(failures)
 
 
+# LEAST HIGH LEVEL OF THE NEXT STAGES
+@dataclass(frozen=True)
+class Phase:
+    free: tuple            # (pin, value) of A, B and C
+    low: bool              # A and A_N switch between 0 V and the level under test, not VDD
+    check: str | None      # "start" or "flip": every output must sit at its value at the end of the phase
+
+    def state(self, logic):
+        return full_state(logic, dict(self.free))
+
+
+def least_phases():
+    """Two full-swing toggles of A with B = 1 and C = 0, so that every output has risen once by a transition.
+    Then at each side state, for each direction of A, the previous value of A at full swing, the same value
+    at the level under test, and the flip at that level."""
+    def phase(a, b, c, low=False, check=None):
+        return Phase((("A", a), ("B", b), ("C", c)), low, check)
+
+    side = (RUNNING_SIDE["B"], RUNNING_SIDE["C"])
+    phases = [phase(False, *side), phase(True, *side), phase(False, *side)]
+    for b, c in SIDE_STATES:
+        phases += [phase(True, b, c), phase(False, b, c), phase(False, b, c, True, "start"),
+                   phase(True, b, c, True, "flip"), phase(True, b, c), phase(True, b, c, True, "start"),
+                   phase(False, b, c, True, "flip")]
+    return phases
+
+
+def phase_levels(logic, phase, level, vdd):
+    """Voltage of every input rail in one phase."""
+    state = phase.state(logic)
+    return {pin: (level if phase.low and pin in ("A", "A_N") else vdd) if state[pin] else 0.0
+            for pin in logic.inputs}
+
+
+def phase_end(k, interval_ns):
+    return (LEAD_NS + (k + 1) * interval_ns) * 1e-9
+
+
+def least_waves(logic, phases, level, vdd, interval_ns):
+    """PWL points of every input rail, rising with the supply into the first phase and moving EDGE_AT_NS after
+    the start of each later phase."""
+    first = phase_levels(logic, phases[0], level, vdd)
+    waves = {net: [(0.0, 0.0), (LEAST_RAMP_NS * 1e-9, volts)] for net, volts in first.items()}
+    for k, phase in enumerate(phases[1:], 1):
+        t = (LEAD_NS + k * interval_ns + EDGE_AT_NS) * 1e-9
+        for net, volts in phase_levels(logic, phase, level, vdd).items():
+            before = waves[net][-1][1]
+            if volts != before:
+                waves[net] += [(t, before), (t + INPUT_RAMP_NS * 1e-9, volts)]
+    return waves
+
+
+def least_nets(logic):
+    return logic.inputs + list(OUTPUTS) + ["VDD"]
+
+
+def least_deck(cell, cell_text, corner_, level, interval_ns, phases):
+    """One next stage alone, its A and A_N at level when high, from a supply ramp at 0 V."""
+    logic = cell_logic(BASE)
+    vdd = corner_["vdd"]
+    ports = [port for port, _ in directions(BASE)]
+    stop = LEAD_NS + len(phases) * interval_ns
+    probes = " ".join(f"v({net})" for net in least_nets(logic))
+    lines = [f"* {cell} least high level bench, A and A_N at {level:.6g} V, at {corner_['name']}"]
+    lines += model_lines(corner_) + [f".option {BENCH_OPTIONS}"]
+    lines += as_instances(cell_text).splitlines()
+    lines += ["VSS VSS 0 0", f"VVDD VDD 0 PWL({pwl([(0.0, 0.0), (LEAST_RAMP_NS * 1e-9, vdd)])})"]
+    lines += [f"V{net} {net} 0 PWL({pwl(points)})"
+              for net, points in least_waves(logic, phases, level, vdd, interval_ns).items()]
+    lines.append(f"XSTAGE {' '.join(ports)} {cell}")
+    lines += [".control", "set filetype=binary", f"tran {RUNNING_STEP_NS:g}n {stop:g}n 0 {RUNNING_STEP_NS:g}n",
+              f"write least.raw time {probes}", "quit", ".endc", ".end"]
+    return lines
+
+
+def read_least(path):
+    """Vectors of one least-level run, which must hold every input, output and the supply."""
+    try:
+        data = measure.read_raw(path)
+    except measure.MeasureError as error:
+        raise SwingError(str(error)) from None
+    wanted = ["time"] + [f"v({net.lower()})" for net in least_nets(cell_logic(BASE))]
+    missing = [name for name in wanted if name not in data]
+    if missing:
+        raise SwingError(f"{path}: no vector {', '.join(missing)}")
+    broken = [name for name in wanted if not np.isfinite(data[name]).all()]
+    if broken:
+        raise SwingError(f"{path}: {broken[0]} holds NaN or infinity")
+    return data
+
+
+def least_misses(data, phases, cell, level, vdd, interval_ns):
+    """(phase, check, output, level) of every output off its value at the end of a checked phase.  fa_cvsl_1
+    is held to VDD, the low-swing stage to the level of its inputs as in the swing bench."""
+    logic = cell_logic(BASE)
+    top = vdd if cell == BASE else level
+    found = []
+    for k, phase in enumerate(phases):
+        if phase.check is None:
+            continue
+        now = nets_at(data, logic.inputs + list(OUTPUTS) + ["VDD"], phase_end(k, interval_ns))
+        expected = dict(phase_levels(logic, phase, level, vdd), VDD=vdd)
+        off = [net for net, volts in expected.items() if abs(now[net] - volts) > INPUT_TOLERANCE]
+        if off:
+            raise SwingError(f"phase {k}: {off[0]} at {now[off[0]]:.4g} V, set to {expected[off[0]]:.4g} V")
+        for output, high in logic.output_values(phase.state(logic)).items():
+            if not switched(now[output], high, top, vdd):
+                found.append((k, phase.check, output, now[output]))
+    return found
+
+
+def least_level(passes, high, steps=LEAST_STEPS, resolution=LEAST_RESOLUTION):
+    """The least level that passes, by bisection between 0 V, where neither A nor A_N drives a tree, and high,
+    which must pass.  passes returns True or False for a level, and raises when it cannot tell."""
+    if not high / 2 ** steps <= resolution:
+        raise SwingError(f"{steps} bisection steps over {high:g} V leave {high / 2 ** steps * 1e3:.2f} mV, more "
+                         f"than {resolution * 1e3:g} mV")
+
+    def verdict(level):
+        found = passes(level)
+        if not isinstance(found, bool):
+            raise SwingError(f"the check at {level:.6g} V gave {found!r}, neither pass nor fail")
+        return found
+
+    if not verdict(high):
+        raise SwingError(f"the stage does not switch with its inputs at {high:.6g} V")
+    low = 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if verdict(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def least_corner(corner_name):
+    """The corner and its interval: the swing bench's at ss, the sizing flip check's at the sf corners."""
+    if corner_name == "ss":
+        return known_corner("ss"), INTERVAL_NS["ss"]
+    for entry in SF_CORNERS:
+        if entry["name"] == corner_name:
+            return dict(entry), FLIP_STRETCH * interval_of(corner_name)
+    raise SwingError(f"no least-level corner {corner_name!r}; known: ss, "
+                     f"{', '.join(entry['name'] for entry in SF_CORNERS)}")
+
+
+def least_tasks():
+    """(stage, corner, threshold side) of every search."""
+    tasks = [(stage, "ss", NOMINAL) for stage in (CELL, BASE)]
+    tasks += [(stage, entry["name"], side) for entry in SF_CORNERS for stage in (CELL, BASE)
+              for side in THRESHOLD_SIDES]
+    return tasks
+
+
+def latch_offsets(cell_text, constants, true_stronger):
+    """The sizing study's offsets on the low-swing cell.  with_offsets finds a PMOS's rail from its drain, which
+    here sits on an inner node, so each PMOS is handed over with its drain on its output and moved back after."""
+    lines = joined_lines(cell_text)
+    inner = {inner_node(output): output for output in OUTPUTS}
+    moved = {}
+    for device in mos_devices(lines):
+        if device.model == "sg13_lv_pmos":
+            if device.nodes[0] not in inner:
+                raise SwingError(f"{CELL}: PMOS {device.name} drain on {device.nodes[0]}, not an inner node")
+            moved[device.name] = device.nodes[0]
+            device.nodes[0] = inner[device.nodes[0]]
+            lines[device.index] = device_line(device)
+    lines = joined_lines(with_offsets("\n".join(lines) + "\n", constants, true_stronger))
+    for device in mos_devices(lines):
+        if device.name in moved:
+            device.nodes[0] = moved[device.name]
+            lines[device.index] = device_line(device)
+    return "\n".join(lines) + "\n"
+
+
+def stage_text(stage, side):
+    """Netlist of a next stage, its thresholds moved to one side or, nominal, left alone."""
+    base_text, cell_text = design_texts()
+    text = {CELL: cell_text, BASE: base_text}[stage]
+    if side == NOMINAL:
+        return text
+    if side not in THRESHOLD_SIDES:
+        raise SwingError(f"no threshold side {side!r}; known: {NOMINAL}, {', '.join(THRESHOLD_SIDES)}")
+    constants = delvto_mm()
+    if stage == CELL:
+        return latch_offsets(text, constants, side == "true_stronger")
+    return with_offsets(text, constants, side == "true_stronger")
+
+
+def least_search(stage, corner_name, side, out):
+    """Least high level of one next stage at one corner and threshold side, and the verdict of every run."""
+    corner_, interval_ns = least_corner(corner_name)
+    text = stage_text(stage, side)
+    phases = least_phases()
+    trail = []
+
+    def passes(level):
+        folder = Path(out) / corner_name / stage / side / f"{level:.6f}"
+        run_ngspice(folder, least_deck(stage, text, corner_, level, interval_ns, phases), ["least.raw"])
+        fallback_check(folder)
+        misses = least_misses(read_least(folder / "least.raw"), phases, stage, level, corner_["vdd"], interval_ns)
+        trail.append({"level": level, "misses": misses})
+        return not misses
+
+    try:
+        level = least_level(passes, corner_["vdd"])
+    except SwingError as error:
+        if len(trail) == 1 and trail[0]["misses"]:
+            first = "; ".join(f"{output} at {volts:.3f} V at the end of phase {k} ({check})"
+                              for k, check, output, volts in trail[0]["misses"][:3])
+            raise SwingError(f"{error}: {len(trail[0]['misses'])} misses, first {first}") from None
+        raise
+    return {"level": level, "runs": trail}
+
+
+def least_figures(found):
+    """least_high lines of every stage and corner, each the largest over its threshold sides, and the largest of
+    them at ss and over the sf corners; the failures, and the largest at ss when it could be taken.  found holds
+    the level of every search that ended."""
+    lines, failures, figures = [], [], {}
+    groups = {}
+    for stage, corner_name, side in least_tasks():
+        groups.setdefault((stage, corner_name), []).append(side)
+    for (stage, corner_name), sides in groups.items():
+        missing = [side for side in sides if (stage, corner_name, side) not in found]
+        if missing:
+            failures.append(f"no least level of {stage} at {corner_name}, threshold side {', '.join(missing)}")
+            continue
+        side, level = worst_vector({side: found[stage, corner_name, side] for side in sides})
+        figures[stage, corner_name] = level
+        lines.append(f"least_high_{stage}_{corner_name} = {level:.4f}")
+        if side != NOMINAL:
+            lines.append(f"least_high_{stage}_{corner_name}_side = {side}")
+
+    # largest at ss and over the sf corners
+    largest = {}
+    for name, corners in (("ss", ["ss"]), ("sf", [entry["name"] for entry in SF_CORNERS])):
+        keys = [key for key in groups if key[1] in corners]
+        missing = [f"{stage} at {corner_name}" for stage, corner_name in keys if (stage, corner_name) not in figures]
+        if missing:
+            failures.append(f"levels_lowest1_{name}: no least level of {', '.join(missing)}")
+            continue
+        worst, largest[name] = worst_vector({f"{stage}_{corner_name}": figures[stage, corner_name]
+                                             for stage, corner_name in keys})
+        lines += [f"levels_lowest1_{name} = {largest[name]:.4f}", f"levels_lowest1_{name}_at = {worst}"]
+    return lines, failures, largest.get("ss")
+
+
+def gap_lines(vdd, threshold, least):
+    """The maximum high level VDD - VTHn at ss and its gap to the least level."""
+    vthn = threshold["cc"]
+    if not 0 < vthn < vdd:
+        raise SwingError(f"VTHn of {vthn!r} V is not between 0 and VDD")
+    return [f"vthn_source_ss_V = {threshold['source']:.2f}", f"vthn_cc_ss = {vthn:.4f}",
+            f"vdd_minus_vthn_ss = {vdd - vthn:.4f}", f"gap_ss = {vdd - vthn - least:.4f}"]
+
+
+def least_report(out, jobs):
+    """Prints every least level, the largest at ss and at the sf corners and the gap at ss, and writes them to
+    least.txt; the number of failures."""
+    out = Path(out)
+    with ProcessPoolExecutor(jobs) as pool:
+        futures = {task: pool.submit(timed, least_search, *task, out) for task in least_tasks()}
+        runs = {task: future.result() for task, future in futures.items()}
+    found = {task: result["level"] for task, (result, error, _) in runs.items() if error is None}
+    failures = [f"{' '.join(task)}: {error}" for task, (_, error, _) in runs.items() if error is not None]
+    lines = [f"least_high_{stage}_{corner_name}_{side} = {level:.4f}" for (stage, corner_name, side), level
+             in found.items()]
+    figures, failed, ss_level = least_figures(found)
+    lines += figures
+    failures += failed
+
+    # gap at ss, VTHn with its source at the least level
+    if ss_level is not None:
+        threshold, error, seconds = timed(series_vth, "ss", ss_level, out)
+        runs["ss", "vth", NOMINAL] = (threshold, error, seconds)
+        try:
+            if error is not None:
+                raise SwingError(f"vth: {error}")
+            lines += gap_lines(known_corner("ss")["vdd"], threshold, ss_level)
+        except SwingError as error:
+            failures.append(str(error))
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "least.txt").write_text("\n".join(lines + [f"failed: {failure}" for failure in failures]) + "\n")
+    (out / "least.json").write_text(json.dumps({" ".join(task): result for task, (result, _, _) in runs.items()},
+                                               indent=1) + "\n")
+    print("\n".join(lines))
+    for task, (result, error, seconds) in runs.items():
+        count = f", {len(result['runs'])} runs" if error is None and "runs" in result else ""
+        print(f"least: {' '.join(task)} {'failed' if error else 'done'} in {seconds:.1f} s{count}", file=sys.stderr)
+    for failure in failures:
+        print(f"least: {failure}", file=sys.stderr)
+    return len(failures)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m oscvsl.lowswing")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -1276,6 +1582,9 @@ def main(argv=None):
     chosen.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     chosen.add_argument("--jobs", type=int, default=1, help="runs at once, one ngspice thread each")
     chosen.add_argument("--out", default=str(DESIGN_OUT))
+    least = commands.add_parser("least", help="least high level that each next stage needs, at ss and at sf")
+    least.add_argument("--jobs", type=int, default=1, help="runs at once, one ngspice thread each")
+    least.add_argument("--out", default=str(LEAST_OUT))
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
@@ -1287,6 +1596,14 @@ def main(argv=None):
                 raise SwingError(f"--jobs is {args.jobs}, expected at least 1")
             if design_report(args.corners, args.out, args.jobs):
                 parser.exit(1, f"{parser.prog}: some runs or checks failed; see {Path(args.out) / 'design.txt'}\n")
+        elif args.command == "least":
+            if args.jobs < 1:
+                raise SwingError(f"--jobs is {args.jobs}, expected at least 1")
+            began = time.monotonic()
+            failed = least_report(args.out, args.jobs)
+            print(f"least: {time.monotonic() - began:.0f} s in all", file=sys.stderr)
+            if failed:
+                parser.exit(1, f"{parser.prog}: some runs or checks failed; see {Path(args.out) / 'least.txt'}\n")
         elif study(args.out, args.jobs):
             parser.exit(1, f"{parser.prog}: some runs failed; see {Path(args.out) / 'study.md'}\n")
     except (SwingError, SizingError, CharacteriseError, measure.MeasureError, OSError) as error:

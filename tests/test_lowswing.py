@@ -970,3 +970,284 @@ def test_design_lines_go_on_past_a_failed_check():
     assert "ss_vthn_cc = 0.5433" in lines and "ss_bench_over_hand = 0.400" in lines
     assert not [failure for failure in failures if "not between 0 and VDD" in failure]
     assert [failure for failure in failures if "more than a factor of 2 apart" in failure]
+
+
+# LEAST HIGH LEVEL
+SS_VDD = 1.08
+
+
+def threshold_check(threshold, calls=None):
+    def passes(level):
+        if calls is not None:
+            calls.append(level)
+        return level >= threshold
+    return passes
+
+
+@pytest.mark.parametrize("threshold", [0.4321, 0.6, 0.05, SS_VDD - 1e-4])
+def test_bisection_ends_within_5_mv_above_the_least_passing_level(threshold):
+    found = ls.least_level(threshold_check(threshold), SS_VDD)
+    assert threshold <= found <= threshold + ls.LEAST_RESOLUTION
+
+
+GRID = 108 * SS_VDD / 2 ** ls.LEAST_STEPS     # a level that the bisection visits
+
+
+@pytest.mark.parametrize("threshold, found", [(GRID, GRID), (GRID + 1e-6, GRID + SS_VDD / 2 ** ls.LEAST_STEPS)])
+def test_bisection_at_a_threshold_just_inside_and_just_past_a_visited_level(threshold, found):
+    assert ls.least_level(threshold_check(threshold), SS_VDD) == pytest.approx(found, abs=1e-12)
+
+
+@pytest.mark.parametrize("threshold", [0.1, 0.7])
+def test_bisection_runs_a_fixed_number_of_steps(threshold):
+    calls = []
+    ls.least_level(threshold_check(threshold, calls), SS_VDD)
+    assert len(calls) == ls.LEAST_STEPS + 1 and calls[0] == SS_VDD
+
+
+@pytest.mark.parametrize("high, passes", [(1.28, True), (1.2801, False)])
+def test_bisection_steps_just_inside_and_just_past_5_mv(high, passes):
+    if passes:
+        assert ls.least_level(threshold_check(0.5), high) >= 0.5
+    else:
+        with pytest.raises(ls.SwingError, match="more than 5 mV"):
+            ls.least_level(threshold_check(0.5), high)
+
+
+def test_bisection_fails_when_the_stage_fails_at_the_top():
+    with pytest.raises(ls.SwingError, match="does not switch with its inputs at 1.08 V"):
+        ls.least_level(threshold_check(SS_VDD + 1e-3), SS_VDD)
+
+
+def test_a_failed_run_during_the_bisection_is_an_error():
+    def passes(level):
+        if level < 0.6:
+            raise ls.CharacteriseError("ngspice failed in x: exit 1")
+        return True
+    with pytest.raises(ls.CharacteriseError):
+        ls.least_level(passes, SS_VDD)
+
+
+@pytest.mark.parametrize("verdict", [None, 1, "pass"])
+def test_a_check_that_gives_no_verdict_is_an_error(verdict):
+    with pytest.raises(ls.SwingError, match="neither pass nor fail"):
+        ls.least_level(lambda level: verdict, SS_VDD)
+
+
+def test_a_run_that_writes_nothing_is_an_error_and_never_a_pass(tmp_path, monkeypatch):
+    def silent(folder, lines, expect):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "run.log").write_text("ngspice-45 done\n")
+    monkeypatch.setattr(ls, "run_ngspice", silent)
+    with pytest.raises(ls.SwingError, match="least.raw"):
+        ls.least_search("fa_cvsl_1", "ss", ls.NOMINAL, tmp_path)
+
+
+def test_least_phases_flip_both_ways_at_every_side_state_from_the_held_opposite():
+    phases = ls.least_phases()
+    flips = set()
+    for k, phase in enumerate(phases):
+        if phase.check != "flip":
+            continue
+        start, before = phases[k - 1], phases[k - 2]
+        free, held = dict(phase.free), dict(start.free)
+        assert start.check == "start" and start.low and phase.low and not before.low
+        assert held["A"] != free["A"] and dict(before.free) == held
+        assert (held["B"], held["C"]) == (free["B"], free["C"])
+        flips.add((free["A"], free["B"], free["C"]))
+    assert len(flips) == 8
+    assert not any(phase.low for phase in phases[:3])
+
+
+def least_data(phases, level, vdd, interval_ns, change=None):
+    """Ideal nets at the end of every phase: inputs at their levels, outputs on their rails."""
+    logic = cell_logic("fa_cvsl_1")
+    times, rows = [0.0], [None]
+    for k, phase in enumerate(phases):
+        now = dict(ls.phase_levels(logic, phase, level, vdd), VDD=vdd)
+        now.update({output: vdd if high else 0.0 for output, high in logic.output_values(phase.state(logic)).items()})
+        if change:
+            change(k, phase, now)
+        times.append(ls.phase_end(k, interval_ns))
+        rows.append(now)
+    rows[0] = rows[1]
+    data = {"time": np.array(times)}
+    for net in rows[1]:
+        data[f"v({net.lower()})"] = np.array([row[net] for row in rows])
+    return data
+
+
+def test_least_misses_of_ideal_runs_are_none():
+    phases = ls.least_phases()
+    for cell in ("fa_cvsl_1", "fa_lscvsl_1"):
+        assert ls.least_misses(least_data(phases, 0.5, SS_VDD, 8.0), phases, cell, 0.5, SS_VDD, 8.0) == []
+
+
+@pytest.mark.parametrize("cell, top", [("fa_cvsl_1", SS_VDD), ("fa_lscvsl_1", 0.5)])
+@pytest.mark.parametrize("offset, misses", [(1e-6, 0), (-1e-6, 1)])
+@pytest.mark.parametrize("high", [True, False])
+def test_least_output_just_inside_and_just_past_ten_percent(cell, top, offset, misses, high):
+    phases = ls.least_phases()
+    flip = next(k for k, phase in enumerate(phases) if phase.check == "flip")
+    logic = cell_logic("fa_cvsl_1")
+    output = next(name for name, value in logic.output_values(phases[flip].state(logic)).items() if value == high)
+
+    def change(k, phase, now):
+        if k == flip:
+            now[output] = top - 0.1 * SS_VDD + offset if high else 0.1 * SS_VDD - offset
+    found = ls.least_misses(least_data(phases, 0.5, SS_VDD, 8.0, change), phases, cell, 0.5, SS_VDD, 8.0)
+    assert [(k, output_) for k, _, output_, _ in found] == [(flip, output)] * misses
+
+
+def test_least_start_state_off_its_value_is_a_miss():
+    phases = ls.least_phases()
+    start = next(k for k, phase in enumerate(phases) if phase.check == "start")
+
+    def change(k, phase, now):
+        if k == start:
+            now["S"], now["S_N"] = now["S_N"], now["S"]
+    found = ls.least_misses(least_data(phases, 0.5, SS_VDD, 8.0, change), phases, "fa_cvsl_1", 0.5, SS_VDD, 8.0)
+    assert sorted((k, check, output) for k, check, output, _ in found) == [(start, "start", "S"),
+                                                                         (start, "start", "S_N")]
+
+
+@pytest.mark.parametrize("net", ["A_N", "C", "VDD"])
+def test_least_input_off_its_level_fails(net):
+    phases = ls.least_phases()
+
+    def change(k, phase, now):
+        now[net] += 2e-3
+    with pytest.raises(ls.SwingError, match=f"{net} at"):
+        ls.least_misses(least_data(phases, 0.5, SS_VDD, 8.0, change), phases, "fa_cvsl_1", 0.5, SS_VDD, 8.0)
+
+
+def test_least_rawfile_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(ls.SwingError):
+        ls.read_least(tmp_path / "least.raw")
+    shutil.copy(CASES / "garbled_header.txt", tmp_path / "least.raw")
+    with pytest.raises(ls.SwingError, match="header line"):
+        ls.read_least(tmp_path / "least.raw")
+    data = least_data(ls.least_phases(), 0.5, SS_VDD, 8.0)
+    write_raw(tmp_path / "least.raw", {name: values for name, values in data.items() if name != "v(co_n)"})
+    with pytest.raises(ls.SwingError, match=r"no vector v\(co_n\)"):
+        ls.read_least(tmp_path / "least.raw")
+    data["v(s)"][3] = np.nan
+    write_raw(tmp_path / "least.raw", data)
+    with pytest.raises(ls.SwingError, match="NaN"):
+        ls.read_least(tmp_path / "least.raw")
+
+
+def test_least_deck_drives_a_at_the_level_and_the_rest_at_full_swing():
+    phases = ls.least_phases()
+    corner_ = {"name": "ss", "process": "ss", "vdd": SS_VDD, "temp": 125.0}
+    deck = ls.least_deck("fa_cvsl_1", base_text(), corner_, 0.45, 8.0, phases)
+    sources = {line.split()[0]: line for line in deck if line.startswith("V")}
+    assert " 0.45)" in sources["VA"] or " 0.45 " in sources["VA"]
+    assert "0.45" not in sources["VB"] and " 1.08" in sources["VB"]
+    assert any(line.startswith("XSTAGE A A_N B B_N C C_N S S_N CO CO_N VDD VSS fa_cvsl_1") for line in deck)
+    assert deck[0].startswith("* ") and deck[-1] == ".end"
+    waves = ls.least_waves(cell_logic("fa_cvsl_1"), phases, 0.45, SS_VDD, 8.0)
+    assert waves["A"][:2] == [(0.0, 0.0), (ls.LEAST_RAMP_NS * 1e-9, 0.0)]
+    assert waves["B"][:2] == [(0.0, 0.0), (ls.LEAST_RAMP_NS * 1e-9, SS_VDD)]
+    assert max(volts for _, volts in waves["A_N"]) == SS_VDD and 0.45 in [volts for _, volts in waves["A_N"]]
+
+
+CONSTANTS = {"n": 0.0039, "p": 0.0022}
+
+
+def offset_sources(text):
+    return {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("V")}
+
+
+@pytest.mark.parametrize("side", ls.THRESHOLD_SIDES)
+def test_latch_offsets_keep_the_pullups_on_the_inner_nodes(side):
+    cell_text = built("reference_outputs")
+    shifted_text = ls.latch_offsets(cell_text, CONSTANTS, side == "true_stronger")
+    plain = {device.name: device for device in devices(cell_text)}
+    shifted = devices(shifted_text)
+    assert len(shifted) == ls.DEVICES
+    for device in shifted:
+        assert device.nodes[1] == f"{device.name}_gate"
+        assert device.nodes[0] == plain[device.name].nodes[0] and device.nodes[2:] == plain[device.name].nodes[2:]
+
+    # trees and pull-ups as the sizing study moves them in fa_cvsl_1, the added NMOS weaker
+    sources = offset_sources(shifted_text)
+    base = offset_sources(sz.with_offsets(base_text(), CONSTANTS, side == "true_stronger"))
+    assert {name: sources[name] for name in base} == base
+    assert all(float(sources[f"VMM{kind}{k}_offset"]) < 0 for kind in "SD" for k in range(1, 5))
+
+
+def test_latch_offsets_need_the_pullups_on_inner_nodes():
+    with pytest.raises(ls.SwingError, match="not an inner node"):
+        ls.latch_offsets(base_text(), CONSTANTS, True)
+
+
+def test_least_corners():
+    assert ls.least_corner("ss")[1] == 8.0
+    hot, interval = ls.least_corner("sf_hot")
+    assert (hot["process"], hot["vdd"], hot["temp"], interval) == ("sf", 1.08, 125.0, 8.0)
+    with pytest.raises(ls.SwingError, match="no least-level corner"):
+        ls.least_corner("ff")
+
+
+def least_found(ss_cell, ss_base):
+    found = {task: 0.5 for task in ls.least_tasks()}
+    found["fa_lscvsl_1", "ss", ls.NOMINAL] = ss_cell
+    found["fa_cvsl_1", "ss", ls.NOMINAL] = ss_base
+    return found
+
+
+@pytest.mark.parametrize("ss_cell, ss_base, worst", [(0.45, 0.47, "fa_cvsl_1_ss"), (0.47, 0.45, "fa_lscvsl_1_ss")])
+def test_least_level_is_the_largest_in_both_orders(ss_cell, ss_base, worst):
+    lines, failures, ss_level = ls.least_figures(least_found(ss_cell, ss_base))
+    assert failures == [] and ss_level == 0.47
+    assert "levels_lowest1_ss = 0.4700" in lines and f"levels_lowest1_ss_at = {worst}" in lines
+    assert f"least_high_fa_lscvsl_1_ss = {ss_cell:.4f}" in lines
+
+
+@pytest.mark.parametrize("stronger, weaker, side", [(0.61, 0.58, "true_stronger"), (0.58, 0.61, "true_weaker")])
+def test_least_level_takes_the_worse_threshold_side_in_both_orders(stronger, weaker, side):
+    found = least_found(0.45, 0.45)
+    found["fa_cvsl_1", "sf_cold", "true_stronger"] = stronger
+    found["fa_cvsl_1", "sf_cold", "true_weaker"] = weaker
+    lines, _, _ = ls.least_figures(found)
+    assert "least_high_fa_cvsl_1_sf_cold = 0.6100" in lines and f"least_high_fa_cvsl_1_sf_cold_side = {side}" in lines
+    assert "levels_lowest1_sf = 0.6100" in lines and "levels_lowest1_sf_at = fa_cvsl_1_sf_cold" in lines
+    assert "levels_lowest1_ss = 0.4500" in lines
+
+
+def test_least_level_with_a_search_missing_fails():
+    found = least_found(0.45, 0.47)
+    del found["fa_lscvsl_1", "sf_hot", "true_weaker"]
+    lines, failures, ss_level = ls.least_figures(found)
+    assert failures == ["no least level of fa_lscvsl_1 at sf_hot, threshold side true_weaker",
+                        "levels_lowest1_sf: no least level of fa_lscvsl_1 at sf_hot"]
+    assert not [line for line in lines if line.startswith(("levels_lowest1_sf", "least_high_fa_lscvsl_1_sf_hot"))]
+    assert "levels_lowest1_ss = 0.4700" in lines and ss_level == 0.47
+    del found["fa_cvsl_1", "ss", ls.NOMINAL]
+    lines, failures, ss_level = ls.least_figures(found)
+    assert "levels_lowest1_ss: no least level of fa_cvsl_1 at ss" in failures and ss_level is None
+
+
+@pytest.mark.parametrize("least, gap", [(0.5, 0.0367), (0.55, -0.0133)])
+def test_gap_to_the_maximum_high_level(least, gap):
+    lines = ls.gap_lines(SS_VDD, {"source": 0.5, "cc": 0.5433, "gm": 0.63}, least)
+    assert lines[-2:] == ["vdd_minus_vthn_ss = 0.5367", f"gap_ss = {gap:.4f}"]
+    for vthn in (0.0, SS_VDD):
+        with pytest.raises(ls.SwingError, match="not between 0 and VDD"):
+            ls.gap_lines(SS_VDD, {"source": 0.5, "cc": vthn, "gm": 0.63}, least)
+
+
+def test_a_stage_that_fails_at_the_top_is_an_error_naming_its_misses(tmp_path, monkeypatch):
+    def stuck(k, phase, now):
+        if phase.check:
+            now["CO"] = 0.5
+
+    def synthetic(folder, lines, expect):
+        level = float(lines[0].split(" at ")[1].split(" V")[0])
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "run.log").write_text("ngspice-45 done\n")
+        write_raw(Path(folder) / "least.raw", least_data(ls.least_phases(), level, SS_VDD, 8.0, stuck))
+    monkeypatch.setattr(ls, "run_ngspice", synthetic)
+    with pytest.raises(ls.SwingError, match="at 1.08 V: 16 misses, first CO at 0.500 V at the end of phase 5"):
+        ls.least_search("fa_cvsl_1", "ss", ls.NOMINAL, tmp_path)
