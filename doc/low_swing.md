@@ -58,8 +58,8 @@ In reference and reference_outputs the outputs reach VDD while running and stay 
 
 ### Answers
 
-- The cell holds no reduced swing in use. Every level that it reaches after switching is VDD at both corners, far above VDD - VTHn. Below VDD it sits only before its first transition: at the operating point, whose level is the end of the creep from below, and after a supply ramp.
-- The next stage switches. A second fa_lscvsl_1 and the restoring fa_cvsl_1 flip on every toggle at tt and ss.
+- The cell holds no reduced swing in use. Every level that it reaches after switching is VDD at both corners, far above VDD - VTHn. Below VDD it sits only before its first transition: at the operating point, whose level is the end of the creep from below, and after a supply ramp. At ss the next stage would in any case need more than VDD - VTHn (next section).
+- The next stage switches at tt and ss. A second fa_lscvsl_1 and the restoring fa_cvsl_1 flip on every toggle. At the slow-NMOS, fast-PMOS corner the cell itself fails (next section).
 - It saves 4 % of the energy per transition of fa_cvsl_1 at both corners, within the noise of the bench, because its outputs swing to VDD once running.
 - It costs leakage. At the operating point the high output is 0.95 V at tt, so the cross-coupled PMOS whose gate it drives sees 0.25 V of gate drive and conducts through the series device and the open tree. That is 28 times fa_cvsl_1's leakage at tt and 21 times at ss. After activity the outputs sit at VDD and this path closes, so the leakage follows the cell's history.
 
@@ -73,8 +73,16 @@ The reference nodes bootstrap to 2.1 V at tt while the bulk of the series device
 
 ## The two numbers of the specification
 
-- The maximum high level, VDD - VTHn with no margin (note of changes, fourth revision): 0.655 V at tt and 0.537 V at ss. The cell reaches VDD, so the row is not met and stands in signoff/pending.
-- The least high level that the next stage needs at ss (the `levels` lowest 1): not measured yet. The benches show that the next stages switch at the levels the cell gives, not the least level at which they still would.
+`python -m oscvsl.lowswing least --jobs 2` on the tree of b4192a6 finds, by bisection in eight steps from 0 V to VDD, the least high level on A and A_N at which each next stage still flips every output, in every side state of B and C and in both directions, after two full-swing toggles:
+
+| next stage | ss | sf, 125 C, 4 sigma | sf, -40 C, 4 sigma |
+|---|---|---|---|
+| fa_lscvsl_1 | 0.620 V | does not switch at 1.08 V | does not switch at 1.08 V |
+| fa_cvsl_1 | 0.751 V | 0.806 V | 1.046 V |
+
+- The `levels` lowest 1 at ss is 0.751 V, set by the restoring fa_cvsl_1, whose carry pair at B not equal to C is still resolving at the end of the 8 ns interval just below it.
+- The maximum high level, VDD - VTHn with no margin (note of changes, fourth revision), is 0.655 V at tt and 0.531 V at ss (VTHn 0.550 V with the source at 0.75 V). At ss it lies 0.220 V below the level that the next stage needs, so the gap is negative. By the fourth revision that means the design holds no usable reduced swing, on top of reaching VDD once running.
+- At the slow-NMOS, fast-PMOS corner fa_lscvsl_1 does not switch even with full-swing inputs. At -40 C its high outputs reach only 0.14 to 0.19 V with the 4-sigma thresholds, and 0.33 to 0.45 V without them, because the diode and series devices together drop more than the supply leaves. At 125 C they reach 0.57 to 0.92 V with the 4-sigma thresholds.
 
 Neither number is in signoff/oscvsl.toml yet, because fa_lscvsl_1 has no layout and cannot be listed there.
 
@@ -85,5 +93,4 @@ fa_lscvsl_1 is not drawn. oscvsl/cells/fa_lscvsl_1.py places the cell on the blo
 ## Not done
 
 - Every figure after extraction, the swing rows in signoff and the reference_shorted fault, because the cell has no layout.
-- The least high level that the next stage needs, at ss and at mos_sf with 4-sigma thresholds.
 - Characterisation. The cell reaches full swing once running, so by the first review (R1) it is characterised as a full-swing cell, from the reference states that the note of changes lists.
