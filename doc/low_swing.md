@@ -82,7 +82,7 @@ The reference nodes bootstrap to 2.1 V at tt while the bulk of the series device
 
 - The `levels` lowest 1 at ss is 0.751 V, set by the restoring fa_cvsl_1, whose carry pair at B not equal to C is still resolving at the end of the 8 ns interval just below it.
 - The maximum high level, VDD - VTHn with no margin (note of changes, fourth revision), is 0.655 V at tt and 0.531 V at ss (VTHn 0.550 V with the source at 0.75 V). At ss it lies 0.220 V below the level that the next stage needs, so the gap is negative. By the fourth revision that means the design holds no usable reduced swing, on top of reaching VDD once running.
-- At the slow-NMOS, fast-PMOS corner fa_lscvsl_1 does not switch even with full-swing inputs. At -40 C its high outputs reach only 0.14 to 0.19 V with the 4-sigma thresholds, and 0.33 to 0.45 V without them, because the diode and series devices together drop more than the supply leaves. At 125 C they reach 0.57 to 0.92 V with the 4-sigma thresholds.
+- At the slow-NMOS, fast-PMOS corner fa_lscvsl_1 does not switch even with full-swing inputs. At -40 C its high outputs reach only 0.14 to 0.19 V with the 4-sigma thresholds; a trial run of the same bench on the same code without the offsets gave 0.33 to 0.45 V, and its reference nodes did not bootstrap. At 125 C they reach 0.57 to 0.92 V with the 4-sigma thresholds.
 
 Neither number is in signoff/oscvsl.toml yet, because fa_lscvsl_1 has no layout and cannot be listed there.
 
