@@ -37,6 +37,7 @@ VIA_SPACE = 0.22
 GATE_CONTACT_N = 0.29            # gate contact centre above the NMOS active
 GATE_CONTACT_P = 0.35            # and below the PMOS active
 VIA1_LANDING = 0.105              # half width of the Via1's upright Metal1 landing
+RAILS = ("VSS", "VDD")
 
 
 def um(value):
@@ -104,6 +105,25 @@ class CellPlan:
     align: bool = False            # every NMOS contact column within a Via1's reach of a vertical track
 
 
+def tie_column(strip, k):
+    """The contact column where the gate of device k meets the strap of its own rail diffusion, or None.
+
+    The contact fits on the strap only on the side of the Activ that faces
+    the rail (VDD above an NMOS, VSS below a PMOS), and only where no gate
+    of another net stands on the column's far side, which its poly would
+    come within spacing of.
+    """
+    device = strip.devices[k]
+    if device.gate != {"n": "VDD", "p": "VSS"}[strip.kind]:
+        return None
+    nets = [strip.devices[0].left] + [other.right for other in strip.devices]
+    for column, far in ((k, k - 1), (k + 1, k + 1)):
+        beyond = strip.devices[far].gate if 0 <= far < len(strip.devices) else device.gate
+        if nets[column] == device.gate and beyond == device.gate:
+            return column
+    return None
+
+
 class CellBuilder:
     """Draws one cell: devices from the kit's PCells, rails, wells, pins."""
 
@@ -126,6 +146,8 @@ class CellBuilder:
         self.columns = set()       # contact and gate columns, on the router's grid
         self.poly_columns = {}     # gate x -> GatPoly node range and contact range, for the router
         self.poly_shapes = []      # (layer, db.Box, net) of the gates
+        self.footprints = {}       # (kind, width) -> contact pitch, gate centre, Activ height
+        self.ties = set()          # (layer, db.Box) drawn to tie gates to their rails
         self.width = 0.0
 
     # DRAWING
@@ -159,21 +181,45 @@ class CellBuilder:
         return variant
 
     # PLACEMENT
+    def footprint(self, kind, width):
+        """Contact pitch, gate centre from the Activ's left edge and Activ height of one device.
+
+        Below W = 0.30 um the kit's PCell widens the diffusion under each
+        contact to 0.30 um and moves it 0.03 um further from the gate, so
+        these are read from the PCell itself.
+        """
+        key = (kind, round(width, 4))
+        if key not in self.footprints:
+            variant = self.layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev",
+                                              {"w": f"{width:.3f}u", "l": "0.130u", "ng": "1"})
+            if variant is None:
+                raise RuntimeError(f"SG13_dev {kind}mos could not be placed")
+            bounds = {name: db.Region(variant.begin_shapes_rec(self.index[name])).merged()
+                      for name in ("Activ", "GatPoly", "Cont")}
+            active = bounds["Activ"].bbox()
+            contacts = sorted(c.bbox().center().x for c in bounds["Cont"].each())
+            gate = bounds["GatPoly"].bbox().center().x
+            self.footprints[key] = (round((contacts[-1] - contacts[0]) * DBU, 4),
+                                    round((gate - active.left) * DBU, 4), round(active.height() * DBU, 4))
+        return self.footprints[key]
+
     def place_strips(self, plan):
         """Single-finger PCells at the contacted pitch; neighbours share diffusion."""
-        pitch = 0.51
-        diff_len = 0.34
         cursor = {"n": tp.NMOS_SIDE_MARGIN, "p": tp.PMOS_SIDE_MARGIN}
         right = 0.0
-        last_n = max(k for k, strip in enumerate(plan.strips) if strip.kind == "n")
+        nmos = [k for k, strip in enumerate(plan.strips) if strip.kind == "n"]
+        last_n = nmos[-1]
         left_strap = None
         for index, strip in enumerate(plan.strips):
+            pitch, gate, _ = self.footprint(strip.kind, strip.width)
             x = strip.x if strip.x is not None else cursor[strip.kind] + strip.gap
             if strip.over is not None:
                 where, shift = strip.over[:2], (strip.over[2] if len(strip.over) > 2 else 0.0)
                 x = round(self.strap_x[where] - 0.15 + shift, 4)
             elif plan.align and strip.kind == "n":
-                x = self.aligned(strip, x, left_strap, index == last_n)
+                after = [plan.strips[k].gap for k in nmos if k > index][:1]
+                x = self.aligned(strip, x, left_strap, index == last_n,
+                                 bool(after) and after[0] >= tp.TRACK_PITCH_X - 1e-9)
             else:
                 if self.grid_x0 is None:
                     self.grid_x0 = round((x + 0.15) % GRID_X, 4)
@@ -187,8 +233,8 @@ class CellBuilder:
             for k, dev in enumerate(strip.devices):
                 x0 = x + k * pitch
                 self.pcell_device(strip.kind, x0, y, strip.width)
-                self.gate_x[dev.name] = (strip.kind, round(x0 + diff_len + 0.065, 4), y, strip.width)
-                self.columns.add(round(x0 + diff_len + 0.065, 4))
+                self.gate_x[dev.name] = (strip.kind, round(x0 + gate, 4), y, strip.width)
+                self.columns.add(round(x0 + gate, 4))
                 for side, net in ((0, dev.left), (1, dev.right)):
                     cx = round(x0 + 0.15 + side * pitch, 4)
                     self.diffusion_terminal(net, cx, y, strip.width)
@@ -196,7 +242,7 @@ class CellBuilder:
                     self.columns.add(cx)
             if strip.kind == "n":
                 left_strap = self.strap_x[(index, len(strip.devices))]
-            end = x + (len(strip.devices) - 1) * pitch + 2 * diff_len + 0.13
+            end = x + len(strip.devices) * pitch + 0.30
             margin = tp.NMOS_SIDE_MARGIN if strip.kind == "n" else tp.PMOS_SIDE_MARGIN
             cursor[strip.kind] = end + 0.21
             right = max(right, end + margin)
@@ -207,32 +253,40 @@ class CellBuilder:
             sites = plan.width_sites
         self.width = round(sites * tp.SITE_WIDTH, 3)
 
-    def aligned(self, strip, x, left_strap, last):
+    def aligned(self, strip, x, left_strap, last, open_after=False):
         """Leftmost x from the given one where every contact column off the rails takes a Via1 on a track.
 
         The Via1's upright Metal1 landing must keep spacing to the columns on
         either side, so a column is reachable only from a track within about
         0.15 um of it; columns drift 0.03 um against the tracks per device.
+        Failing that, the end columns at a cell edge are let off, and then
+        also those beside a gap of a track pitch or more (the strip's own gap,
+        or open_after for the next NMOS strip's), where Metal1 can leave
+        the column sideways.
         """
         nets = [strip.devices[0].left] + [dev.right for dev in strip.devices]
-        for edges in (False, True):
+        first = left_strap is None
+        passes = [(False, False), (first, last),
+                  (first or strip.gap >= tp.TRACK_PITCH_X - 1e-9, last or open_after)]
+        for ends in dict.fromkeys(passes):
             for step in range(int(tp.TRACK_PITCH_X / 0.005) + 1):
                 start = round(x + step * 0.005, 4)
-                if self._reaches(strip, nets, start, left_strap, last, edges):
+                if self._reaches(strip, nets, start, left_strap, last, ends):
                     return start
         raise ValueError(f"no place for a strip of {len(strip.devices)} devices puts its columns near tracks")
 
-    def _reaches(self, strip, nets, start, left_strap, last, edges):
-        """Whether every column off the rails, but those at a cell edge when edges is set, takes a Via1."""
-        pitch, half, space = 0.51, 0.08, SPACE["Metal1"]
+    def _reaches(self, strip, nets, start, left_strap, last, ends):
+        """Whether every column off the rails, but the first and last as ends lets off, takes a Via1."""
+        pitch = self.footprint(strip.kind, strip.width)[0]
+        half, space = 0.08, SPACE["Metal1"]
         land = VIA1_LANDING
         straps = [start + 0.15 + k * pitch for k in range(len(nets))]
-        end = start + (len(strip.devices) - 1) * pitch + 0.81
+        end = start + len(strip.devices) * pitch + 0.30
         width = np.ceil((end + tp.NMOS_SIDE_MARGIN) / tp.SITE_WIDTH - 1e-6) * tp.SITE_WIDTH
         tracks = tp.tracks_x(width)
         for k, (cx, net) in enumerate(zip(straps, nets)):
-            at_edge = (k == 0 and left_strap is None) or (last and k == len(nets) - 1)
-            if net in ("VSS", "VDD") or (edges and at_edge):
+            let_off = (k == 0 and ends[0]) or (k == len(nets) - 1 and ends[1])
+            if net in RAILS or let_off:
                 continue
             before = straps[k - 1] if k else left_strap
             low = before + half + space if before is not None else tp.SHAPE_SIDE_MARGIN["Metal1"]
@@ -276,14 +330,18 @@ class CellBuilder:
         """
         actives = {"n": [], "p": []}
         for strip in plan.strips:
+            side = self.footprint(strip.kind, strip.width)[0] / 2 + 0.15
             for dev in strip.devices:
                 kind, gx, y, width = self.gate_x[dev.name]
-                actives[kind].append((gx - 0.255 - 0.15, gx + 0.255 + 0.15, y, y + width))
+                actives[kind].append((gx - side, gx + side, y, y + width))
         reach = CONT / 2 + CONT_POLY_ENCLOSURE + POLY_TO_ACTIV
         half = WIDTH["GatPoly"] / 2
         edge = tp.SHAPE_SIDE_MARGIN["Metal1"]
-        for strip in plan.strips:
-            for dev in strip.devices:
+        for index, strip in enumerate(plan.strips):
+            for k, dev in enumerate(strip.devices):
+                if dev.gate in RAILS:
+                    self.tie_gate(index, strip, k)
+                    continue
                 kind, gx, y, width = self.gate_x[dev.name]
                 gate = self.box("GatPoly", gx - half, y - 0.18, gx + half, y + width + 0.18)
                 self.poly_shapes.append(("GatPoly", gate, dev.gate))
@@ -299,6 +357,31 @@ class CellBuilder:
                 low, high, via_low, via_high = self.poly_columns.get(gx, (9.0, -9.0, 9.0, -9.0))
                 self.poly_columns[gx] = (min(low, span[0]), max(high, span[1]),
                                          min(via_low, span[2]), max(via_high, span[3]))
+
+    def tie_gate(self, index, strip, k):
+        """A gate on a rail, contacted on the strap that joins its own diffusion to that rail."""
+        dev = strip.devices[k]
+        column = tie_column(strip, k)
+        if column is None:
+            raise ValueError(f"{self.name}: the gate of {dev.name} on {dev.gate} has no strap of its own "
+                             "diffusion to meet")
+        kind, gx, y, _ = self.gate_x[dev.name]
+        height = self.footprint(kind, strip.width)[2]
+        cx = self.strap_x[(index, column)]
+        edge, cy = (y + height, y + height + GATE_CONTACT_N) if kind == "n" else (y, y - GATE_CONTACT_P)
+        half, head = WIDTH["GatPoly"] / 2, CONT / 2 + CONT_POLY_ENCLOSURE
+        # the poly from gate to contact is as high as the contact's poly, to leave no notch
+        pieces = [("GatPoly", (gx - half, min(edge, cy), gx + half, max(edge, cy))),
+                  ("GatPoly", (min(gx - half, cx - head), cy - head, max(gx + half, cx + head), cy + head)),
+                  ("Cont", (cx - CONT / 2, cy - CONT / 2, cx + CONT / 2, cy + CONT / 2))]
+        for layer, piece in pieces:
+            drawn = db.Box(*(um(v) for v in piece))
+            if (layer, drawn) in self.ties:
+                continue
+            self.ties.add((layer, drawn))
+            self.box(layer, *piece)
+            if layer == "GatPoly":
+                self.poly_shapes.append((layer, drawn, dev.gate))
 
     def gate_contacts(self, plan):
         shared = {n: p for n, p in plan.shared_gates}
