@@ -2,7 +2,9 @@
 
 PYTHON ?= python3.11
 export PYTHON
-CELLS := inv_1 tap_1 fill_1 fa_cvsl_1
+CELLS := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1
+# cells with Liberty and Verilog views; fa_lscvsl_1 is not characterised yet
+MODELLED := inv_1 tap_1 fill_1 fa_cvsl_1
 # One name for each run of make; make's PID keeps two runs in one second apart.
 export OSCVSL_RUN := $(shell date -u +%Y%m%dT%H%M%SZ-$$PPID)
 STEP := $(PYTHON) -m oscvsl.steptime
@@ -58,14 +60,14 @@ build/char/tt/%.json: build/extracted/.stamp lef/%.lef $(MODEL_CODE)
 build/char/ss/%.json: build/char/tt/%.json
 	$(STEP) characterisation:ss:$* -- $(PYTHON) -m oscvsl.characterise $* ss --jobs $(JOBS)
 
-build/lib/oscvsl_tt_1p20V_25C.lib: $(CELLS:%=build/char/tt/%.json) oscvsl/liberty.py oscvsl/templates/liberty.lib.j2
+build/lib/oscvsl_tt_1p20V_25C.lib: $(MODELLED:%=build/char/tt/%.json) oscvsl/liberty.py oscvsl/templates/liberty.lib.j2
 	$(STEP) liberty -- $(PYTHON) -m oscvsl.liberty tt
 
-build/lib/oscvsl_ss_1p08V_125C.lib: $(CELLS:%=build/char/ss/%.json) oscvsl/liberty.py oscvsl/templates/liberty.lib.j2
+build/lib/oscvsl_ss_1p08V_125C.lib: $(MODELLED:%=build/char/ss/%.json) oscvsl/liberty.py oscvsl/templates/liberty.lib.j2
 	$(STEP) liberty -- $(PYTHON) -m oscvsl.liberty ss
 
 # specify delays come from the typical corner
-build/verilog/.stamp: build/lib/oscvsl_tt_1p20V_25C.lib oscvsl/verilog.py $(CELLS:%=xschem/%.sym)
+build/verilog/.stamp: build/lib/oscvsl_tt_1p20V_25C.lib oscvsl/verilog.py $(MODELLED:%=xschem/%.sym)
 	$(STEP) verilog -- $(PYTHON) -m oscvsl.verilog $<
 	touch $@
 

@@ -778,10 +778,10 @@ findings, T1 to T4. The rows below name what covers each of them so far.
      - The low-swing study takes only sizes that the generator wires under
        the rules and counts the horizontal lanes of its netlist first.
      - Partly: layout_verdict of oscvsl/cells/fa_lscvsl_1.py gives the grid
-       router's verdict for each arrangement and size, as fa_cvsl_1's does.
-       No point is drawn yet, because the placer cannot tie the diodes'
-       gates to VDD (doc/low_swing.md, section Layout). The lane count of
-       the 30-device netlist is not done (plan:cell:fa_lscvsl_1).
+       router's verdict for each arrangement and size, as fa_cvsl_1's does,
+       and the study's choice is drawn on the grid with the template check
+       clean (doc/low_swing.md, section Layout). The lane count of the
+       30-device netlist is not done (plan:cell:fa_lscvsl_1).
    * - T3
      - A pin on the track at y = 1.47 um with another net's Metal3 along it
        and other nets' Metal2 stopping 0.21 um above and below each

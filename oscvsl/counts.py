@@ -3,8 +3,11 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 from oscvsl.schematic import netlist_devices
+
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 
 
 def count(netlist, cell):
@@ -16,15 +19,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell")
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--also", nargs="+", default=[], metavar="CELL",
+                        help=f"more cells, each from its netlist in {EXTRACTED}")
     args = parser.parse_args(argv)
     if not args.netlist:
         parser.error("no netlist given and SIGNOFF_NETLIST is not set")
+    netlists = [(args.cell, args.netlist)] + [(cell, str(EXTRACTED / f"{cell}.spice")) for cell in args.also]
     try:
-        total = count(args.netlist, args.cell)
+        totals = [(cell, count(netlist, cell)) for cell, netlist in netlists]
     except (OSError, ValueError) as error:
         print(f"counts: {error}", file=sys.stderr)
         return 1
-    print(f"{args.cell} = {total}")
+    for cell, total in totals:
+        print(f"{cell} = {total}")
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from oscvsl.cells import CELLS
+from oscvsl.cells import MODELLED
 from oscvsl.characterise import LEAST_LOAD_PF, LOAD_SHARES, SLEWS_NS, corner as read_corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -77,7 +77,7 @@ def render(records, corner):
                            f"{error}") from None
 
 
-def write(corner_name, results=ROOT / "build" / "char", out=ROOT / "build" / "lib", cells=CELLS):
+def write(corner_name, results=ROOT / "build" / "char", out=ROOT / "build" / "lib", cells=MODELLED):
     corner = read_corner(corner_name)
     text = render(load(results, corner_name, cells), corner)
     path = Path(out) / f"{library_name(corner)}.lib"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from oscvsl.cells import CELLS
+from oscvsl.cells import MODELLED
 from oscvsl.logic import directions
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,7 +76,7 @@ def module(cell, liberty_cell, lib_path, xschem=ROOT / "xschem"):
     return lines
 
 
-def write(lib_path, out=ROOT / "build" / "verilog", cells=CELLS):
+def write(lib_path, out=ROOT / "build" / "verilog", cells=MODELLED):
     found = read_cells(lib_path)
     written = []
     for cell in cells:

@@ -98,3 +98,10 @@ def test_garbled_multiplier_fails(tmp_path, multiplier):
     result = run("fa_x", str(netlist))
     assert result.returncode != 0
     assert "X0" in result.stderr
+
+
+def test_more_cells_come_from_their_extracted_netlists(monkeypatch, tmp_path):
+    (tmp_path / "fa_x.spice").write_text((CASES / "counts_extracted_23.spice").read_text())
+    monkeypatch.setattr(counts, "EXTRACTED", tmp_path)
+    assert counts.main(["fa_x", str(CASES / "counts_extracted_23.spice"), "--also", "fa_x"]) == 0
+    assert counts.main(["fa_x", str(CASES / "counts_extracted_23.spice"), "--also", "fa_y"]) == 1

@@ -29,7 +29,10 @@ ARRANGEMENTS = {
     "reference_outputs": ("outputs", False),
     "shared_leaker": ("inner", True),
 }
-PINS = tuple(net for pair in fa_cvsl_1.PAIRS.items() for net in pair) + tuple(fa_cvsl_1.FUNCTIONS)
+# the function and rails of fa_cvsl_1
+FUNCTIONS = fa_cvsl_1.FUNCTIONS
+PAIRS = fa_cvsl_1.PAIRS
+PINS = tuple(net for pair in PAIRS.items() for net in pair) + tuple(FUNCTIONS)
 RAILS = ("VDD", "VSS")
 SYMBOLS = str(Path(__file__).resolve().parents[2] / "xschem")
 

@@ -1,6 +1,6 @@
 # Low-swing study of fa_lscvsl_1
 
-fa_lscvsl_1 is fa_cvsl_1 with the low-swing devices of the reference ("Design of a Low-Power CVSL Full Adder Using Low-Swing Technique", Section II and Section III.1). Each PMOS of the two cross-coupled pairs pulls an inner node x_<output>, a series NMOS joins that node to its output, and a diode-connected NMOS from VDD charges the series device's gate, the reference node ref_<output>. With the four series and four diode devices the cell has 30 transistors. The reference expects a high level of VDD - n VTHn (its equation 2). This note records what the study found at 1.2 V on the kit's models. It covers schematics only: the cell is not drawn yet, so no figure here is after extraction.
+fa_lscvsl_1 is fa_cvsl_1 with the low-swing devices of the reference ("Design of a Low-Power CVSL Full Adder Using Low-Swing Technique", Section II and Section III.1). Each PMOS of the two cross-coupled pairs pulls an inner node x_<output>, a series NMOS joins that node to its output, and a diode-connected NMOS from VDD charges the series device's gate, the reference node ref_<output>. With the four series and four diode devices the cell has 30 transistors. The reference expects a high level of VDD - n VTHn (its equation 2). This note records what the study found at 1.2 V on the kit's models. Its figures are on schematics; the cell is now drawn, but no figure here is after extraction yet.
 
 ## Design chosen
 
@@ -28,13 +28,13 @@ VTHn comes from oscvsl/vth.py (the vth bench, also run in CI): the constant-curr
 
 ## Arrangements
 
-`python -m oscvsl.lowswing study --jobs 3` ran three arrangements at series NMOS 0.5 and 1.0 um, diode 0.15 and 0.3 um, and PMOS 0.15/0.25 and 0.3/0.13 um, at tt and ss (64 runs).
+`python -m oscvsl.lowswing study --jobs 3` on the tree of 10dd7da ran three arrangements at series NMOS 0.5 and 1.0 um, diode 0.15 and 0.3 um, and PMOS 0.15/0.25 and 0.3/0.13 um, at tt and ss (64 runs).
 
 - reference, PMOS gates on the inner nodes. With PMOS 0.3/0.13 um the carry latch never flips. With PMOS 0.15/0.25 um it switches, 1.2 to 3.2 ns at tt.
 - reference_outputs, PMOS gates on the outputs. It switches at every size, 0.25 to 0.49 ns at tt.
 - shared_leaker, one reference per output pair held down by an off NMOS of L = 1 or 4 um. It keeps every level below VDD (0.78 to 0.82 V at tt, 0.66 to 0.70 V at ss), but falls to 0.45 to 0.53 V while running, and neither next stage ever flips. Its leaker is also longer than the placer draws.
 
-In reference and reference_outputs the outputs reach VDD while running and stay there through the 100 us hold. The reference nodes bootstrap to 1.9 to 2.1 V. The level stays below VDD only at the operating point and after the supply ramp. The table in build/lowswing/study.md of that run lists every point.
+In reference and reference_outputs the outputs reach VDD while running and stay there through the 100 us hold. The reference nodes bootstrap to 1.85 to 2.13 V. The level stays below VDD only at the operating point and after the supply ramp. doc/low_swing_study.md is that run's table of every point; 27 of the 64 runs end in the errors listed under it, mostly latches that never flip.
 
 ## Results of the chosen design
 
@@ -84,13 +84,19 @@ The reference nodes bootstrap to 2.1 V at tt while the bulk of the series device
 - The maximum high level, VDD - VTHn with no margin (note of changes, fourth revision), is 0.655 V at tt and 0.531 V at ss (VTHn 0.550 V with the source at 0.75 V). At ss it lies 0.220 V below the level that the next stage needs, so the gap is negative. By the fourth revision that means the design holds no usable reduced swing, on top of reaching VDD once running.
 - At the slow-NMOS, fast-PMOS corner fa_lscvsl_1 does not switch even with full-swing inputs. At -40 C its high outputs reach only 0.14 to 0.19 V with the 4-sigma thresholds; a trial run of the same bench on the same code without the offsets gave 0.33 to 0.45 V, and its reference nodes did not bootstrap. At 125 C they reach 0.57 to 0.92 V with the 4-sigma thresholds.
 
-Neither number is in signoff/oscvsl.toml yet, because fa_lscvsl_1 has no layout and cannot be listed there.
+Neither number is in signoff/oscvsl.toml yet. The maximum's row needs the swing bench on the extracted cell, and the `levels` of the cell's outputs need its Liberty.
 
 ## Layout
 
-fa_lscvsl_1 is not drawn. oscvsl/cells/fa_lscvsl_1.py places the cell on the block router's grid, but the placer cannot tie a gate to a rail, which every diode needs, and an NMOS diffusion on VDD is strapped across the whole cell height. In a trial with each diode gate moved onto a net of its own, the grid router left 13 to 20 of 27 to 29 nets in conflict at gaps of 3.36 and 3.84 um, with the sum pair's series devices between the trees where all six inputs cross. The placer work that moves each pull-up group to its own end of the cell is under way and not part of this record.
+oscvsl/cells/fa_lscvsl_1.py draws the cell on the block router's grid, 42 sites wide (67.74 um2 against 56.45 um2 for fa_cvsl_1), with a gap of 1.44 um between the trees. Each output pair's pull-up group stands at its own end of the cell: the carry group at the left end and the sum group at the right end, the diodes outermost, each PMOS pair over its series NMOS. So the inner and reference nets stay at their own end, and only the outer reference node of each end crosses its diodes' VDD strap on Metal3 (track 1.05 um). The cell uses the four middle Metal3 tracks.
+
+Three changes to the placer made this possible. A gate on the rail of its own diffusion (the diodes' gates on VDD) gets a poly contact on that diffusion's strap to the rail. Strips may stand beyond the sum tree. A device narrower than 0.30 um takes its contact pitch from the kit's PCell, which widens the diffusion under each contact. fa_cvsl_1, inv_1, tap_1 and fill_1 draw exactly as before (LayoutDiff and an XOR of every layer). Of the gaps that fa_cvsl_1 tries, only 1.44 and 2.88 um wire, so the cell is drawn from a stored net order, as fa_cvsl_1 is.
+
+In `signoff run` the cell passes drc, lvs, abutment, pex, lef and original, and the counts bench finds 30 devices in its extracted netlist.
 
 ## Not done
 
-- Every figure after extraction, the swing rows in signoff and the reference_shorted fault, because the cell has no layout.
-- Characterisation. The cell reaches full swing once running, so by the first review (R1) it is characterised as a full-swing cell, from the reference states that the note of changes lists.
+- Every figure after extraction, the swing rows in signoff and the reference_shorted fault.
+- The lane count of the 30-device netlist; the grid router's verdict stands in for it.
+- The routing proof of the cell (its 8-bit chain and 6 by 6 array, with a mixed row) and its place in add8, which needs its Liberty and Verilog.
+- Characterisation. The cell reaches full swing once running, so by the first review (R1) it is characterised as a full-swing cell, from the reference states that the note of changes lists. The characteriser starts each edge from the operating point, where the high output sits at its idle level (0.95 V at tt), and refuses that start.
