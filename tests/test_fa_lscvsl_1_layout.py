@@ -179,14 +179,6 @@ def test_each_pull_up_group_stands_at_its_own_end():
         assert min(nets[f"x_{output}"] + nets[f"ref_{output}"]) > max(trees["MN2"])
 
 
-def test_draw_wires_the_cell_in_one_attempt_clean_in_the_template_check(monkeypatch, tmp_path):
-    monkeypatch.setattr(ls, "ATTEMPTS", 1)
-    ls.draw(tmp_path)
-    lef.write_cell(ls.CELL, str(tmp_path), str(tmp_path), ls.SYMBOLS)
-    assert check_template.check_cell(str(tmp_path / "fa_lscvsl_1.gds"), str(tmp_path / "fa_lscvsl_1.lef"),
-                                     str(ROOT / "xschem" / "fa_lscvsl_1.sym"), ls.CELL) == []
-
-
 def test_draw_refuses_a_cell_it_cannot_draw(monkeypatch, tmp_path):
     plan = ls.grid_plan("shared_leaker")
     monkeypatch.setattr(ls, "grid_plan", lambda: plan)

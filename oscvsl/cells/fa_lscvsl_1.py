@@ -233,7 +233,8 @@ def draw(out_dir):
     reasons = not_drawn(plan, placed(plan))
     if reasons:
         raise grid.WiringError(f"{CELL}: not drawn: {'; '.join(reasons)}")
-    builder, _ = grid.wire(plan, attempts=ATTEMPTS, order=ORDER)
+    # A plan change that ORDER no longer wires at the first attempt fails the build here.
+    builder, _ = grid.wire(plan, attempts=1, order=ORDER)
     builder.write(os.path.join(out_dir, f"{CELL}.gds"))
     return builder
 
