@@ -2,6 +2,7 @@ import argparse
 import json
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -11,6 +12,7 @@ import numpy as np
 from oscvsl import measure, vth
 from oscvsl.characterise import OPTIONS, ROOT, CharacteriseError, corner, run_ngspice
 from oscvsl.logic import cell_logic, directions
+from oscvsl.schematic import netlist_devices
 from oscvsl.sizing import (FLIP_STRETCH, SCHEMATIC, SF_CORNERS, Mos, SizingError, as_instances, delvto_mm,
                            device_line, interval_of, joined_lines, model_lines, mos_devices, read_cell, spice_number,
                            with_offsets)
@@ -67,7 +69,12 @@ SHUNT_TEST_TOLERANCE = 0.01
 VTH_SOURCE_STEP = 0.01     # V
 PMOS_STEP_V = 0.001
 HAND_FACTOR = 2.0          # bench against hand figure, either way
-DESIGN_OUT = OUT / "design"
+
+# NETLISTS
+NETLISTS = ("schematic", "extracted")
+EXTRACTED = ROOT / "build" / "extracted"
+FOLDERS = {("design", "schematic"): OUT / "design", ("design", "extracted"): OUT / "design_extracted",
+           ("least", "schematic"): OUT / "least", ("least", "extracted"): OUT / "least_extracted"}
 
 # LEAST LEVEL
 LEAST_STEPS = 8            # bisection steps from 0 V to VDD
@@ -76,7 +83,6 @@ LEAST_RAMP_NS = 0.5        # supply ramp from 0 V, the inputs with it
 SIDE_STATES = ((False, False), (False, True), (True, True), (True, False))   # B and C, in Gray order
 THRESHOLD_SIDES = ("true_stronger", "true_weaker")
 NOMINAL = "nominal"        # threshold side at ss, where no threshold is moved
-LEAST_OUT = OUT / "least"
 
 # The characteriser's options on ngspice's own sparse solver: with KLU, the operating points of this bench
 # fail gmin and source stepping and fall back to a transient.
@@ -272,7 +278,7 @@ def probe_nets(arrangement, dut=CELL):
 
 
 def internal_nets(text, cell):
-    """Nets of a subcircuit's devices that are not its ports."""
+    """Nets of a subcircuit's devices that are not its ports, compared without regard to case as SPICE does."""
     lines = joined_lines(text)
     header = next((line.split() for line in lines if line.split()[:2] == [".subckt", cell]), None)
     if header is None:
@@ -281,7 +287,12 @@ def internal_nets(text, cell):
         nodes = [node for device in mos_devices(lines) for node in device.nodes]
     except SizingError as error:
         raise SwingError(f"{cell}: {error}") from None
-    return list(dict.fromkeys(node for node in nodes if node not in header[2:]))
+    ports = {port.lower() for port in header[2:]}
+    inside = {}
+    for node in nodes:
+        if node.lower() not in ports:
+            inside.setdefault(node.lower(), node)
+    return list(inside.values())
 
 
 def held_nets(cell_text, base_text, dut=CELL, loaded=False):
@@ -898,9 +909,10 @@ def hand_lines(numbers):
 def forced_references(cell_text, arrangement):
     """The cell with every reference node tied to VDD by a source of 0 V."""
     lines = cell_text.splitlines()
-    if lines.count(".ends") != 1:
-        raise SwingError(f"{CELL}: {lines.count('.ends')} .ends lines, expected one")
-    end = lines.index(".ends")
+    ends = [k for k, line in enumerate(lines) if line.split() in ([".ends"], [".ends", CELL])]
+    if len(ends) != 1:
+        raise SwingError(f"{CELL}: {len(ends)} .ends lines, expected one")
+    end = ends[0]
     forced = [f"VFORCE_{node} {node} VDD 0" for node in reference_nodes(arrangement)]
     return "\n".join(lines[:end] + forced + lines[end:]) + "\n"
 
@@ -993,16 +1005,19 @@ def vth_source(level):
 
 
 # RUNS
-def bench(arrangement, sizes, corner_name, out=OUT):
-    """One run of the swing bench in its own folder; its figures, also written to figures.txt."""
+def bench(arrangement, sizes, corner_name, out=OUT, netlists="schematic"):
+    """One run of the swing bench in its own folder; its figures, also written to figures.txt.  Only the
+    design has extracted netlists."""
     corner_ = corner(corner_name)
     if corner_name not in INTERVAL_NS:
         raise SwingError(f"no interval for corner {corner_name!r}; known: {', '.join(INTERVAL_NS)}")
-    try:
-        base_text = read_cell(SCHEMATIC / f"{BASE}.spice", BASE)
-    except SizingError as error:
-        raise SwingError(str(error)) from None
-    cell_text = candidate(base_text, arrangement, sizes)
+    if netlists == "schematic":
+        base_text = schematic_text(BASE)
+        cell_text = candidate(base_text, arrangement, sizes)
+    elif (arrangement, sizes) == design():
+        base_text, cell_text = design_texts(netlists)
+    else:
+        raise SwingError(f"{arrangement.name} {sizes.name()} is not the design, so it has no {netlists} netlist")
     folder = Path(out) / arrangement.name / sizes.name() / corner_name
     lines = bench_deck(arrangement, sizes, corner_, cell_text, base_text)
     run_ngspice(folder, lines, rawfiles(cell_logic(BASE)))
@@ -1091,11 +1106,72 @@ def schematic_text(cell):
         raise SwingError(str(error)) from None
 
 
-def design_texts():
-    """The fa_cvsl_1 netlist and the design written from it."""
+def extracted_text(cell):
+    """A cell's extracted netlist, which must hold a subcircuit with the symbol's ports whose every line reads."""
+    path = EXTRACTED / f"{cell}.spice"
+    try:
+        text = read_cell(path, cell)
+        netlist_devices(path, cell, parasitics=True)
+    except (SizingError, CharacteriseError, ValueError) as error:
+        raise SwingError(f"extracted {cell}: {error}") from None
+    except OSError as error:
+        raise SwingError(f"extracted {cell}: {path}: {error.strerror}") from None
+    return text
+
+
+def device_key(device):
+    """Model, sizes and nets of a MOS, drain and source in either order and nets in lower case."""
+    try:
+        sizes = tuple(round(spice_number(device.parameters.get(key, "1")) * scale, 6)
+                      for key, scale in (("w", 1e6), ("l", 1e6), ("m", 1), ("ng", 1)))
+    except SizingError as error:
+        raise SwingError(f"{device.name}: {error}") from None
+    drain, gate, source, bulk = (node.lower() for node in device.nodes)
+    return device.model, sizes, gate, tuple(sorted((drain, source))), bulk
+
+
+def key_text(key):
+    model, (w, l, m, ng), gate, ends, bulk = key
+    return f"{model} {w:g}/{l:g} um m={m:g} ng={ng:g}, gate {gate}, between {' and '.join(ends)}, bulk {bulk}"
+
+
+def check_devices(found_text, expected_text):
+    """Fails unless the extracted design holds exactly the devices of the written one, whatever their names."""
+    try:
+        found = Counter(device_key(device) for device in mos_devices(joined_lines(found_text)))
+        expected = Counter(device_key(device) for device in mos_devices(joined_lines(expected_text)))
+    except (SizingError, SwingError) as error:
+        raise SwingError(f"extracted {CELL}: {error}") from None
+    extra, missing = found - expected, expected - found
+    if extra or missing or found.total() != DEVICES:
+        problems = [f"{found.total()} devices, the design {expected.total()}"]
+        problems += [f"{count} x {key_text(key)} not in the design" for key, count in list(extra.items())[:3]]
+        problems += [f"{count} x {key_text(key)} missing" for key, count in list(missing.items())[:3]]
+        raise SwingError(f"extracted {CELL} differs from the design: {'; '.join(problems)}")
+
+
+def written_design():
     arrangement, sizes = design()
-    base_text = schematic_text(BASE)
-    return base_text, candidate(base_text, arrangement, sizes)
+    return candidate(schematic_text(BASE), arrangement, sizes)
+
+
+def netlist_texts(netlists, cells=(BASE, CELL, LOAD)):
+    """Netlist of each cell by name: the schematic's, with the design written from fa_cvsl_1, or the extracted
+    one, where fa_lscvsl_1 must hold the written design's devices."""
+    if netlists == "schematic":
+        return {cell: written_design() if cell == CELL else schematic_text(cell) for cell in cells}
+    if netlists != "extracted":
+        raise SwingError(f"no netlists {netlists!r}; known: {', '.join(NETLISTS)}")
+    texts = {cell: extracted_text(cell) for cell in cells}
+    if CELL in texts:
+        check_devices(texts[CELL], written_design())
+    return texts
+
+
+def design_texts(netlists="schematic"):
+    """The fa_cvsl_1 netlist and the design's."""
+    texts = netlist_texts(netlists, (BASE, CELL))
+    return texts[BASE], texts[CELL]
 
 
 def known_corner(corner_name):
@@ -1104,27 +1180,27 @@ def known_corner(corner_name):
     return corner(corner_name)
 
 
-def load_bench(dut, corner_name, out):
+def load_bench(dut, corner_name, out, netlists="schematic"):
     """Operating points and running bench with dut in the DUT's place, inv_1 loads and every group on a
     supply of its own."""
     corner_ = known_corner(corner_name)
     arrangement, sizes = design()
-    base_text, cell_text = design_texts()
+    texts = netlist_texts(netlists)
     parts = ("op", "running")
     title = f"* {dut} load bench beside {CELL} {arrangement.name} {sizes.name()} at {corner_name}"
     folder = Path(out) / "loads" / dut / corner_name
-    lines = swing_deck(title, arrangement, corner_, cell_text, base_text, dut, schematic_text(LOAD), parts)
+    lines = swing_deck(title, arrangement, corner_, texts[CELL], texts[BASE], dut, texts[LOAD], parts)
     run_ngspice(folder, lines, rawfiles(cell_logic(BASE), parts))
     result = measure_loads(folder, arrangement, dut, corner_["vdd"], INTERVAL_NS[corner_name])
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
 
-def idle_bench(bound, corner_name, out):
+def idle_bench(bound, corner_name, out, netlists="schematic"):
     """Operating points with every reference forced to VDD (upper) or with a shunt on every node (lower)."""
     corner_ = known_corner(corner_name)
     arrangement, sizes = design()
-    base_text, cell_text = design_texts()
+    base_text, cell_text = design_texts(netlists)
     if bound == "upper":
         cell_text, options = forced_references(cell_text, arrangement), ()
     elif bound == "lower":
@@ -1147,10 +1223,10 @@ def shunt_test(out):
     return levels
 
 
-def pmos_sweep(corner_name, out):
+def pmos_sweep(corner_name, out, netlists="schematic"):
     """Current at |VGS| = 0 and subthreshold slope of inv_1's PMOS."""
     corner_ = known_corner(corner_name)
-    width, length = pmos_size(schematic_text(LOAD))
+    width, length = pmos_size(netlist_texts(netlists, (LOAD,))[LOAD])
     folder = Path(out) / "pmos" / corner_name
     run_ngspice(folder, pmos_deck(corner_, width, length), ["pmos.raw"])
     return subthreshold(*read_pmos(folder / "pmos.raw", corner_["vdd"]))
@@ -1177,18 +1253,18 @@ def timed(function, *args):
         return None, str(error), time.monotonic() - began
 
 
-def design_runs(corners, out, jobs):
+def design_runs(corners, out, jobs, netlists="schematic"):
     """Every run of the design command, the series device's threshold as soon as its corner's bench is done."""
     arrangement, sizes = design()
     tasks = {}
     for corner_name in corners:
-        tasks[corner_name, "bench"] = (bench, arrangement, sizes, corner_name, out)
+        tasks[corner_name, "bench"] = (bench, arrangement, sizes, corner_name, out, netlists)
     for corner_name in corners:
-        tasks[corner_name, f"loads {CELL}"] = (load_bench, CELL, corner_name, out)
-        tasks[corner_name, f"loads {BASE}"] = (load_bench, BASE, corner_name, out)
-        tasks[corner_name, "idle upper"] = (idle_bench, "upper", corner_name, out)
-        tasks[corner_name, "idle lower"] = (idle_bench, "lower", corner_name, out)
-        tasks[corner_name, "pmos"] = (pmos_sweep, corner_name, out)
+        tasks[corner_name, f"loads {CELL}"] = (load_bench, CELL, corner_name, out, netlists)
+        tasks[corner_name, f"loads {BASE}"] = (load_bench, BASE, corner_name, out, netlists)
+        tasks[corner_name, "idle upper"] = (idle_bench, "upper", corner_name, out, netlists)
+        tasks[corner_name, "idle lower"] = (idle_bench, "lower", corner_name, out, netlists)
+        tasks[corner_name, "pmos"] = (pmos_sweep, corner_name, out, netlists)
     tasks["all", "shunt test"] = (shunt_test, out)
     with ProcessPoolExecutor(jobs) as pool:
         futures = {key: pool.submit(timed, *task) for key, task in tasks.items()}
@@ -1241,9 +1317,11 @@ def corner_lines(corner_name, runs):
     return [f"{corner_name}_{line}" for line in lines], failures
 
 
-def design_report(corners, out, jobs):
-    """Prints every figure of the design and writes them to design.txt; the number of failures."""
-    runs = design_runs(corners, out, jobs)
+def design_report(corners, out, jobs, netlists="schematic"):
+    """Prints every figure of the design and writes them to design.txt; the number of failures.  The netlists
+    are read and checked before any run."""
+    netlist_texts(netlists)
+    runs = design_runs(corners, out, jobs, netlists)
     lines, failures = [], []
     try:
         value, error, _ = runs["all", "shunt test"]
@@ -1423,29 +1501,34 @@ def least_tasks():
 
 
 def latch_offsets(cell_text, constants, true_stronger):
-    """The sizing study's offsets on the low-swing cell.  with_offsets finds a PMOS's rail from its drain, which
-    here sits on an inner node, so each PMOS is handed over with its drain on its output and moved back after."""
+    """The sizing study's offsets on the low-swing cell.  with_offsets finds a PMOS's rail from its drain or
+    source, which here sits on an inner node, so each PMOS is handed over with that end on its output and moved
+    back after.  An extracted PMOS may have drain and source swapped and its nets in lower case."""
     lines = joined_lines(cell_text)
-    inner = {inner_node(output): output for output in OUTPUTS}
+    inner = {inner_node(output).lower(): output for output in OUTPUTS}
     moved = {}
     for device in mos_devices(lines):
         if device.model == "sg13_lv_pmos":
-            if device.nodes[0] not in inner:
-                raise SwingError(f"{CELL}: PMOS {device.name} drain on {device.nodes[0]}, not an inner node")
-            moved[device.name] = device.nodes[0]
-            device.nodes[0] = inner[device.nodes[0]]
+            ends = [k for k in (0, 2) if device.nodes[k].lower() in inner]
+            if len(ends) != 1:
+                raise SwingError(f"{CELL}: PMOS {device.name} between {device.nodes[0]} and {device.nodes[2]}, "
+                                 f"{'two inner nodes' if ends else 'not an inner node'}")
+            k = ends[0]
+            moved[device.name] = (k, device.nodes[k])
+            device.nodes[k] = inner[device.nodes[k].lower()]
             lines[device.index] = device_line(device)
     lines = joined_lines(with_offsets("\n".join(lines) + "\n", constants, true_stronger))
     for device in mos_devices(lines):
         if device.name in moved:
-            device.nodes[0] = moved[device.name]
+            k, node = moved[device.name]
+            device.nodes[k] = node
             lines[device.index] = device_line(device)
     return "\n".join(lines) + "\n"
 
 
-def stage_text(stage, side):
+def stage_text(stage, side, netlists="schematic"):
     """Netlist of a next stage, its thresholds moved to one side or, nominal, left alone."""
-    base_text, cell_text = design_texts()
+    base_text, cell_text = design_texts(netlists)
     text = {CELL: cell_text, BASE: base_text}[stage]
     if side == NOMINAL:
         return text
@@ -1457,10 +1540,10 @@ def stage_text(stage, side):
     return with_offsets(text, constants, side == "true_stronger")
 
 
-def least_search(stage, corner_name, side, out):
+def least_search(stage, corner_name, side, out, netlists="schematic"):
     """Least high level of one next stage at one corner and threshold side, and the verdict of every run."""
     corner_, interval_ns = least_corner(corner_name)
-    text = stage_text(stage, side)
+    text = stage_text(stage, side, netlists)
     phases = least_phases()
     trail = []
 
@@ -1525,12 +1608,13 @@ def gap_lines(vdd, threshold, least):
             f"vdd_minus_vthn_ss = {vdd - vthn:.4f}", f"gap_ss = {vdd - vthn - least:.4f}"]
 
 
-def least_report(out, jobs):
+def least_report(out, jobs, netlists="schematic"):
     """Prints every least level, the largest at ss and at the sf corners and the gap at ss, and writes them to
-    least.txt; the number of failures."""
+    least.txt; the number of failures.  The netlists are read and checked before any run."""
     out = Path(out)
+    design_texts(netlists)
     with ProcessPoolExecutor(jobs) as pool:
-        futures = {task: pool.submit(timed, least_search, *task, out) for task in least_tasks()}
+        futures = {task: pool.submit(timed, least_search, *task, out, netlists) for task in least_tasks()}
         runs = {task: future.result() for task, future in futures.items()}
     found = {task: result["level"] for task, (result, error, _) in runs.items() if error is None}
     failures = [f"{' '.join(task)}: {error}" for task, (_, error, _) in runs.items() if error is not None]
@@ -1581,11 +1665,15 @@ def main(argv=None):
     chosen = commands.add_parser("design", help="levels, idle range, load current, leakage and energy of the design")
     chosen.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     chosen.add_argument("--jobs", type=int, default=1, help="runs at once, one ngspice thread each")
-    chosen.add_argument("--out", default=str(DESIGN_OUT))
+    chosen.add_argument("--netlists", choices=list(NETLISTS), default="schematic")
+    chosen.add_argument("--out", help="default build/lowswing/design, or design_extracted")
     least = commands.add_parser("least", help="least high level that each next stage needs, at ss and at sf")
     least.add_argument("--jobs", type=int, default=1, help="runs at once, one ngspice thread each")
-    least.add_argument("--out", default=str(LEAST_OUT))
+    least.add_argument("--netlists", choices=list(NETLISTS), default="schematic")
+    least.add_argument("--out", help="default build/lowswing/least, or least_extracted")
     args = parser.parse_args(argv)
+    if args.command in ("design", "least") and args.out is None:
+        args.out = str(FOLDERS[args.command, args.netlists])
     try:
         if args.command == "bench":
             sizes = Sizes(args.series, args.diode, *args.pmos, tuple(args.leaker) if args.leaker else None)
@@ -1594,13 +1682,13 @@ def main(argv=None):
         elif args.command == "design":
             if args.jobs < 1:
                 raise SwingError(f"--jobs is {args.jobs}, expected at least 1")
-            if design_report(args.corners, args.out, args.jobs):
+            if design_report(args.corners, args.out, args.jobs, args.netlists):
                 parser.exit(1, f"{parser.prog}: some runs or checks failed; see {Path(args.out) / 'design.txt'}\n")
         elif args.command == "least":
             if args.jobs < 1:
                 raise SwingError(f"--jobs is {args.jobs}, expected at least 1")
             began = time.monotonic()
-            failed = least_report(args.out, args.jobs)
+            failed = least_report(args.out, args.jobs, args.netlists)
             print(f"least: {time.monotonic() - began:.0f} s in all", file=sys.stderr)
             if failed:
                 parser.exit(1, f"{parser.prog}: some runs or checks failed; see {Path(args.out) / 'least.txt'}\n")

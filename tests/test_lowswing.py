@@ -1251,3 +1251,272 @@ def test_a_stage_that_fails_at_the_top_is_an_error_naming_its_misses(tmp_path, m
     monkeypatch.setattr(ls, "run_ngspice", synthetic)
     with pytest.raises(ls.SwingError, match="at 1.08 V: 16 misses, first CO at 0.500 V at the end of phase 5"):
         ls.least_search("fa_cvsl_1", "ss", ls.NOMINAL, tmp_path)
+
+
+# EXTRACTED NETLISTS
+EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED_CELLS = ("fa_cvsl_1", "fa_lscvsl_1", "inv_1")
+
+
+def extracted_text(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    assert path.exists(), f"{path} is missing: run `make extract` first"
+    return path.read_text()
+
+
+def extracted_copy(folder, monkeypatch, cell="fa_lscvsl_1", change=None):
+    """The extracted netlists copied to folder and read from there, change applied to one cell's text."""
+    for name in EXTRACTED_CELLS:
+        text = extracted_text(name)
+        if name == cell and change is not None:
+            changed = change(text)
+            assert changed != text
+            text = changed
+        (folder / f"{name}.spice").write_text(text)
+    monkeypatch.setattr(ls, "EXTRACTED", folder)
+    return folder
+
+
+def replaced(old, new):
+    return lambda text: text.replace(old, new, 1)
+
+
+def design_runs_of(out):
+    """Every run of the design and least commands that writes a deck, each with extracted netlists."""
+    arrangement, sizes = ls.design()
+    return {"bench": (ls.bench, arrangement, sizes, "tt", out, "extracted"),
+            "loads fa_lscvsl_1": (ls.load_bench, "fa_lscvsl_1", "tt", out, "extracted"),
+            "loads fa_cvsl_1": (ls.load_bench, "fa_cvsl_1", "ss", out, "extracted"),
+            "idle upper": (ls.idle_bench, "upper", "tt", out, "extracted"),
+            "idle lower": (ls.idle_bench, "lower", "ss", out, "extracted"),
+            "least fa_lscvsl_1": (ls.least_search, "fa_lscvsl_1", "sf_hot", "true_stronger", out, "extracted"),
+            "least fa_cvsl_1": (ls.least_search, "fa_cvsl_1", "ss", ls.NOMINAL, out, "extracted")}
+
+
+class Captured(Exception):
+    pass
+
+
+def first_deck(monkeypatch, run):
+    """Folder and lines of the first deck that a run hands to ngspice; the run stops there."""
+    decks = []
+
+    def capture(folder, lines, expect):
+        decks.append((Path(folder), lines))
+        raise Captured
+    monkeypatch.setattr(ls, "run_ngspice", capture)
+    with pytest.raises(Captured):
+        run[0](*run[1:])
+    return decks[0]
+
+
+def test_extracted_option_reads_every_cell_from_build_extracted():
+    texts = ls.netlist_texts("extracted")
+    assert texts == {cell: extracted_text(cell) for cell in EXTRACTED_CELLS}
+    assert ls.netlist_texts("schematic") == {"fa_cvsl_1": base_text(), "fa_lscvsl_1": built("reference_outputs"),
+                                             "inv_1": load_text()}
+    with pytest.raises(ls.SwingError, match="no netlists 'layout'"):
+        ls.netlist_texts("layout")
+
+
+@pytest.mark.parametrize("run, cells", [("bench", ("fa_lscvsl_1", "fa_cvsl_1")),
+                                        ("loads fa_lscvsl_1", EXTRACTED_CELLS), ("loads fa_cvsl_1", EXTRACTED_CELLS),
+                                        ("idle upper", ("fa_lscvsl_1", "fa_cvsl_1")),
+                                        ("idle lower", ("fa_lscvsl_1", "fa_cvsl_1")),
+                                        ("least fa_lscvsl_1", ("fa_lscvsl_1",)), ("least fa_cvsl_1", ("fa_cvsl_1",))])
+def test_every_deck_takes_every_cell_from_the_extracted_netlists(tmp_path, monkeypatch, run, cells):
+    folder, deck = first_deck(monkeypatch, design_runs_of(tmp_path / "out")[run])
+    assert folder.is_relative_to(tmp_path / "out")
+    text = "\n".join(deck)
+    for cell in EXTRACTED_CELLS:
+        assert (f"* {cell}, extracted by Magic" in text) == (cell in cells)
+    assert sorted(line.split()[1] for line in deck if line.startswith(".subckt")) == sorted(cells)
+    assert not [line for line in deck if line.startswith(("XMM", "MM"))]
+    for cell in cells:
+        assert all(line in deck for line in extracted_text(cell).splitlines() if line.startswith("Cw"))
+
+
+def test_schematic_decks_take_no_extracted_netlist(tmp_path, monkeypatch):
+    _, deck = first_deck(monkeypatch, (ls.load_bench, "fa_lscvsl_1", "tt", tmp_path))
+    text = "\n".join(deck)
+    assert "extracted by Magic" not in text and "XMMS1 x_S ref_S S VSS" in text and "XMMP1 Y A VDD VDD" in text
+
+
+def test_pmos_size_of_the_hand_figure_from_the_extracted_inverter(tmp_path, monkeypatch):
+    extracted_copy(tmp_path, monkeypatch, "inv_1", replaced("w=0.8u l=0.13u", "w=0.9u l=0.14u"))
+    _, deck = first_deck(monkeypatch, (ls.pmos_sweep, "tt", tmp_path / "out", "extracted"))
+    assert "XP d g s s sg13_lv_pmos w=0.9u l=0.14u ng=1 m=1" in deck
+    _, deck = first_deck(monkeypatch, (ls.pmos_sweep, "tt", tmp_path / "out"))
+    assert "XP d g s s sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1" in deck
+
+
+def test_only_the_design_has_extracted_netlists(tmp_path):
+    with pytest.raises(ls.SwingError, match="not the design"):
+        ls.bench(ls.ARRANGEMENTS["reference"], SIZES["reference"], "tt", tmp_path, "extracted")
+
+
+@pytest.mark.parametrize("command", ["design", "least"])
+@pytest.mark.parametrize("netlists", [None, "schematic", "extracted"])
+def test_netlists_option_picks_the_output_folder(monkeypatch, command, netlists):
+    calls = []
+    monkeypatch.setattr(ls, "design_report", lambda corners, out, jobs, chosen: calls.append((out, chosen)) or 0)
+    monkeypatch.setattr(ls, "least_report", lambda out, jobs, chosen: calls.append((out, chosen)) or 0)
+    ls.main([command] + (["--netlists", netlists] if netlists else []))
+    chosen = netlists or "schematic"
+    folder = command if chosen == "schematic" else f"{command}_extracted"
+    assert calls == [(str(ROOT / "build" / "lowswing" / folder), chosen)]
+
+
+@pytest.mark.parametrize("cell", EXTRACTED_CELLS)
+def test_missing_extracted_netlist_fails(tmp_path, monkeypatch, cell):
+    extracted_copy(tmp_path, monkeypatch)
+    (tmp_path / f"{cell}.spice").unlink()
+    with pytest.raises(ls.SwingError, match=f"extracted {cell}: .*{cell}.spice: netlist of {cell} is missing"):
+        ls.netlist_texts("extracted")
+    assert ls.netlist_texts("schematic")["fa_lscvsl_1"] == built("reference_outputs")
+
+
+@pytest.mark.parametrize("command, cell", [("design", "inv_1"), ("design", "fa_lscvsl_1"), ("least", "fa_cvsl_1"),
+                                           ("least", "fa_lscvsl_1")])
+def test_missing_extracted_netlist_stops_the_command_before_any_run(tmp_path, monkeypatch, capsys, command, cell):
+    extracted_copy(tmp_path, monkeypatch)
+    (tmp_path / f"{cell}.spice").unlink()
+
+    def no_run(folder, lines, expect):
+        raise AssertionError(f"ngspice started in {folder}")
+    monkeypatch.setattr(ls, "run_ngspice", no_run)
+    with pytest.raises(SystemExit) as stopped:
+        ls.main([command, "--netlists", "extracted", "--out", str(tmp_path / "out")])
+    assert stopped.value.code == 1 and f"netlist of {cell} is missing" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("cell, change, message", [
+    ("fa_lscvsl_1", replaced("X5 VSS C_N sx2 VSS sg13_lv_nmos", "X5 VSS C_N sx2 sg13_lv_nmos"), "cannot parse"),
+    ("fa_lscvsl_1", replaced("Cw0 A A_N 2.07252e-15", "Cw0 A A_N"), "cannot parse"),
+    ("fa_lscvsl_1", replaced(".subckt fa_lscvsl_1 A A_N B B_N", ".subckt fa_lscvsl_1 A_N A B B_N"), "has ports"),
+    ("fa_lscvsl_1", replaced(".ends fa_lscvsl_1", "* end"), "has no .ends"),
+    ("fa_cvsl_1", replaced(".subckt fa_cvsl_1", ".subckt fa_cvsl_2"), "no active .subckt fa_cvsl_1"),
+    ("inv_1", replaced("X1 Y A VDD VDD sg13_lv_pmos", "X1 Y A VDD VDD sg13_lv_pfet"), "unknown model"),
+    ("inv_1", lambda text: "", "no active .subckt inv_1"),
+])
+def test_unreadable_extracted_netlist_fails(tmp_path, monkeypatch, cell, change, message):
+    extracted_copy(tmp_path, monkeypatch, cell, change)
+    with pytest.raises(ls.SwingError, match=f"extracted {cell}: .*{message}"):
+        ls.netlist_texts("extracted")
+
+
+def test_extracted_netlist_that_is_no_file_fails(tmp_path, monkeypatch):
+    extracted_copy(tmp_path, monkeypatch)
+    (tmp_path / "fa_cvsl_1.spice").unlink()
+    (tmp_path / "fa_cvsl_1.spice").mkdir()
+    with pytest.raises(ls.SwingError, match="extracted fa_cvsl_1: "):
+        ls.netlist_texts("extracted")
+
+
+# The extracted cell names its devices X0 to X29, writes some with drain and source swapped and its
+# internal nets in lower case; the written design has MMS1 on x_S and ref_S.
+def test_extracted_design_has_the_written_devices_under_other_names_and_orders():
+    text = extracted_text("fa_lscvsl_1")
+    assert "X14 ref_s_n VDD VDD VSS sg13_lv_nmos" in text and "X6 VDD CO_N x_co VDD sg13_lv_pmos" in text
+    ls.check_devices(text, built("reference_outputs"))
+
+
+@pytest.mark.parametrize("change", [
+    replaced("X3 S_N ref_s_n x_s_n VSS", "X3 x_s_n ref_s_n S_N VSS"),
+    replaced("X3 S_N ref_s_n x_s_n VSS sg13_lv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u",
+             "X3 S_N ref_s_n x_s_n VSS sg13_lv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=500n"),
+    replaced("X3 S_N ref_s_n x_s_n VSS", "X3 S_N REF_S_N x_s_n VSS"),
+    replaced("X3 S_N ref_s_n x_s_n VSS sg13_lv_nmos", "X3 S_N ref_s_n x_s_n VSS sg13_lv_nmos m=1"),
+    replaced("X3 S_N ref_s_n x_s_n VSS", "MSERIES S_N ref_s_n x_s_n VSS"),
+])
+def test_extracted_design_just_inside(change):
+    ls.check_devices(change(extracted_text("fa_lscvsl_1")), built("reference_outputs"))
+
+
+@pytest.mark.parametrize("change, message", [
+    (replaced("x_s_n VSS sg13_lv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u",
+              "x_s_n VSS sg13_lv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.501u"),
+     "1 x sg13_lv_nmos 0.501/0.13 um m=1 ng=1, gate ref_s_n, between s_n and x_s_n, bulk vss not in the design"),
+    (replaced("X6 VDD CO_N x_co VDD sg13_lv_pmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.13u",
+              "X6 VDD CO_N x_co VDD sg13_lv_pmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.14u"),
+     "sg13_lv_pmos 0.3/0.14 um"),
+    (replaced("X12 S ref_s x_s VSS", "X12 S ref_s_n x_s VSS"), "gate ref_s_n, between s and x_s"),
+    (replaced("X12 S ref_s x_s VSS", "X12 ref_s S x_s VSS"), "gate s, between ref_s and x_s"),
+    (replaced("X0 VDD VDD ref_co_n VSS", "X0 VDD VDD ref_co_n VDD"), "bulk vdd not in the design"),
+    (replaced("X3 S_N ref_s_n x_s_n VSS sg13_lv_nmos", "X3 S_N ref_s_n x_s_n VSS sg13_lv_nmos m=2"), "m=2"),
+    (lambda text: text.replace(" cy ", " n1 "), "between co_n and n1"),
+    (replaced("X29 S A sy1 VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0\n", ""),
+     "29 devices, the design 30"),
+    (replaced("X29 S A sy1 VSS", "X30 S A sy1 VSS sg13_lv_nmos w=1u l=0.13u\nX29 S A sy1 VSS"),
+     "31 devices, the design 30"),
+])
+def test_extracted_design_just_past(change, message):
+    with pytest.raises(ls.SwingError, match="extracted fa_lscvsl_1 differs from the design") as failed:
+        ls.check_devices(change(extracted_text("fa_lscvsl_1")), built("reference_outputs"))
+    assert message in str(failed.value)
+
+
+def test_device_mismatch_stops_every_extracted_run(tmp_path, monkeypatch):
+    extracted_copy(tmp_path, monkeypatch, change=replaced("X12 S ref_s x_s VSS", "X12 S ref_s_n x_s VSS"))
+    for run in design_runs_of(tmp_path / "out").values():
+        with pytest.raises(ls.SwingError, match="differs from the design"):
+            run[0](*run[1:])
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("command", ["design", "least"])
+def test_device_mismatch_stops_the_command_before_any_run(tmp_path, monkeypatch, capsys, command):
+    extracted_copy(tmp_path, monkeypatch, change=replaced("X0 VDD VDD ref_co_n VSS", "X0 VDD VDD ref_co VSS"))
+
+    def no_run(folder, lines, expect):
+        raise AssertionError(f"ngspice started in {folder}")
+    monkeypatch.setattr(ls, "run_ngspice", no_run)
+    with pytest.raises(SystemExit) as stopped:
+        ls.main([command, "--netlists", "extracted", "--out", str(tmp_path / "out")])
+    assert stopped.value.code == 1 and "differs from the design" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_extracted_reference_nodes_forced_before_the_named_end():
+    arrangement, _ = ls.design()
+    lines = ls.forced_references(extracted_text("fa_lscvsl_1"), arrangement).splitlines()
+    assert lines[-5:] == ["VFORCE_ref_S ref_S VDD 0", "VFORCE_ref_S_N ref_S_N VDD 0", "VFORCE_ref_CO ref_CO VDD 0",
+                          "VFORCE_ref_CO_N ref_CO_N VDD 0", ".ends fa_lscvsl_1"]
+    with pytest.raises(ls.SwingError, match="2 .ends lines"):
+        ls.forced_references(extracted_text("fa_lscvsl_1") + ".ends\n", arrangement)
+    with pytest.raises(ls.SwingError, match="0 .ends lines"):
+        ls.forced_references(extracted_text("fa_lscvsl_1").replace(".ends fa_lscvsl_1", ".ends fa_cvsl_1"),
+                             arrangement)
+
+
+def test_internal_nets_without_regard_to_case():
+    text = extracted_text("fa_lscvsl_1").replace("X12 S ref_s x_s VSS", "X12 s REF_S x_s VSS")
+    nets = [net.lower() for net in ls.internal_nets(text, "fa_lscvsl_1")]
+    assert sorted(nets) == sorted(net.lower() for net in ls.internal_nets(built("reference_outputs"), "fa_lscvsl_1"))
+
+
+@pytest.mark.parametrize("stage", ["fa_lscvsl_1", "fa_cvsl_1"])
+@pytest.mark.parametrize("side", ls.THRESHOLD_SIDES)
+def test_extracted_offsets_are_the_schematic_offsets(stage, side):
+    """Each device keeps its nets and gets the offset of its counterpart in the schematic netlist."""
+    def offsets(text):
+        lines = sz.joined_lines(text)
+        sources = {line.split()[1]: line.split()[2:] for line in lines if line.startswith("V") and "_offset " in line}
+        found = []
+        for device in sz.mos_devices(lines):
+            gate, volts = sources[device.nodes[1]]
+            device.nodes[1] = gate
+            found.append((ls.device_key(device), float(volts)))
+        return sorted(found)
+    extracted = ls.stage_text(stage, side, "extracted")
+    plain = {device.name: device.nodes for device in devices(extracted_text(stage))}
+    for device in devices(extracted):
+        assert device.nodes[::2] == plain[device.name][::2]
+    assert offsets(extracted) == offsets(ls.stage_text(stage, side))
+
+
+def test_latch_offsets_need_one_inner_node_per_pullup():
+    text = extracted_text("fa_lscvsl_1").replace("X6 VDD CO_N x_co VDD", "X6 x_s CO_N x_co VDD")
+    with pytest.raises(ls.SwingError, match="PMOS X6 between x_s and x_co, two inner nodes"):
+        ls.latch_offsets(text, CONSTANTS, True)
