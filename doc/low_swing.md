@@ -1,6 +1,6 @@
 # Low-swing study of fa_lscvsl_1
 
-fa_lscvsl_1 is fa_cvsl_1 with the low-swing devices of the reference ("Design of a Low-Power CVSL Full Adder Using Low-Swing Technique", Section II and Section III.1). Each PMOS of the two cross-coupled pairs pulls an inner node x_<output>, a series NMOS joins that node to its output, and a diode-connected NMOS from VDD charges the series device's gate, the reference node ref_<output>. With the four series and four diode devices the cell has 30 transistors. The reference expects a high level of VDD - n VTHn (its equation 2). This note records what the study found at 1.2 V on the kit's models. Its figures are on schematics; the cell is now drawn, but no figure here is after extraction yet.
+fa_lscvsl_1 is fa_cvsl_1 with the low-swing devices of the reference ("Design of a Low-Power CVSL Full Adder Using Low-Swing Technique", Section II and Section III.1). Each PMOS of the two cross-coupled pairs pulls an inner node x_<output>, a series NMOS joins that node to its output, and a diode-connected NMOS from VDD charges the series device's gate, the reference node ref_<output>. With the four series and four diode devices the cell has 30 transistors. The reference expects a high level of VDD - n VTHn (its equation 2). This note records what the study found at 1.2 V on the kit's models. Its figures are on schematics and, for the chosen design, after extraction of the drawn cell.
 
 ## Design chosen
 
@@ -38,38 +38,39 @@ In reference and reference_outputs the outputs reach VDD while running and stay 
 
 ## Results of the chosen design
 
-`python -m oscvsl.lowswing design --jobs 3` on the tree of 10dd7da:
+`python -m oscvsl.lowswing design --jobs 3` on schematics (tree of 10dd7da) and with `--netlists extracted` on the cells that `signoff extract` wrote from the drawn layouts (tree of cca0097). In the extracted run every cell of the deck is extracted: the cell under test, the next fa_lscvsl_1, the restoring fa_cvsl_1, the inv_1 loads and fa_cvsl_1 for the comparison. The run first checks that the extracted fa_lscvsl_1 has the same 30 devices as the schematic.
 
-| figure | tt | ss |
-|---|---|---|
-| high level, operating point (8 vectors) | 0.951 to 0.972 V | 0.809 to 0.839 V |
-| idle range, shunt to references at VDD | 0.823 to 0.976 V | 0.751 to 0.859 V |
-| high level after 20 toggles | 1.199 to 1.200 V | 1.079 to 1.080 V |
-| high level after the 100 us hold | 1.200 V | 1.080 V |
-| high level 1 us after the supply ramp | 0.737 to 0.762 V | 0.693 to 0.722 V |
-| reference nodes while running | 0.60 to 2.08 V | 0.52 to 1.94 V |
-| VTHn, constant current (maximum gm) | 0.545 V (0.641 V) | 0.543 V (0.630 V) |
-| VDD - VTHn | 0.655 V | 0.537 V |
-| VDD - 2 VTHn | 0.109 V | -0.007 V |
-| next fa_lscvsl_1 and restoring fa_cvsl_1 switch | yes, every toggle | yes, every toggle |
-| worst delay while running, to half swing | 0.248 ns | 0.423 ns |
-| energy per toggle, fa_lscvsl_1 over fa_cvsl_1 | 82.2 / 85.6 fJ (0.96) | 64.1 / 67.0 fJ (0.96) |
-| leakage at the operating point, worst vector | 11.8 nA against 0.42 nA (28 times) | 32.4 nA against 1.51 nA (21 times) |
+| figure | tt, schematic | tt, extracted | ss, schematic | ss, extracted |
+|---|---|---|---|---|
+| high level, operating point (8 vectors) | 0.951 to 0.972 V | 0.952 to 0.973 V | 0.809 to 0.839 V | 0.806 to 0.836 V |
+| idle range, shunt to references at VDD | 0.823 to 0.976 V | 0.823 to 0.977 V | 0.751 to 0.859 V | 0.751 to 0.859 V |
+| high levels after 20 toggles | 1.199 to 1.200 V | 0.670 to 1.063 V | 1.079 to 1.080 V | 0.585 to 1.020 V |
+| high levels after the 100 us hold | 1.200 V | 0.973 to 1.195 V | 1.080 V | 0.836 to 1.032 V |
+| high levels 1 us after the supply ramp | 0.737 to 0.762 V | 0.684 to 0.715 V | 0.693 to 0.722 V | 0.640 to 0.677 V |
+| reference nodes while running | 0.60 to 2.08 V | 0.67 to 1.60 V | 0.52 to 1.94 V | 0.60 to 1.52 V |
+| VTHn of the series device, constant current | 0.545 V | 0.538 V | 0.543 V | 0.533 V |
+| VDD - VTHn | 0.655 V | 0.662 V | 0.537 V | 0.547 V |
+| toggles missed by the next fa_lscvsl_1 / restoring fa_cvsl_1 | 0 / 0 | 10 / 20 | 0 / 0 | 10 / 20 |
+| worst delay while running, to half swing | 0.248 ns | 0.328 ns | 0.423 ns | 0.526 ns |
+| energy per toggle, fa_lscvsl_1 / fa_cvsl_1 | 82.2 / 85.6 fJ (0.96) | 94.7 / 106.6 fJ (0.89) | 64.1 / 67.0 fJ (0.96) | 77.0 / 84.7 fJ (0.91) |
+| leakage at the operating point, worst vector | 11.8 / 0.42 nA (28) | 11.3 / 0.41 nA (27) | 32.4 / 1.51 nA (21) | 34.6 / 1.51 nA (23) |
+
+VTHn is taken with the source at the lowest high level of the run, rounded to 10 mV. Energy is the mean over the running bench's toggles, each cell with the same loads on their own supplies, so the extracted run's toggles that the next stages miss are in it.
 
 ### Answers
 
-- The cell holds no reduced swing in use. Every level that it reaches after switching is VDD at both corners, far above VDD - VTHn. Below VDD it sits only before its first transition: at the operating point, whose level is the end of the creep from below, and after a supply ramp. At ss the next stage would in any case need more than VDD - VTHn (next section).
-- The next stage switches at tt and ss. A second fa_lscvsl_1 and the restoring fa_cvsl_1 flip on every toggle. At the slow-NMOS, fast-PMOS corner the cell itself fails (next section).
-- It saves 4 % of the energy per transition of fa_cvsl_1 at both corners, within the noise of the bench, because its outputs swing to VDD once running.
-- It costs leakage. At the operating point the high output is 0.95 V at tt, so the cross-coupled PMOS whose gate it drives sees 0.25 V of gate drive and conducts through the series device and the open tree. That is 28 times fa_cvsl_1's leakage at tt and 21 times at ss. After activity the outputs sit at VDD and this path closes, so the leakage follows the cell's history.
+- On schematics the cell holds no reduced swing in use: once it has switched, every high level is VDD at both corners. After extraction the wiring capacitance on the reference nodes damps their bootstrap (1.6 V at most at tt against 2.1 V), and the high levels after switching spread from 0.67 to 1.06 V at tt and 0.59 to 1.02 V at ss, depending on the history of each rail. Below VDD - VTHn they never are, except for CO_N at ss (0.585 V against 0.547 V). After the supply ramp the extracted levels are 0.68 to 0.71 V at tt, still above VDD - VTHn.
+- After extraction the next stage does not switch. Of the 20 toggles, the restoring fa_cvsl_1 misses 20 and the next fa_lscvsl_1 misses 10, at tt and at ss, because CO_N's high level falls below the 0.747 V that fa_cvsl_1 needs at ss (next section). A restoring fa_cvsl_1 that stalls halfway draws 18 to 39 uA, and so do the inv_1 loads on the stalled rail.
+- It saves 4 % of fa_cvsl_1's energy per transition on schematics and 9 to 11 % after extraction, where part of the saving comes from toggles that the next stages miss.
+- It costs leakage. At the operating point the high output is 0.95 V at tt, so the cross-coupled PMOS whose gate it drives sees 0.25 V of gate drive and conducts through the series device and the open tree: 27 to 28 times fa_cvsl_1's leakage at tt and 21 to 23 times at ss, on schematics and after extraction alike. After activity the level depends on the history, and so does the leakage.
 
 ### Static current of the full-swing loads
 
-With the cell at its operating point, the four inv_1 on a high rail draw 55 to 88 nA at tt and 148 to 279 nA at ss, against 88 pA on a low rail. The restoring fa_cvsl_1 draws 0.17 to 0.19 nA at tt and 1.2 to 1.4 nA at ss. A hand calculation checks one inverter: from a DC sweep of inv_1's PMOS, the current at zero gate drive and the subthreshold slope (89 mV a decade at tt) give 24.1 nA at the 0.948 V level of vector 000, where the bench gives 22.0 nA (0.91). At ss the same gives 97.0 against 69.7 nA (0.72). A test holds the two within a factor of 2.
+With the cell at its operating point, the four inv_1 on a high rail draw 55 to 88 nA at tt and 148 to 279 nA at ss, against 88 pA on a low rail. The restoring fa_cvsl_1 draws 0.17 to 0.19 nA at tt and 1.2 to 1.4 nA at ss. A hand calculation checks one inverter: from a DC sweep of inv_1's PMOS, the current at zero gate drive and the subthreshold slope (89 mV a decade at tt) give 24.1 nA at the 0.948 V level of vector 000, where the bench gives 22.0 nA (0.91). At ss the same gives 97.0 against 69.7 nA (0.72). A test holds the two within a factor of 2. After extraction the hand check gives the same ratios (0.91 at tt, 0.72 at ss).
 
 ### Voltage on the reference devices
 
-The reference nodes bootstrap to 2.1 V at tt while the bulk of the series device sits at VSS, well past the 1.2 V rating of sg13_lv_nmos. signoff does not check voltages across devices, and no bench here does yet.
+The reference nodes bootstrap to 2.1 V at tt on schematics and 1.6 V after extraction, while the bulk of the series device sits at VSS, past the 1.2 V rating of sg13_lv_nmos. signoff does not check voltages across devices, and no bench here does yet.
 
 ## The two numbers of the specification
 
@@ -77,12 +78,16 @@ The reference nodes bootstrap to 2.1 V at tt while the bulk of the series device
 
 | next stage | ss | sf, 125 C, 4 sigma | sf, -40 C, 4 sigma |
 |---|---|---|---|
-| fa_lscvsl_1 | 0.620 V | does not switch at 1.08 V | does not switch at 1.08 V |
-| fa_cvsl_1 | 0.751 V | 0.806 V | 1.046 V |
+| fa_lscvsl_1, schematic | 0.620 V | does not switch at 1.08 V | does not switch at 1.08 V |
+| fa_cvsl_1, schematic | 0.751 V | 0.806 V | 1.046 V |
+| fa_lscvsl_1, extracted | does not switch at 1.08 V | does not switch at 1.08 V | does not switch at 1.08 V |
+| fa_cvsl_1, extracted | 0.747 V | 0.802 V | 1.017 V |
 
-- The `levels` lowest 1 at ss is 0.751 V, set by the restoring fa_cvsl_1, whose carry pair at B not equal to C is still resolving at the end of the 8 ns interval just below it.
+The extracted rows come from `least --netlists extracted` on the tree of cca0097.
+
+- The `levels` lowest 1 at ss is 0.751 V on schematics and 0.747 V after extraction, set by the restoring fa_cvsl_1, whose carry pair at B not equal to C is still resolving at the end of the 8 ns interval just below it.
 - The maximum high level, VDD - VTHn with no margin (note of changes, fourth revision), is 0.655 V at tt and 0.531 V at ss (VTHn 0.550 V with the source at 0.75 V). At ss it lies 0.220 V below the level that the next stage needs, so the gap is negative. By the fourth revision that means the design holds no usable reduced swing, on top of reaching VDD once running.
-- At the slow-NMOS, fast-PMOS corner fa_lscvsl_1 does not switch even with full-swing inputs. At -40 C its high outputs reach only 0.14 to 0.19 V with the 4-sigma thresholds; a trial run of the same bench on the same code without the offsets gave 0.33 to 0.45 V, and its reference nodes did not bootstrap. At 125 C they reach 0.57 to 0.92 V with the 4-sigma thresholds.
+- After extraction fa_lscvsl_1 does not switch as a next stage even at ss with full-swing inputs: its high outputs stall at 0.47 to 0.82 V within the interval. At the slow-NMOS, fast-PMOS corner it does not switch even on schematics. At -40 C its high outputs reach only 0.14 to 0.19 V with the 4-sigma thresholds; a trial run of the same bench on the same code without the offsets gave 0.33 to 0.45 V, and its reference nodes did not bootstrap. At 125 C they reach 0.57 to 0.92 V with the 4-sigma thresholds.
 
 Neither number is in signoff/oscvsl.toml yet. The maximum's row needs the swing bench on the extracted cell, and the `levels` of the cell's outputs need its Liberty.
 
@@ -96,7 +101,7 @@ In `signoff run` the cell passes drc, lvs, abutment, pex, lef and original, and 
 
 ## Not done
 
-- Every figure after extraction, the swing rows in signoff and the reference_shorted fault.
+- The swing rows in signoff and the reference_shorted fault.
 - The lane count of the 30-device netlist; the grid router's verdict stands in for it.
 - The routing proof of the cell (its 8-bit chain and 6 by 6 array, with a mixed row) and its place in add8, which needs its Liberty and Verilog.
 - Characterisation. The cell reaches full swing once running, so by the first review (R1) it is characterised as a full-swing cell, from the reference states that the note of changes lists. The characteriser starts each edge from the operating point, where the high output sits at its idle level (0.95 V at tt), and refuses that start.
