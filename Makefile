@@ -20,7 +20,7 @@ MODEL_CODE := oscvsl/characterise.py oscvsl/measure.py oscvsl/logic.py $(wildcar
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views netlists gds lef extract models block benches unit unit-netlists unit-block signoff test report sizing \
+.PHONY: all views netlists gds lef extract models block benches unit unit-netlists unit-block unit-benches signoff test report sizing \
 	routecheck add8-kit clean
 .DELETE_ON_ERROR:
 
@@ -118,7 +118,7 @@ add8-kit:
 	$(STEP) add8-kit -- $(PYTHON) -m oscvsl.blockreport kit --out build/add8_kit --jobs $(JOBS)
 
 unit: all
-	$(STEP) unit -- $(PYTHON) -m pytest -q -p no:cacheprovider -m "not netlists and not block" tests
+	$(STEP) unit -- $(PYTHON) -m pytest -q -p no:cacheprovider -m "not netlists and not block and not benches" tests
 
 # the flip checks on the schematic netlists run beside the layout and characterisation
 unit-netlists: netlists
@@ -131,7 +131,11 @@ unit-block: gds lef
 signoff: all block
 	$(STEP) signoff -- signoff run signoff/oscvsl.toml
 
-benches: build/vth/vth.txt
+benches: build/vth/vth.txt unit-benches
+
+# the study benches' own tests simulate, so they are booked with the benches
+unit-benches: netlists
+	$(STEP) bench:tests -- $(PYTHON) -m pytest -q -p no:cacheprovider -m benches tests
 
 test: unit unit-netlists unit-block benches signoff
 	$(STEP) report

@@ -14,6 +14,8 @@ from oscvsl import lowswing as ls  # noqa: E402
 from oscvsl import sizing as sz  # noqa: E402
 from oscvsl.logic import cell_logic  # noqa: E402
 
+pytestmark = pytest.mark.benches
+
 CASES = ROOT / "tests" / "cases" / "lowswing"
 SCHEMATIC = ROOT / "build" / "netlist" / "fa_cvsl_1.spice"
 SIZES = {"reference": ls.Sizes(1.0, 0.3, 0.15, 0.25),

@@ -13,6 +13,8 @@ from oscvsl import characterise as ch  # noqa: E402
 from oscvsl import measure  # noqa: E402
 from oscvsl import vth  # noqa: E402
 
+pytestmark = pytest.mark.benches
+
 PLAN_PROBE_V = 0.458        # the plan's probe figure, 0.5/0.13 um at tt and 27 C
 PROBE_TOLERANCE_V = 0.005
 # At 100 nA W/L the constant-current threshold sits about 0.1 V below the one extrapolated from the
