@@ -134,7 +134,7 @@ signoff: all block
 benches: build/vth/vth.txt unit-benches
 
 # the study benches' own tests simulate, so they are booked with the benches
-unit-benches: netlists
+unit-benches: netlists extract
 	$(STEP) bench:tests -- $(PYTHON) -m pytest -q -p no:cacheprovider -m benches tests
 
 test: unit unit-netlists unit-block benches signoff
