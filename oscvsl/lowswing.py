@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from oscvsl import measure, vth
+from oscvsl.cells import fa_lscvsl_1 as layout_cell
 from oscvsl.characterise import OPTIONS, ROOT, CharacteriseError, corner, run_ngspice
 from oscvsl.logic import cell_logic, directions
 from oscvsl.schematic import netlist_devices
@@ -23,7 +24,6 @@ DEVICES = 30
 OUT = ROOT / "build" / "lowswing"
 OUTPUTS = ("S", "S_N", "CO", "CO_N")
 OPPOSITE = {"S": "S_N", "S_N": "S", "CO": "CO_N", "CO_N": "CO"}
-PAIR = {"S": "sum", "S_N": "sum", "CO": "carry", "CO_N": "carry"}
 L_N = 0.13                 # um, series and diode NMOS
 
 # BENCH
@@ -102,10 +102,7 @@ class Arrangement:
     shared: bool           # one reference node per output pair, held down by a leaker
 
 
-ARRANGEMENTS = {arrangement.name: arrangement for arrangement in (
-    Arrangement("reference", "inner", False),
-    Arrangement("reference_outputs", "outputs", False),
-    Arrangement("shared_leaker", "inner", True))}
+ARRANGEMENTS = {name: Arrangement(name, gates, shared) for name, (gates, shared) in layout_cell.ARRANGEMENTS.items()}
 
 
 @dataclass(frozen=True)
@@ -131,11 +128,11 @@ def arrangement_of(name):
 
 
 def inner_node(output):
-    return f"x_{output}"
+    return layout_cell.inner(output)
 
 
 def reference_node(arrangement, output):
-    return f"ref_{PAIR[output]}" if arrangement.shared else f"ref_{output}"
+    return layout_cell.reference(arrangement.name, output)
 
 
 def reference_nodes(arrangement):
