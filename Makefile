@@ -133,8 +133,8 @@ signoff: all block
 
 benches: build/vth/vth.txt unit-benches
 
-# the study benches' own tests simulate, so they are booked with the benches
-unit-benches: netlists extract
+# the benches' own tests simulate, so they are booked with the benches
+unit-benches: all
 	$(STEP) bench:tests -- $(PYTHON) -m pytest -q -p no:cacheprovider -m benches tests
 
 test: unit unit-netlists unit-block benches signoff

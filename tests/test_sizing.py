@@ -372,6 +372,7 @@ def at_bench_point(record, table):
     return float(np.interp(slew, record["slews"], rows))
 
 
+@pytest.mark.benches
 def test_confirm_prints_the_bench_figures_with_the_corner(confirmed):
     figures, bench = confirmed
     assert set(figures) == {"worst_arc_tt_ns", "energy_tt_fJ", "flip_failures_tt"}
@@ -380,6 +381,7 @@ def test_confirm_prints_the_bench_figures_with_the_corner(confirmed):
     assert int(figures["flip_failures_tt"]) >= 0
 
 
+@pytest.mark.benches
 def test_one_arc_delay_agrees_with_the_characteriser_and_the_other_edge_does_not(confirmed):
     _, bench = confirmed
     record = characterised("fa_cvsl_1")
@@ -397,6 +399,7 @@ def test_one_arc_delay_agrees_with_the_characteriser_and_the_other_edge_does_not
     assert delay != pytest.approx(at_bench_point(record, entry["cell_fall"]), rel=DELAY_TOLERANCE)
 
 
+@pytest.mark.benches
 def test_one_edge_energy_agrees_with_the_characteriser(confirmed):
     _, bench = confirmed
     record = characterised("fa_cvsl_1")
@@ -418,6 +421,7 @@ def test_one_edge_energy_agrees_with_the_characteriser(confirmed):
     assert energy / 2 != pytest.approx(expected, rel=ENERGY_TOLERANCE)
 
 
+@pytest.mark.benches
 def test_confirm_without_netlist_or_with_a_garbled_setting_fails(tmp_path):
     folder = signoff_folder(tmp_path)
     (folder / "cells.spice").unlink()
