@@ -18,9 +18,11 @@ from oscvsl import template as tp
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "routecheck"
 SCRIPT = ROOT / "scripts" / "routecheck" / "route.tcl"
-LIBRARIES = ("oscvsl", "kit")
+LIBRARIES = ("oscvsl", "lscvsl", "kit")
+DUAL_RAIL = ("oscvsl", "lscvsl")
 BLOCKS = {"chain8": {"utilization": 50, "aspect": 0.3}, "array6": {"utilization": 50, "aspect": 1.0}}
-ROW_CELLS = ("fa_cvsl_1", "tap_1", "fill_1")
+ROW_CELLS = ("fa_cvsl_1", "fa_lscvsl_1", "tap_1", "fill_1")
+MIXED_ROW = 2              # the row of the low-swing array whose even columns are fa_cvsl_1
 OPENROAD_MINUTES = 20
 SIGNOFF_MINUTES = 20
 
@@ -77,7 +79,7 @@ def verilog(block, library):
     inputs, outputs = ports(adders)
     internal = [net for net in dict.fromkeys(n for adder in adders for n in adder[4:]) if net not in outputs]
     name = module_name(block, library)
-    rails = (lambda net: [net, f"{net}_N"]) if library == "oscvsl" else (lambda net: [net])
+    rails = (lambda net: [net, f"{net}_N"]) if library in DUAL_RAIL else (lambda net: [net])
     port_list = [p for net in inputs + outputs for p in rails(net)]
     lines = [f"// written by oscvsl.routecheck: {block} of {library} cells",
              f"module {name} ({', '.join(port_list)});"]
@@ -86,10 +88,10 @@ def verilog(block, library):
     if internal:
         lines.append(f"  wire {', '.join(p for net in internal for p in rails(net))};")
     for instance, a, b, c, s, co in adders:
-        if library == "oscvsl":
+        if library in DUAL_RAIL:
             pins = [("A", a), ("A_N", f"{a}_N"), ("B", b), ("B_N", f"{b}_N"), ("C", c), ("C_N", f"{c}_N"),
                     ("S", s), ("S_N", f"{s}_N"), ("CO", co), ("CO_N", f"{co}_N")]
-            lines.append(cell_line("fa_cvsl_1", instance, pins))
+            lines.append(cell_line(adder_cell(block, library, instance), instance, pins))
         else:
             # P = A ^ B, S = P ^ C, CO = !(A B + P C) inverted
             p, co_b = f"{instance}_p", f"{instance}_co_b"
@@ -107,8 +109,19 @@ def cell_line(cell, instance, pins):
     return f"  {cell} {instance} ({', '.join(f'.{pin}({net})' for pin, net in pins)});"
 
 
+def adder_cell(block, library, instance):
+    """fa_cvsl_1 in the oscvsl blocks; fa_lscvsl_1 in the lscvsl blocks, but for the mixed row of the array."""
+    if library == "oscvsl":
+        return "fa_cvsl_1"
+    if block == "array6":
+        row, column = (int(part) for part in instance.split("_")[1:])
+        if row == MIXED_ROW and column % 2 == 0:
+            return "fa_cvsl_1"
+    return "fa_lscvsl_1"
+
+
 def module_name(block, library):
-    return block if library == "oscvsl" else f"kit_{block}"
+    return {"oscvsl": block, "lscvsl": f"ls_{block}"}.get(library, f"kit_{block}")
 
 
 # LOGS AND REPORTS
@@ -247,10 +260,11 @@ def main(argv=None):
         for block in args.blocks:
             if block not in BLOCKS:
                 raise RouteCheckError(f"no block {block}")
-            record = place_and_route(block, "oscvsl", args.out)
-            merge_gds(record["design"], Path(args.out) / record["design"])
-            record["routed"] = routed_check(block, args.out)
-            records.append(record)
+            for library in DUAL_RAIL:
+                record = place_and_route(block, library, args.out)
+                merge_gds(record["design"], Path(args.out) / record["design"])
+                record["routed"] = routed_check(record["design"], args.out)
+                records.append(record)
             records.append(place_and_route(block, "kit", args.out))
     except RouteCheckError as error:
         parser.exit(1, f"{parser.prog}: {error}\n")

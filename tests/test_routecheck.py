@@ -35,7 +35,7 @@ def test_array_has_36_adders_fed_from_above():
     assert adders["u_2_5"][2] == "b_2_5" and adders["u_0_3"][3] == "ci_0_3"
 
 
-@pytest.mark.parametrize("library, cells", [("oscvsl", {"fa_cvsl_1": 8}),
+@pytest.mark.parametrize("library, cells", [("oscvsl", {"fa_cvsl_1": 8}), ("lscvsl", {"fa_lscvsl_1": 8}),
                                             ("kit", {"sg13g2_xor2_1": 16, "sg13g2_a22oi_1": 8,
                                                      "sg13g2_inv_1": 8})])
 def test_chain_netlist_counts_its_cells(library, cells):
@@ -45,6 +45,15 @@ def test_chain_netlist_counts_its_cells(library, cells):
     for cell in re.findall(r"^  (\w+) \w+ \(", text, re.M):
         found[cell] = found.get(cell, 0) + 1
     assert found == cells
+
+
+def test_low_swing_array_mixes_one_row():
+    placed = {instance: cell for cell, instance in re.findall(r"^  (\w+) (u_\d_\d) \(", rc.verilog("array6", "lscvsl"),
+                                                              re.M)}
+    mixed = [placed[f"u_{rc.MIXED_ROW}_{column}"] for column in range(6)]
+    assert mixed == ["fa_cvsl_1", "fa_lscvsl_1"] * 3
+    assert sum(cell == "fa_lscvsl_1" for cell in placed.values()) == 33 and len(placed) == 36
+    assert rc.module_name("array6", "lscvsl") == "ls_array6"
 
 
 def test_unknown_block_or_library_fails():
