@@ -23,6 +23,8 @@ DUAL_RAIL = ("oscvsl", "lscvsl")
 BLOCKS = {"chain8": {"utilization": 50, "aspect": 0.3}, "array6": {"utilization": 50, "aspect": 1.0}}
 ROW_CELLS = ("fa_cvsl_1", "fa_lscvsl_1", "tap_1", "fill_1")
 MIXED_ROW = 2              # the row of the low-swing array whose even columns are fa_cvsl_1
+# fa_lscvsl_1 is 42 sites wide, and at 50 % the row pieces between taps left one chain adder no place
+LOW_SWING_UTILIZATION = 40
 OPENROAD_MINUTES = 20
 SIGNOFF_MINUTES = 20
 
@@ -120,6 +122,10 @@ def adder_cell(block, library, instance):
     return "fa_lscvsl_1"
 
 
+def utilization(block, library):
+    return LOW_SWING_UTILIZATION if library == "lscvsl" else BLOCKS[block]["utilization"]
+
+
 def module_name(block, library):
     return {"oscvsl": block, "lscvsl": f"ls_{block}"}.get(library, f"kit_{block}")
 
@@ -177,7 +183,7 @@ def place_and_route(block, library, out):
     name = module_name(block, library)
     (folder / f"{name}.v").write_text(verilog(block, library))
     environment = dict(os.environ, ROUTE_LIBRARY=library, ROUTE_DESIGN=name, ROUTE_OUT=str(folder),
-                       ROUTE_UTILIZATION=str(BLOCKS[block]["utilization"]), ROUTE_ASPECT=str(BLOCKS[block]["aspect"]),
+                       ROUTE_UTILIZATION=str(utilization(block, library)), ROUTE_ASPECT=str(BLOCKS[block]["aspect"]),
                        ROUTE_TAP_DISTANCE=f"{tp.TAP_DISTANCE:.2f}")
     start = time.monotonic()
     try:
@@ -254,18 +260,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--libraries", nargs="+", default=list(LIBRARIES), choices=LIBRARIES)
     args = parser.parse_args(argv)
     records = []
     try:
         for block in args.blocks:
             if block not in BLOCKS:
                 raise RouteCheckError(f"no block {block}")
-            for library in DUAL_RAIL:
+            for library in args.libraries:
                 record = place_and_route(block, library, args.out)
-                merge_gds(record["design"], Path(args.out) / record["design"])
-                record["routed"] = routed_check(record["design"], args.out)
+                if library in DUAL_RAIL:
+                    merge_gds(record["design"], Path(args.out) / record["design"])
+                    record["routed"] = routed_check(record["design"], args.out)
                 records.append(record)
-            records.append(place_and_route(block, "kit", args.out))
     except RouteCheckError as error:
         parser.exit(1, f"{parser.prog}: {error}\n")
     Path(args.out).mkdir(parents=True, exist_ok=True)

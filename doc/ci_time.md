@@ -91,3 +91,21 @@ The clean-clone CI run of 6665ebf (run 20261221T094129Z-1285, `CI=true taskset -
 | total | 694 | | 5.8 | 60 |
 
 The routing step took 138 core-s and 185 s of wall time, the latter shared with characterisation. Of its core-seconds the flow of add8 takes about 90, most of it in pin access for fa_cvsl_1 during global and detailed routing, and the planted cases of the tap floorplan about 40. signoff's routed check, which runs the kit's DRC and LVS on add8, took 94 s inside the signoff step. The unit tests leave 6 core-s of their row, so the next tests need room made for them. mul8 will share the routed-block row with add8.
+
+## The benches' tests in the benches row
+
+With fa_lscvsl_1 and the low-swing study the unit tests took 157 core-s in the clean-clone CI run of ae9e2f5, past their 120. The tests of the vth bench, of the low-swing study and of the sizing bench after extraction simulate with ngspice, so they now run as a pytest run of their own (marker `benches`, after the models) and are booked in the benches row. A unit test that drew fa_lscvsl_1 a second time is gone, because the build draws the cell at its first attempt or fails.
+
+The clean-clone CI run of fd0ada0 (run 20261221T123222Z-6341, `CI=true taskset -c 0,1 bash .ci/run` on an otherwise idle machine, SIGNOFF OPEN) took 415 s from the start of `make test` to its report, 1.07 times its core-seconds over two cores, and 436 s in all.
+
+| budget row | core-s | budget core-s | two cores, min | budget on two cores, min |
+|---|---|---|---|---|
+| set-up and unit tests | 95 | 120 | 0.8 | 2 |
+| netlists, GDS, LEF, extraction | 85 | 240 | 0.7 | 2 |
+| characterisation, tt and ss | 196 | 1,440 | 1.6 | 12 |
+| benches, studies and the output-region bench | 42 | 600 | 0.4 | 5 |
+| routed block | 136 | 1,440 | 1.1 | 14 |
+| signoff run | 221 | 2,400 | 1.8 | 20 |
+| total | 775 | | 6.5 | 60 |
+
+fa_lscvsl_1 adds its drawing (about 25 core-s) and its drawn checks in signoff, but no characterisation yet.
