@@ -15,7 +15,7 @@ Two commands are used from the root of the tree:
 
 `make block` places and routes add8, an 8-bit adder of inv_1 and fa_cvsl_1, through the project's own OpenROAD-flow-scripts platform (platform/oscvsl) and checks it (doc/add8.md). `make test` runs it, and signoff's routed check judges the block. `make add8-kit` builds the same adder from the kit's cells on the stock platform, outside CI.
 
-`make routecheck` places and routes an 8-bit chain and a 6 by 6 array of fa_cvsl_1, with taps and a power grid, and judges them with signoff's routed check, beside the same blocks of kit cells on the stock platform (two minutes, doc/routing.md).
+`make routecheck` places and routes an 8-bit chain and a 6 by 6 array of fa_cvsl_1 and of fa_lscvsl_1 (its array with a row that mixes the two), with taps and a power grid, and judges them with signoff's routed check, beside the same blocks of kit cells on the stock platform (doc/routing.md).
 
 `make sizing` runs the sizing study of fa_cvsl_1 outside CI (92 minutes on six cores with `SIZING_JOBS=6`, most of it in wiring every size at every gap, doc/sizing.md).
 

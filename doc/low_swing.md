@@ -97,11 +97,11 @@ oscvsl/cells/fa_lscvsl_1.py draws the cell on the block router's grid, 42 sites 
 
 Three changes to the placer made this possible. A gate on the rail of its own diffusion (the diodes' gates on VDD) gets a poly contact on that diffusion's strap to the rail. Strips may stand beyond the sum tree. A device narrower than 0.30 um takes its contact pitch from the kit's PCell, which widens the diffusion under each contact. fa_cvsl_1, inv_1, tap_1 and fill_1 draw exactly as before (LayoutDiff and an XOR of every layer). Of the gaps that fa_cvsl_1 tries, only 1.44 and 2.88 um wire, so the cell is drawn from a stored net order, as fa_cvsl_1 is.
 
-In `signoff run` the cell passes drc, lvs, abutment, pex, lef and original, and the counts bench finds 30 devices in its extracted netlist.
+In `signoff run` the cell passes drc, lvs, abutment, pex, lef and original, and the counts bench finds 30 devices in its extracted netlist. Its 8-bit chain and a 6 by 6 array with a mixed row route with no violation and pass the routed check (doc/routing.md).
 
 ## Not done
 
 - The swing rows in signoff and the reference_shorted fault.
 - The lane count of the 30-device netlist; the grid router's verdict stands in for it.
-- The routing proof of the cell (its 8-bit chain and 6 by 6 array, with a mixed row) and its place in add8, which needs its Liberty and Verilog.
+- Its place in add8, which needs its Liberty and Verilog.
 - Characterisation. The cell reaches full swing once running, so by the first review (R1) it is characterised as a full-swing cell, from the reference states that the note of changes lists. The characteriser starts each edge from the operating point, where the high output sits at its idle level (0.95 V at tt), and refuses that start.

@@ -1,4 +1,4 @@
-# Routing proof of fa_cvsl_1
+# Routing proof of the adders
 
 A cell counts once a block router reaches it in a real block, with taps and a power grid, and the routed block is clean in the kit's DRC and LVS. `make routecheck` (outside CI) gives that proof for fa_cvsl_1 before the adder enters the routed block, and routes the same blocks of kit cells on the stock platform beside it.
 
@@ -39,3 +39,16 @@ Instances count taps and fillers: chain8 holds 8 fa_cvsl_1, 11 tap_1 and 143 fil
 Both blocks of fa_cvsl_1 route with no violation after detailed routing and pass the routed check with taps and the power grid in place, so the sizing study's choice stands and no other candidate is drawn. Most of our detailed-routing time goes to pin access, 31 of the 34 s of chain8 in the router's log; the kit's blocks route in a half to a tenth of that time.
 
 Not covered here: timing of the routed blocks, antennas, and blocks mixing fa_cvsl_1 with other row cells. The routed check of the library's own configuration (signoff/oscvsl.toml) judges add8, which the own platform routes in CI (doc/add8.md).
+
+## fa_lscvsl_1
+
+The same flow routes an 8-bit chain of fa_lscvsl_1 and a 6 by 6 array of it whose third row (row 2) alternates fa_cvsl_1 and fa_lscvsl_1, starting with fa_cvsl_1, so that one row mixes the adders. fa_lscvsl_1 is 42 sites wide, and at 50 % utilisation the row pieces between taps left one adder of the chain no place in detailed placement (DPL-0036), so its blocks are floorplanned at 40 %. Each has a configuration of its own for the routed check (signoff/routecheck_ls_chain8.toml and signoff/routecheck_ls_array6.toml).
+
+`python -m oscvsl.routecheck --libraries lscvsl` on commit 7e449b5:
+
+| block | cells | instances | violations after each detailed-routing iteration | routed check | DRC markers | detailed route s | OpenROAD s |
+|---|---|---|---|---|---|---|---|
+| chain8 | lscvsl | 480 | 16, 6, 5, 0 | pass | 0 | 49 | 49 |
+| array6 | lscvsl | 2132 | 73, 31, 65, 0 | pass | 0 | 73 | 74 |
+
+chain8 holds 8 fa_lscvsl_1, 16 tap_1 and 456 fill_1, array6 33 fa_lscvsl_1, 3 fa_cvsl_1, 58 tap_1 and 2,038 fill_1. In the routed check lvs matched 240 devices in chain8 and 1,056 in array6, and the kit's DRC found no violation in either. Both blocks route with no violation and pass the routed check with the mixed row, so fa_lscvsl_1 may enter the routed block once it has Liberty and Verilog views.
