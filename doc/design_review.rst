@@ -804,5 +804,6 @@ findings, T1 to T4. The rows below name what covers each of them so far.
        a set that maps onto itself when a row flips.
      - tests/test_template.py: Metal3 on the track at y = 0.63 um, 5 nm off
        its track, a vertical piece of Metal3 and Metal3 in a cell that is
-       not an adder fail. The mixed row of the array comes with
-       fa_lscvsl_1.
+       not an adder fail. The 6 by 6 array of fa_lscvsl_1 with a row that
+       alternates it with fa_cvsl_1 routes with no violation and passes the
+       routed check (doc/routing.md, run on 7e449b5).
