@@ -16,12 +16,12 @@ xschem/fa_lscvsl_1.sch holds this design, and a test holds its netlist to the on
 
 ## Benches
 
-oscvsl/lowswing.py writes the 30-device netlist from fa_cvsl_1's schematic netlist and runs one ngspice deck per arrangement, size and corner (tt: mos_tt, 1.20 V, 25 C; ss: mos_ss, 1.08 V, 125 C). The cell under test drives a second copy of itself and a restoring fa_cvsl_1 on their A and A_N pins, and four inv_1 on each output rail. Each of these loads has a supply source of its own, so its current is not booked to the cell.
+oscvsl/lowswing.py writes the 30-device netlist from fa_cvsl_1's schematic netlist and runs one ngspice deck per arrangement, size and corner (tt: mos_tt, 1.20 V, 25 C; ss: mos_ss, 1.08 V, 125 C). In the swing bench the cell under test drives a second copy of itself and a restoring fa_cvsl_1 on their A and A_N pins. In the load bench of the chosen design it also drives four inv_1 on each output rail, and every load group has a supply source of its own, so its current is not booked to the cell.
 
 - DC: the operating point at each of the 8 legal vectors. ngspice does not find these points unaided, so the deck ramps the supply with the inputs and pulls each output towards its logic level, then releases the pull.
 - Running: 20 toggles of A with B = 1 and C = 0, which switch both output pairs. The level is taken after the toggles, and the delay to half of each output's own high level.
 - Hold: 100 us with no input change after the running bench.
-- Ramp: a 1 us supply ramp with the inputs at full swing, and the level 1 us after it.
+- Ramp: a 1 us supply ramp from 0 V at each vector, the inputs rising with the supply, and the level 1 us after it. The fourth revision of the note of changes asks for inputs held at full swing from before the ramp; the bench does not do that yet.
 - Idle range: the operating point with every reference forced to VDD (upper bound) and with `rshunt` of 1e12 Ohm on every node (lower bound). A self-test shows that the shunt moves a floating node.
 
 VTHn comes from oscvsl/vth.py (the vth bench, also run in CI): the constant-current threshold at 100 nA W/L of the series device at its own size, with its source at the lowest high level of that corner. The maximum-gm threshold is printed beside it as a second method. It sits about 0.1 V higher on these devices.
