@@ -453,15 +453,12 @@ def rawfiles(logic, parts=PARTS):
 
 
 # MEASUREMENT
-def read_run(path, arrangement, transient=True, dut=CELL, sources=()):
-    """Vectors of one rawfile, which must hold every probed net and the current of every named source."""
+def vectors(path, wanted):
+    """The vectors of a rawfile, which must hold every wanted one, each finite throughout."""
     try:
         data = measure.read_raw(path)
     except measure.MeasureError as error:
         raise SwingError(str(error)) from None
-    wanted = ["time"] if transient else ["v(vdd)", "v(step)"]
-    wanted += [f"v({net.lower()})" for net in probe_nets(arrangement, dut)]
-    wanted += [current_key(source) for source in sources]
     missing = [name for name in wanted if name not in data]
     if missing:
         raise SwingError(f"{path}: no vector {', '.join(missing)}")
@@ -469,6 +466,14 @@ def read_run(path, arrangement, transient=True, dut=CELL, sources=()):
     if broken:
         raise SwingError(f"{path}: {broken[0]} holds NaN or infinity")
     return data
+
+
+def read_run(path, arrangement, transient=True, dut=CELL, sources=()):
+    """Vectors of one rawfile, which must hold every probed net and the current of every named source."""
+    wanted = ["time"] if transient else ["v(vdd)", "v(step)"]
+    wanted += [f"v({net.lower()})" for net in probe_nets(arrangement, dut)]
+    wanted += [current_key(source) for source in sources]
+    return vectors(path, wanted)
 
 
 def wave(data, net):
@@ -833,15 +838,7 @@ def pmos_deck(corner_, width, length):
 
 def read_pmos(path, vdd):
     """|VGS| and drain current of the PMOS sweep, checked against the deck's bias."""
-    try:
-        data = measure.read_raw(path)
-    except measure.MeasureError as error:
-        raise SwingError(str(error)) from None
-    missing = [name for name in ("v(s)", "v(g)", "v(d)", "i(vd)") if name not in data]
-    if missing:
-        raise SwingError(f"{path}: no vector {', '.join(missing)}")
-    if not all(np.isfinite(data[name]).all() for name in ("v(s)", "v(g)", "v(d)", "i(vd)")):
-        raise SwingError(f"{path}: a vector holds NaN or infinity")
+    data = vectors(path, ("v(s)", "v(g)", "v(d)", "i(vd)"))
     vsg = data["v(s)"] - data["v(g)"]
     points = round(vdd / 2 / PMOS_STEP_V) + 1
     if len(vsg) != points or abs(vsg[0]) > 1e-9 or abs(vsg[-1] - vdd / 2) > 1e-9:
@@ -962,13 +959,7 @@ def shunt_test_deck(shunt):
 
 def read_shunt(path):
     """Levels of the source and of the node at the end of the self-test's sweep."""
-    try:
-        data = measure.read_raw(path)
-    except measure.MeasureError as error:
-        raise SwingError(str(error)) from None
-    missing = [name for name in ("v(in)", "v(float)") if name not in data]
-    if missing:
-        raise SwingError(f"{path}: no vector {', '.join(missing)}")
+    data = vectors(path, ("v(in)", "v(float)"))
     source, node = float(data["v(in)"][-1]), float(data["v(float)"][-1])
     if not (np.isfinite(source) and np.isfinite(node)) or abs(source - SHUNT_TEST_V) > INPUT_TOLERANCE:
         raise SwingError(f"{path}: source at {source:g} V, set to {SHUNT_TEST_V:g} V")
@@ -1419,18 +1410,7 @@ def least_deck(cell, cell_text, corner_, level, interval_ns, phases):
 
 def read_least(path):
     """Vectors of one least-level run, which must hold every input, output and the supply."""
-    try:
-        data = measure.read_raw(path)
-    except measure.MeasureError as error:
-        raise SwingError(str(error)) from None
-    wanted = ["time"] + [f"v({net.lower()})" for net in least_nets(cell_logic(BASE))]
-    missing = [name for name in wanted if name not in data]
-    if missing:
-        raise SwingError(f"{path}: no vector {', '.join(missing)}")
-    broken = [name for name in wanted if not np.isfinite(data[name]).all()]
-    if broken:
-        raise SwingError(f"{path}: {broken[0]} holds NaN or infinity")
-    return data
+    return vectors(path, ["time"] + [f"v({net.lower()})" for net in least_nets(cell_logic(BASE))])
 
 
 def least_misses(data, phases, cell, level, vdd, interval_ns):
