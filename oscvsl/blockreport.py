@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+from oscvsl.routecheck import RouteCheckError, violations
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "block" / "report.tcl"
 KIT_CONFIG = ROOT / "blocks" / "add8_kit" / "config.mk"
@@ -152,9 +154,10 @@ def report(netlist, spef, liberty, odb, sdc, log=None):
 
 def check_route(log_text):
     """Violations after each detailed-routing iteration, from the flow's route log; the last must be none."""
-    counts = [int(n) for n in re.findall(r"Number of violations = (\d+)\.", log_text)]
-    if not counts or "Complete detail routing" not in log_text:
-        raise BlockReportError("the flow's route log has no finished detailed routing")
+    try:
+        counts = violations(log_text)
+    except RouteCheckError as error:
+        raise BlockReportError(f"the flow's route log has no finished detailed routing: {error}") from None
     if counts[-1]:
         raise BlockReportError(f"{counts[-1]} routing violations left after detailed routing")
     return counts
