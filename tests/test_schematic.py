@@ -74,12 +74,14 @@ def check_inv_1(netlist):
 
 
 @pytest.fixture(scope="session")
-def netlists():
+def netlists(tmp_path_factory):
+    # written apart from build/netlist, which the benches read at the same time
+    out = tmp_path_factory.mktemp("netlist")
     paths = {}
     for cell in PORTS:
-        result = run_netlist(cell)
+        result = run_netlist(cell, ROOT / "xschem", out)
         assert result.returncode == 0, result.stderr
-        paths[cell] = ROOT / "build" / "netlist" / f"{cell}.spice"
+        paths[cell] = out / f"{cell}.spice"
     return paths
 
 
@@ -142,8 +144,8 @@ def test_other_subckt_fails(netlists):
         netlist_devices(netlists["inv_1"], "fa_cvsl_1")
 
 
-def test_netlist_script_fails_without_schematic():
-    assert run_netlist("no_such_cell").returncode != 0
+def test_netlist_script_fails_without_schematic(tmp_path):
+    assert run_netlist("no_such_cell", ROOT / "xschem", tmp_path).returncode != 0
 
 
 # NETLIST CHECK
