@@ -3,8 +3,8 @@
 PYTHON ?= python3.11
 export PYTHON
 CELLS := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1
-# cells with Liberty and Verilog views; fa_lscvsl_1 is not characterised yet
-MODELLED := inv_1 tap_1 fill_1 fa_cvsl_1
+# cells with Liberty and Verilog views
+MODELLED := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1
 # One name for each run of make; make's PID keeps two runs in one second apart.
 export OSCVSL_RUN := $(shell date -u +%Y%m%dT%H%M%SZ-$$PPID)
 STEP := $(PYTHON) -m oscvsl.steptime
@@ -15,7 +15,7 @@ LAYOUT_CODE := oscvsl/layout.py oscvsl/template.py
 
 LIBERTY := build/lib/oscvsl_tt_1p20V_25C.lib build/lib/oscvsl_ss_1p08V_125C.lib
 MODEL_CODE := oscvsl/characterise.py oscvsl/measure.py oscvsl/logic.py $(wildcard oscvsl/cells/*.py) \
-	signoff/oscvsl.limits.toml
+	signoff/oscvsl.limits.toml signoff/oscvsl.toml
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -1,4 +1,5 @@
-"""add8, the first routed block: an 8-bit ripple adder of inv_1 and fa_cvsl_1 on both carry rails."""
+"""add8, the first routed block: an 8-bit ripple adder of inv_1, fa_cvsl_1 and one fa_lscvsl_1 on both carry
+rails."""
 
 import argparse
 import json
@@ -17,7 +18,8 @@ CONFIG = ROOT / "blocks" / "add8" / "config.mk"
 SDC = ROOT / "blocks" / "add8" / "constraint.sdc"
 LIBERTY = {"tt": ROOT / "lib" / "oscvsl_tt_1p20V_25C.lib", "ss": ROOT / "lib" / "oscvsl_ss_1p08V_125C.lib"}
 BITS = 8
-DUAL_RAIL = {"fa_cvsl_1": (("A", "A_N"), ("B", "B_N"), ("C", "C_N"))}
+DUAL_RAIL = {cell: (("A", "A_N"), ("B", "B_N"), ("C", "C_N")) for cell in ("fa_cvsl_1", "fa_lscvsl_1")}
+LOW_SWING_BIT = 6          # its carry rails drive the restoring fa_cvsl_1 of the last bit
 FLOW_CELLS = ("tap_1", "fill_1")
 PORTS = (("input", "A", BITS), ("input", "B", BITS), ("input", "CI", 1), ("output", "S", BITS), ("output", "CO", 1))
 SIMULATION_SECONDS = 300
@@ -48,7 +50,7 @@ def instances(bits=BITS):
     for i in range(bits):
         carry = "CI" if i == 0 else f"c[{i}]"
         carry_out = "CO" if i == bits - 1 else f"c[{i + 1}]"
-        cells[f"fa{i}"] = ("fa_cvsl_1", {
+        cells[f"fa{i}"] = ("fa_lscvsl_1" if i == LOW_SWING_BIT else "fa_cvsl_1", {
             "A": f"A[{i}]", "A_N": f"a_n[{i}]", "B": f"B[{i}]", "B_N": f"b_n[{i}]", "C": carry, "C_N": f"c_n[{i}]",
             "S": f"S[{i}]", "S_N": f"s_n[{i}]", "CO": carry_out, "CO_N": f"c_n[{i + 1}]"})
     return cells

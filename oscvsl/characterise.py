@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,7 @@ from oscvsl.schematic import subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "oscvsl.limits.toml"
+CONFIG = ROOT / "signoff" / "oscvsl.toml"
 
 # GRID
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)   # the kit's slew index
@@ -35,7 +37,10 @@ SETTLE_TRANSITIONS = 3      # worst 20-80 % transitions after the ramp to the en
 SETTLED = 0.02              # share of VDD from the rail at the end of an edge's window
 STEP_SHARE = 5              # steps at least across the slower of input ramp and output transition
 STEP_LIMITS_NS = (0.001, 10.0)
-OPTIONS = "klu method=gear reltol=1e-3 trtol=1 chgtol=1e-16"   # local-error control tighter than the default 7
+OPTIONS = "klu method=gear reltol=1e-3 trtol=1 chgtol=1e-16"
+# Reduced-swing outputs are timed within one stated swing a corner: the lowest high level of fa_lscvsl_1 after
+# 20 toggles, extracted (low-swing study, `design --netlists extracted` on the tree of cca0097), rounded down.
+STATED_SWING_V = {"tt": 0.67, "ss": 0.58}   # local-error control tighter than the default 7
 
 
 class CharacteriseError(RuntimeError):
@@ -79,6 +84,43 @@ def read_netlist(path, cell, ports):
     if found != ports:
         raise CharacteriseError(f"{path}: .subckt {cell} has ports {found}, the symbol {ports}")
     return path
+
+
+def output_levels(cell, config=CONFIG):
+    """Lowest 1 in V of each pin that the sign-off configuration gives `levels`."""
+    try:
+        with open(config, "rb") as handle:
+            cells = tomllib.load(handle).get("cell", [])
+    except OSError as error:
+        raise CharacteriseError(f"{config}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{config}: {error}") from None
+    entry = next((entry for entry in cells if entry.get("name") == cell), {})
+    found = {}
+    for pin, pair in entry.get("levels", {}).items():
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise CharacteriseError(f"{config}: levels of {cell} give {pin} {pair!r}, not [low, high]")
+        if not isinstance(pair[1], (int, float)):
+            raise CharacteriseError(f"{config}: levels of {cell} give {pin} a lowest 1 of {pair[1]!r}, not a number")
+        found[pin] = float(pair[1])
+    return found
+
+
+@lru_cache(maxsize=None)
+def reduced_outputs(cell):
+    """Outputs of cell with `levels`, which swing below VDD."""
+    logic = cell_logic(cell)
+    return frozenset(pin for pin in output_levels(cell) if logic is not None and pin in logic.outputs)
+
+
+def stated_swing(cell, corner_name):
+    """The stated swing in V of cell's reduced-swing outputs at a corner, None for a full-swing cell."""
+    if not reduced_outputs(cell):
+        return None
+    if corner_name not in STATED_SWING_V:
+        raise CharacteriseError(f"{cell}: no stated swing at corner {corner_name!r}; known: "
+                                f"{', '.join(STATED_SWING_V)}")
+    return STATED_SWING_V[corner_name]
 
 
 def header(corner_, netlist):
@@ -195,8 +237,21 @@ def edge_deck(logic, ports, corner_, netlist, pin, points, title):
 
 
 # MEASUREMENT OF ONE EDGE
-def measure_edge(raw, logic, pin, state, rising, load, window_s, vdd):
-    """Delays, transitions, internal energy and input charges of one edge of the moving input."""
+def reduced_level(t, v, high, swing, vdd, stop, where):
+    """The level of a reduced-swing output at the end of its window, past the upper slew threshold of the stated
+    swing when high and within SETTLED of VDD from VSS when low.  A high level still creeps up there, so it is not
+    held to settle; whether it reaches the lowest 1 of its `levels` is left to the logic check and the swing bench."""
+    end = float(np.interp(stop, t, v))
+    if high and end < HIGH * swing:
+        raise CharacteriseError(f"{where} ends at {end:.4g} V, below {HIGH:.0%} of the stated swing of {swing:g} V")
+    if not high and end > SETTLED * vdd:
+        raise CharacteriseError(f"{where} has not settled at the end of the window")
+    return end
+
+
+def measure_edge(raw, logic, pin, state, rising, load, window_s, vdd, swing=None):
+    """Delays, transitions, internal energy and input charges of one edge of the moving input.  A reduced-swing
+    output is timed within the stated swing: its thresholds are shares of swing, not of VDD."""
     data = measure.read_raw(raw)
     t = data["time"]
     partner = logic.complements.get(pin)
@@ -210,35 +265,48 @@ def measure_edge(raw, logic, pin, state, rising, load, window_s, vdd):
         before[partner] = rising
         after[partner] = not rising
     old, new = logic.output_values(before), logic.output_values(after)
+    reduced = reduced_outputs(logic.name)
+    if reduced and swing is None:
+        raise CharacteriseError(f"{logic.name}: reduced-swing outputs {', '.join(sorted(reduced))} and no stated swing")
     outputs = {}
     for output in logic.outputs:
         v = data[f"v({output.lower()})"]
-        if not measure.settled(v, vdd, new[output], SETTLED):
-            raise CharacteriseError(f"{raw}: {output} has not settled at the end of the window")
-        if abs(v[0] - (vdd if old[output] else 0)) > SETTLED * vdd:
+        if output in reduced:
+            end = reduced_level(t, v, new[output], swing, vdd, stop, f"{raw}: {output}")
+            starts = v[0] >= swing if old[output] else v[0] <= SETTLED * vdd
+            top = swing
+        else:
+            if not measure.settled(v, vdd, new[output], SETTLED):
+                raise CharacteriseError(f"{raw}: {output} has not settled at the end of the window")
+            starts = abs(v[0] - (vdd if old[output] else 0)) <= SETTLED * vdd
+            top, end = vdd, vdd if new[output] else 0.0
+        if not starts:
             raise CharacteriseError(f"{raw}: {output} does not start at its level")
         if old[output] == new[output]:
             continue
         outputs[output] = {
             "rising": new[output],
-            "delay": {p: measure.delay(t, data[f"v({p.lower()})"], v, vdd, after[p], new[output], start, stop)
+            "level": end,
+            "delay": {p: measure.crossing(t, v, top / 2, new[output], start, stop)
+                      - measure.crossing(t, data[f"v({p.lower()})"], vdd / 2, after[p], start, stop)
                       for p in [pin] + ([partner] if partner else [])},
-            "transition": measure.slew(t, v, vdd, new[output], start, stop, LOW, HIGH),
+            "transition": measure.slew(t, v, top, new[output], start, stop, LOW, HIGH),
         }
     supply = -vdd * measure.integral(t, data["i(vdd)"], start, stop)
     static = -vdd * 0.5 * (np.interp(start, t, data["i(vdd)"]) + np.interp(stop, t, data["i(vdd)"]))
     internal = supply - static * (stop - start)
-    internal -= sum(load * 1e-12 * vdd ** 2 for o in outputs.values() if o["rising"])
+    internal -= sum(load * 1e-12 * o["level"] * vdd for o in outputs.values() if o["rising"])
     charges = {}
     for p in [pin] + ([partner] if partner else []):
         charges[p] = abs(measure.integral(t, data[f"i(v{p.lower()})"], start, stop))
     return {"outputs": outputs, "internal": internal, "charges": charges}
 
 
-def measure_run(folder, name, logic, pin, state, slew, load, transition, vdd):
+def measure_run(folder, name, logic, pin, state, slew, load, transition, vdd, swing=None):
     """Both edges of one grid point."""
     window = window_ns(slew, transition) * 1e-9
-    return {edge: measure_edge(Path(folder) / f"{name}_{edge}.raw", logic, pin, state, rising, load, window, vdd)
+    return {edge: measure_edge(Path(folder) / f"{name}_{edge}.raw", logic, pin, state, rising, load, window, vdd,
+                               swing)
             for edge, rising in EDGES}
 
 
@@ -259,6 +327,7 @@ def run_group(logic, ports, corner_, netlist, work, pin, grid, label, side):
     partner = logic.complements.get(pin)
     sides = [p for p in logic.free_inputs if p not in (pin, partner)]
     states = [s for s in logic.states() if not s[pin] and side_key(s, sides) == side]
+    swing = stated_swing(logic.name, corner_["name"])
     if not states:
         raise CharacteriseError(f"{logic.name}: {pin} has no side state {side!r}")
     points = [(f"s{side}_{i}_{j}", state, slew, load, transition)
@@ -270,7 +339,7 @@ def run_group(logic, ports, corner_, netlist, work, pin, grid, label, side):
     for name, state, slew, load, transition in points:
         _, i, j = name.split("_")
         results[(side_key(state, sides), int(i), int(j))] = measure_run(folder, name, logic, pin, state, slew,
-                                                                        load, transition, vdd)
+                                                                        load, transition, vdd, swing)
         for edge, _ in EDGES:
             (folder / f"{name}_{edge}.raw").unlink()
     return results
@@ -464,8 +533,13 @@ def leakage(logic, ports, corner_, netlist, work):
         drivers = sum(current * (vdd if state[pin] else 0) for pin, current in zip(logic.inputs, values[1:]))
         levels = values[1 + len(logic.inputs):]
         expected = logic.output_values(state)
+        reduced = reduced_outputs(logic.name)
         for output, level in zip(logic.outputs, levels):
-            if abs(level - (vdd if expected[output] else 0)) > SETTLED * vdd:
+            if output in reduced and expected[output]:
+                wrong = not stated_swing(logic.name, corner_["name"]) <= level <= vdd * (1 + SETTLED)
+            else:
+                wrong = abs(level - (vdd if expected[output] else 0)) > SETTLED * vdd
+            if wrong:
                 raise CharacteriseError(f"{logic.name}: {output} at {level:.3g} V in state {state_text(state, logic)}")
         result.append({"when": state_text(state, logic), "value": -(supply + drivers) * 1e12})
     return result

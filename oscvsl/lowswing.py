@@ -1,7 +1,9 @@
 import argparse
 import json
+import os
 import sys
 import time
+import tomllib
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
@@ -347,9 +349,10 @@ def check_parts(parts):
                          f"hold needs the running bench; known parts {', '.join(PARTS)}")
 
 
-def swing_deck(title, arrangement, corner_, cell_text, base_text, dut=CELL, load_text=None, parts=PARTS, options=()):
+def swing_deck(title, arrangement, corner_, cell_text, base_text, dut=CELL, load_text=None, parts=PARTS, options=(),
+               models=None):
     """The swing bench with dut in the DUT's place.  With load_text, inv_1 loads sit on every DUT output and
-    every group of the bench draws from a supply source of its own."""
+    every group of the bench draws from a supply source of its own.  models replaces the corner's model lines."""
     check_parts(parts)
     logic = cell_logic(BASE)
     loaded = load_text is not None
@@ -367,7 +370,8 @@ def swing_deck(title, arrangement, corner_, cell_text, base_text, dut=CELL, load
     pulled = list(expected_outputs(logic, first))
 
     lines = [title]
-    lines += model_lines(corner_) + [f".option {BENCH_OPTIONS}"] + [f".option {option}" for option in options]
+    lines += model_lines(corner_) if models is None else list(models)
+    lines += [f".option {BENCH_OPTIONS}"] + [f".option {option}" for option in options]
     lines += as_instances(cell_text).splitlines() + as_instances(base_text).splitlines()
     if loaded:
         lines += as_instances(load_text).splitlines()
@@ -432,13 +436,12 @@ def swing_deck(title, arrangement, corner_, cell_text, base_text, dut=CELL, load
         lines += [f"tran {HOLD_STEP_NS:g}n {stop * 1e-3 + HOLD_US:g}u 0 {HOLD_STEP_NS:g}n",
                   f"write hold.raw time {probes}"]
 
-    # supply ramp at every vector from 0 V, inputs rising with it as shares
+    # supply ramp at every vector from 0 V, the inputs at full swing from before it
     if "ramp" in parts:
         lines += [f"alterparam start{k} = 0" for k in range(len(held))] + ["reset"]
-        set_waves(dict(steady({net: 0.0 for net in inputs}),
-                       VDD=[(0.0, 0.0), (SUPPLY_RAMP_US * 1e-6, vdd), (1.0, vdd)]))
+        set_shares({net: 0.0 for net in inputs})
         for code, state in vectors_of(logic).items():
-            set_shares(vector_levels(state))
+            set_waves(dict(steady(vector_levels(state)), VDD=[(0.0, 0.0), (SUPPLY_RAMP_US * 1e-6, vdd), (1.0, vdd)]))
             lines += [f"tran {RAMP_STEP_NS:g}n {SUPPLY_RAMP_US + WAIT_US:g}u 0 {RAMP_STEP_NS:g}n",
                       f"write ramp_{code}.raw time {probes}"]
     lines += ["quit", ".endc", ".end"]
@@ -678,14 +681,22 @@ def measure_bench(folder, arrangement, vdd, interval_ns):
         inputs_at(now, logic, state, vdd, f"after the supply ramp at {code}")
         state_figures(f"ramp_{code}", state, now)
 
-    # over all states
+    # over all states, and apart over the states in use and after the ramp
     (low_at, low), (high_at, high) = extremes(highs)
     figures.update(high_min=low, high_max=high)
+    (_, figures["in_use_high_min"]), (in_use_at, figures["in_use_high_max"]) = extremes(
+        {name: level for name, level in highs.items() if not name.startswith("ramp_")})
+    (ramp_at, figures["ramp_high_min"]), (_, figures["ramp_high_max"]) = extremes(
+        {name: level for name, level in highs.items() if name.startswith("ramp_")})
     for node, values in reference_values.items():
         (_, figures[f"{node}_min"]), (_, figures[f"{node}_max"]) = extremes(values)
     for stage in STAGES:
-        figures[f"{stage}_misses"] = sum(1 for _, net, _, _ in misses if net.startswith(f"{stage}_"))
+        figures[f"{stage}_misses"] = sum(1 for where, net, _, _ in misses
+                                         if net.startswith(f"{stage}_") and not where.startswith("ramp_"))
+        figures[f"ramp_{stage}_misses"] = sum(1 for where, net, _, _ in misses
+                                              if net.startswith(f"{stage}_") and where.startswith("ramp_"))
     return {"figures": figures, "highs": highs, "high_min_at": low_at, "high_max_at": high_at,
+            "in_use_high_max_at": in_use_at, "ramp_high_min_at": ramp_at,
             "delay_at": running["delay_at"], "misses": misses}
 
 
@@ -1202,6 +1213,21 @@ def idle_bench(bound, corner_name, out, netlists="schematic"):
     return measure_idle(folder, arrangement, corner_["vdd"], bound)
 
 
+def shorted_bench(corner_name, out, netlists="schematic"):
+    """The swing bench with every reference node of both fa_lscvsl_1 tied to VDD, as the reference_shorted
+    fault leaves them."""
+    corner_ = known_corner(corner_name)
+    arrangement, sizes = design()
+    base_text, cell_text = design_texts(netlists)
+    title = f"* {CELL} swing bench, references at VDD, {arrangement.name} {sizes.name()} at {corner_name}"
+    folder = Path(out) / "shorted" / corner_name
+    lines = swing_deck(title, arrangement, corner_, forced_references(cell_text, arrangement), base_text)
+    run_ngspice(folder, lines, rawfiles(cell_logic(BASE)))
+    result = measure_bench(folder, arrangement, corner_["vdd"], INTERVAL_NS[corner_name])
+    (folder / "figures.txt").write_text("\n".join(figure_lines(result, corner_["vdd"])) + "\n")
+    return result
+
+
 def shunt_test(out):
     levels = []
     for shunt in (False, True):
@@ -1230,6 +1256,76 @@ def series_vth(corner_name, level, out):
     except vth.VthError as error:
         raise SwingError(str(error)) from None
     return {"source": source, **found[source]}
+
+
+# SIGNOFF BENCH
+CONFIG = ROOT / "signoff" / "oscvsl.toml"
+
+
+def levels_lowest_1(config=CONFIG):
+    """The `levels` lowest 1 of the design's outputs in the sign-off configuration, one number for all four."""
+    try:
+        with open(config, "rb") as handle:
+            cells = tomllib.load(handle).get("cell", [])
+    except OSError as error:
+        raise SwingError(f"{config}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SwingError(f"{config}: {error}") from None
+    entry = next((entry for entry in cells if entry.get("name") == CELL), None)
+    if entry is None or "levels" not in entry:
+        raise SwingError(f"{config}: no levels of {CELL}")
+    found = {}
+    for output in OUTPUTS:
+        pair = entry["levels"].get(output)
+        if not isinstance(pair, list) or len(pair) != 2 or not isinstance(pair[1], (int, float)):
+            raise SwingError(f"{config}: levels of {CELL} give {output} {pair!r}, not [highest 0, lowest 1 in V]")
+        found[output] = float(pair[1])
+    if len(set(found.values())) != 1:
+        raise SwingError(f"{config}: levels of {CELL} give the outputs different lowest 1 levels {found}")
+    return found[OUTPUTS[0]]
+
+
+def signoff_setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise SwingError(f"SIGNOFF_{name} is not set")
+    return value
+
+
+def signoff_bench():
+    """The design's swing bench at signoff's corner: both fa_lscvsl_1 from signoff's extraction, the restoring
+    fa_cvsl_1 from build/extracted.  Prints its figures and VTHn of the series device at the `levels` lowest 1."""
+    corner_name = signoff_setting("CORNER")
+    corner_ = known_corner(corner_name)
+    try:
+        vdd = float(signoff_setting("VDD"))
+    except ValueError:
+        raise SwingError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
+    if abs(vdd - corner_["vdd"]) > 1e-9:
+        raise SwingError(f"SIGNOFF_VDD is {vdd:g} V, the corner {corner_name} of the limits {corner_['vdd']:g} V")
+    header = Path(signoff_setting("HEADER"))
+    if not header.is_file():
+        raise SwingError(f"{header}: corner header is missing")
+    work = Path(signoff_setting("DIR"))
+    lowest = levels_lowest_1()
+    try:
+        cell_text = read_cell(signoff_setting("NETLIST"), CELL)
+    except SizingError as error:
+        raise SwingError(str(error)) from None
+    base_text = extracted_text(BASE)
+    arrangement, sizes = design()
+    title = f"* {CELL} swing bench, {arrangement.name} {sizes.name()} at {corner_name}, signoff's extraction"
+    lines = swing_deck(title, arrangement, corner_, cell_text, base_text, models=[f".include {header.resolve()}"])
+    run_ngspice(work / "swing", lines, rawfiles(cell_logic(BASE)))
+    result = measure_bench(work / "swing", arrangement, vdd, INTERVAL_NS[corner_name])
+    threshold = series_vth(corner_name, lowest, work)
+    print("\n".join(figure_lines(result, vdd)))
+    print(f"vthn_source_V = {threshold['source']:.2f}")
+    print(f"vthn_cc = {threshold['cc']:.4f}")
+    print(f"vthn_gm = {threshold['gm']:.4f}")
+    print(f"vdd_minus_vthn = {vdd - threshold['cc']:.4f}")
+    print(f"highest high level in use at {result['in_use_high_max_at']}, lowest after the ramp at "
+          f"{result['ramp_high_min_at']}")
 
 
 def timed(function, *args):
@@ -1648,6 +1744,11 @@ def main(argv=None):
     least.add_argument("--jobs", type=int, default=1, help="runs at once, one ngspice thread each")
     least.add_argument("--netlists", choices=list(NETLISTS), default="schematic")
     least.add_argument("--out", help="default build/lowswing/least, or least_extracted")
+    commands.add_parser("swing", help="signoff's bench on the extracted design at one corner")
+    shorted = commands.add_parser("shorted", help="the swing bench with the references tied to VDD")
+    shorted.add_argument("--corner", required=True, choices=list(CORNERS))
+    shorted.add_argument("--netlists", choices=list(NETLISTS), default="schematic")
+    shorted.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     if args.command in ("design", "least") and args.out is None:
         args.out = str(FOLDERS[args.command, args.netlists])
@@ -1669,6 +1770,11 @@ def main(argv=None):
             print(f"least: {time.monotonic() - began:.0f} s in all", file=sys.stderr)
             if failed:
                 parser.exit(1, f"{parser.prog}: some runs or checks failed; see {Path(args.out) / 'least.txt'}\n")
+        elif args.command == "swing":
+            signoff_bench()
+        elif args.command == "shorted":
+            result = shorted_bench(args.corner, Path(args.out) / args.netlists, args.netlists)
+            print("\n".join(figure_lines(result, corner(args.corner)["vdd"])))
         elif study(args.out, args.jobs):
             parser.exit(1, f"{parser.prog}: some runs failed; see {Path(args.out) / 'study.md'}\n")
     except (SwingError, SizingError, CharacteriseError, measure.MeasureError, OSError) as error:

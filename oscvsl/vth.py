@@ -14,7 +14,7 @@ from oscvsl.sizing import model_lines
 
 # DEVICES AND CONDITIONS
 DEVICES = {"series": (0.5, 0.13), "diode": (0.15, 0.13), "probe": (0.5, 0.13)}   # W and L in um
-STUDY_SOURCES_V = (0.3, 0.6, 0.9)
+STUDY_SOURCES_V = (0.3, 0.6, 0.75, 0.9)   # 0.75 V: the `levels` lowest 1 of fa_lscvsl_1, rounded
 CORNERS = ("tt", "ss")
 PROBE = {"device": "probe", "corner": "tt", "temp": 27.0, "source": 0.0}
 

@@ -17,7 +17,8 @@ CLEAN_ROUTE_LOG = ("[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0199]
 # NETLIST
 def test_netlist_holds_the_plan_cells():
     cells = [cell for cell, _ in add8.instances().values()]
-    assert cells.count("inv_1") == 17 and cells.count("fa_cvsl_1") == 8 and len(cells) == 25
+    assert cells.count("inv_1") == 17 and cells.count("fa_cvsl_1") == 7 and len(cells) == 25
+    assert cells.count("fa_lscvsl_1") == 1 and add8.instances()["fa6"][0] == "fa_lscvsl_1"
 
 
 def test_carry_ripples_on_both_rails():

@@ -227,13 +227,43 @@ def test_inv_1_against_a_second_simulation(tmp_path):
     assert rise_transition[0][6] == pytest.approx(ch.MAX_TRANSITION_NS, rel=0.05)
 
 
+def arc_table(cell_group, pin_name, output, sense, table_name):
+    pin = next(g for g in cell_group.get_groups("pin") if str(g.args[0]).strip('"') == output)
+    timing = next(t for t in pin.get_groups("timing") if str(t["related_pin"]).strip('"') == pin_name
+                  and str(t["timing_sense"]) == sense)
+    return np.array(timing.get_group(table_name).get_array("values"))
+
+
+def test_fa_lscvsl_1_against_a_second_simulation(tmp_path):
+    library = parse_liberty(built(LIBS["tt"]).read_text())
+    cell = library.get_group("cell", "fa_lscvsl_1")
+    _, loads, _ = table(cell, "S", "cell_rise")
+    rise = arc_table(cell, "A", "S_N", "positive_unate", "cell_rise")
+    rise_transition = arc_table(cell, "A", "S_N", "positive_unate", "rise_transition")
+    swing = ch.STATED_SWING_V["tt"]
+    models, _ = ch.kit_paths()
+    deck = (CASES / "fa_lscvsl_1_second.sp").read_text().format(
+        models=models, netlist=built(EXTRACTED / "fa_lscvsl_1.spice"), vdd=1.2, swing=swing,
+        end_delay=1 + ch.SLEWS_NS[6] / 0.6, load_delay=loads[0], end_slew=1 + ch.SLEWS_NS[0] / 0.6, load_slew=loads[6])
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(ch.spiceinit())
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    figures = {name: float(value) * 1e9 for name, value in re.findall(r"^(\w+) = ([-+.\deE]+)$", result.stdout, re.M)}
+    assert len(figures) == 6, result.stdout + result.stderr
+    # slowest slew into 1 fF, the slower side state; the edge to half the stated swing is far from the fall's
+    assert max(figures["rise_delay_1"], figures["rise_delay_2"]) == pytest.approx(rise[6][0], rel=0.03)
+    # fastest slew into max_capacitance, the transition of the side state with the slower delay
+    slower = 3 if figures["slew_delay_3"] >= figures["slew_delay_4"] else 4
+    assert figures[f"rise_transition_{slower}"] == pytest.approx(rise_transition[0][6], rel=0.03)
+
+
 # LIBERTY READ BACK
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_liberty_reads_back_with_the_results(corner):
     library = parse_liberty(built(LIBS[corner]).read_text())
     cells = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
-    assert list(cells) == ["inv_1", "tap_1", "fill_1", "fa_cvsl_1"]
-    for name in ("inv_1", "fa_cvsl_1"):
+    assert list(cells) == ["inv_1", "tap_1", "fill_1", "fa_cvsl_1", "fa_lscvsl_1"]
+    for name in ("inv_1", "fa_cvsl_1", "fa_lscvsl_1"):
         record = json.loads((RESULTS / corner / f"{name}.json").read_text())
         cell = cells[name]
         assert float(cell["area"]) == pytest.approx(record["area"])
@@ -290,7 +320,7 @@ def test_models_compile_and_add(tmp_path):
         if not shutil.which(tool):
             pytest.fail(f"{tool} is not on PATH")
     models = sorted(str(p) for p in (ROOT / "build" / "verilog").glob("*.v"))
-    assert len(models) == 4
+    assert len(models) == 5
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench"), str(CASES / "fa_cvsl_1_bench.v"),
                                *models], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
@@ -393,3 +423,126 @@ def test_a_side_state_that_the_input_does_not_have_fails(tmp_path):
     logic = ch.cell_logic("fa_cvsl_1")
     with pytest.raises(ch.CharacteriseError, match="no side state '111'"):
         ch.run_group(logic, [], ch.corner("tt"), "", tmp_path, "A", [], "test", "111")
+
+
+# REDUCED-SWING OUTPUTS
+LOWEST = 0.747
+SWING = 0.67
+VDD = 1.2
+LEVELS = ('[[cell]]\nname = "fa_lscvsl_1"\nlevels = {S = ["0.1 * vdd", 0.747], S_N = ["0.1 * vdd", 0.747], '
+          'CO = ["0.1 * vdd", 0.747], CO_N = ["0.1 * vdd", 0.747]}\n')
+
+
+def test_output_levels_of_the_configuration():
+    assert ch.output_levels("fa_lscvsl_1") == {output: LOWEST for output in ("S", "S_N", "CO", "CO_N")}
+    assert ch.output_levels("fa_cvsl_1") == {}
+    assert ch.reduced_outputs("fa_lscvsl_1") == {"S", "S_N", "CO", "CO_N"}
+    assert ch.reduced_outputs("fa_cvsl_1") == set()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    ("[[cell]\n", "oscvsl.toml: "),
+    (LEVELS.replace('CO = ["0.1 * vdd", 0.747]', 'CO = [0.747]'), "not \\[low, high\\]"),
+    (LEVELS.replace('CO = ["0.1 * vdd", 0.747]', 'CO = ["0.1 * vdd", "vdd - 0.4"]'), "not a number"),
+])
+def test_missing_or_garbled_output_levels_fail(tmp_path, text, message):
+    config = tmp_path / "oscvsl.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.output_levels("fa_lscvsl_1", config)
+
+
+def lscvsl_edge(tmp_path, monkeypatch, high_end=0.9, high_start=0.95, tail=0.0, ramp_ns=0.4, load_pf=0.01,
+                reduced=True, swing=SWING):
+    """One rising edge of A in side state B = 1, C = 0 of a reduced-swing full adder with straight output ramps:
+    S and CO_N fall from high_start, S_N and CO rise to high_end, which moves by tail over the last 0.4 ns."""
+    outputs = {"S", "S_N", "CO", "CO_N"} if reduced else set()
+    monkeypatch.setattr(ch, "reduced_outputs", lambda cell: outputs)
+    logic = cell_logic("fa_lscvsl_1")
+    window_ns = 3.0
+    t = np.linspace(0, (ch.START_NS + window_ns) * 1e-9, 3001)
+    edge = ch.START_NS * 1e-9
+
+    def ramp(low, high, begin, length):
+        return np.interp(t, [0, begin, begin + length, t[-1]], [low, low, high, high])
+
+    rise = ramp(0, high_end - tail, edge + 0.1e-9, ramp_ns * 1e-9) + ramp(0, tail, t[-1] - 0.4e-9, 0.4e-9)
+    fall = ramp(high_start, 0, edge + 0.1e-9, ramp_ns * 1e-9)
+    vectors = {"time": t, "v(a)": ramp(0, VDD, edge, 0.02e-9), "v(a_n)": ramp(VDD, 0, edge, 0.02e-9),
+               "v(b)": np.full_like(t, VDD), "v(b_n)": np.zeros_like(t), "v(c)": np.zeros_like(t),
+               "v(c_n)": np.full_like(t, VDD), "v(s)": fall, "v(s_n)": rise, "v(co)": rise, "v(co_n)": fall,
+               "i(vdd)": np.full_like(t, -1e-6), "i(va)": np.zeros_like(t), "i(va_n)": np.zeros_like(t)}
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    raw = tmp_path / "edge.raw"
+    names = list(vectors)
+    header = ["Title: * synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(t)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    data = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
+    raw.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+    state = {"A": False, "A_N": True, "B": True, "B_N": False, "C": False, "C_N": True}
+    return ch.measure_edge(raw, logic, "A", state, True, load_pf, window_ns * 1e-9, VDD, swing)
+
+
+def test_reduced_swing_output_is_measured_within_its_own_swing(tmp_path, monkeypatch):
+    found = lscvsl_edge(tmp_path, monkeypatch)["outputs"]
+    assert sorted(found) == ["CO", "CO_N", "S", "S_N"]
+    assert found["S_N"]["rising"] and found["S_N"]["level"] == pytest.approx(0.9)
+    # straight ramps of 0.4 ns: to 0.9 V rising, from 0.95 V falling; thresholds at shares of the 0.67 V swing
+    assert found["S_N"]["transition"] == pytest.approx(0.6 * SWING / 0.9 * 0.4e-9, rel=1e-3)
+    assert found["S_N"]["delay"]["A"] == pytest.approx(0.1e-9 + 0.5 * SWING / 0.9 * 0.4e-9 - 0.01e-9, rel=1e-3)
+    assert not found["S"]["rising"] and found["S"]["level"] == 0.0
+    assert found["S"]["transition"] == pytest.approx(0.6 * SWING / 0.95 * 0.4e-9, rel=1e-3)
+    assert found["S"]["delay"]["A"] == pytest.approx(0.1e-9 + (1 - 0.5 * SWING / 0.95) * 0.4e-9 - 0.01e-9,
+                                                     rel=1e-3)
+
+
+def test_load_charge_is_booked_at_the_reduced_level(tmp_path, monkeypatch):
+    first = lscvsl_edge(tmp_path / "a", monkeypatch, high_end=0.9)
+    second = lscvsl_edge(tmp_path / "b", monkeypatch, high_end=1.0)
+    # two rising outputs of 10 fF each, 0.1 V apart, from a supply of 1.2 V
+    assert first["internal"] - second["internal"] == pytest.approx(2 * 0.01e-12 * 0.1 * VDD, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset, passes", [(1e-3, True), (-1e-3, False)])
+def test_high_end_just_above_and_just_below_the_upper_threshold(tmp_path, monkeypatch, offset, passes):
+    if passes:
+        lscvsl_edge(tmp_path, monkeypatch, high_end=0.8 * SWING + offset)
+    else:
+        with pytest.raises(ch.CharacteriseError, match="below 80% of the stated swing"):
+            lscvsl_edge(tmp_path, monkeypatch, high_end=0.8 * SWING + offset)
+
+
+def test_a_creeping_high_level_is_timed_at_the_same_thresholds(tmp_path, monkeypatch):
+    still = lscvsl_edge(tmp_path / "a", monkeypatch)["outputs"]["S_N"]
+    creeping = lscvsl_edge(tmp_path / "b", monkeypatch, high_end=1.0, tail=0.1)["outputs"]["S_N"]
+    assert creeping["level"] == pytest.approx(1.0)
+    assert creeping["transition"] == pytest.approx(still["transition"], rel=1e-3)
+
+
+@pytest.mark.parametrize("offset, passes", [(1e-3, True), (-1e-3, False)])
+def test_high_start_just_above_and_just_below_the_stated_swing(tmp_path, monkeypatch, offset, passes):
+    if passes:
+        lscvsl_edge(tmp_path, monkeypatch, high_start=SWING + offset)
+    else:
+        with pytest.raises(ch.CharacteriseError, match="does not start at its level"):
+            lscvsl_edge(tmp_path, monkeypatch, high_start=SWING + offset)
+
+
+def test_reduced_outputs_need_a_stated_swing(tmp_path, monkeypatch):
+    with pytest.raises(ch.CharacteriseError, match="no stated swing"):
+        lscvsl_edge(tmp_path, monkeypatch, swing=None)
+
+
+def test_stated_swing_of_each_corner():
+    assert ch.stated_swing("fa_lscvsl_1", "tt") == 0.67 and ch.stated_swing("fa_lscvsl_1", "ss") == 0.58
+    with pytest.raises(ch.CharacteriseError, match="no stated swing at corner 'nokit'"):
+        ch.stated_swing("fa_lscvsl_1", "nokit")
+    assert ch.stated_swing("fa_cvsl_1", "nokit") is None
+
+
+def test_full_swing_thresholds_would_miss_a_reduced_output(tmp_path, monkeypatch):
+    with pytest.raises(ch.CharacteriseError, match="has not settled|does not start at its level"):
+        lscvsl_edge(tmp_path, monkeypatch, high_end=0.9, reduced=False)

@@ -172,6 +172,25 @@ def test_deck_writes_every_rawfile_and_holds_every_free_net():
     assert deck[0].startswith("* ") and deck[-1] == ".end"
 
 
+def test_ramp_inputs_stand_at_full_swing_from_before_the_ramp():
+    arrangement = ls.ARRANGEMENTS["reference"]
+    deck = ls.bench_deck(arrangement, SIZES["reference"], {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25},
+                         built("reference"), base_text())
+    ramp = deck[deck.index("alterparam start0 = 0"):]
+    shares = [line for line in ramp if line.startswith("alter E")]
+    assert shares and all(line.endswith("gain = 0") for line in shares)
+    first = ramp[:ramp.index(next(line for line in ramp if line.startswith("tran ")))]
+    assert f"alter @VA[pwl] = [ 0 {VDD:g} 1 {VDD:g} ]" in first or f"alter @VA_N[pwl] = [ 0 {VDD:g} 1 {VDD:g} ]" in first
+    assert f"alter @VVDD[pwl] = [ 0 0 1e-06 {VDD:g} 1 {VDD:g} ]" in first
+
+
+def test_models_replace_the_corner_lines():
+    arrangement = ls.ARRANGEMENTS["reference"]
+    corner_ = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+    deck = ls.swing_deck("* t", arrangement, corner_, built("reference"), base_text(), models=[".include h.spice"])
+    assert deck[1] == ".include h.spice" and not any(line.startswith(".lib ") for line in deck)
+
+
 # LEVELS
 @pytest.mark.parametrize("values", [{"dc_S": 0.7, "ramp_S": 0.9}, {"ramp_S": 0.9, "dc_S": 0.7}])
 def test_extremes_in_both_orders(values):
@@ -292,6 +311,7 @@ class Synthetic:
         self.ref_dc, self.ref_peak, self.ref_dip, self.ref_hold, self.ref_ramp = 1.15, 1.9, 0.6, 1.8, 1.0
         self.delays_ns = [0.3] * ls.TOGGLES
         self.drop = {}          # net: level that replaces its running level from the last toggle on
+        self.ramp_drop = {}     # net: level that replaces its level after every supply ramp
 
     def levels(self, state, dut_high, next_high, ref):
         now = ls.input_levels(self.logic, {pin: state[pin] for pin in self.logic.free_inputs}, VDD)
@@ -345,7 +365,8 @@ class Synthetic:
         # supply ramps
         wait = (ls.SUPPLY_RAMP_US + ls.WAIT_US) * 1e-6
         for code, state in vectors.items():
-            end = self.point(self.levels(state, self.ramp_high[code], self.ramp_high[code], self.ref_ramp))
+            end = self.point(dict(self.levels(state, self.ramp_high[code], self.ramp_high[code], self.ref_ramp),
+                                  **self.ramp_drop))
             write_raw(folder / f"ramp_{code}.raw", dict({"time": [0, wait / 2, wait]},
                                                         **{name: [0, level, level] for name, level in end.items()}))
         return folder
@@ -378,6 +399,41 @@ def test_highest_and_lowest_high_level_in_both_orders(tmp_path, order):
     result = synthetic.measure(tmp_path)
     assert result["high_min_at"].startswith(f"ramp_{low}_") and result["figures"]["high_min"] == pytest.approx(0.70)
     assert result["high_max_at"].startswith(f"ramp_{high}_") and result["figures"]["high_max"] == pytest.approx(1.15)
+
+
+@pytest.mark.parametrize("order", [("hold", "dc"), ("dc", "hold")])
+def test_in_use_maximum_leaves_the_ramp_out_in_both_orders(tmp_path, order):
+    synthetic = Synthetic("reference")
+    synthetic.ramp_high["101"] = 1.15
+    higher, lower = order
+    if higher == "dc":
+        synthetic.dc_high = {code: 1.12 for code in synthetic.dc_high}
+    result = synthetic.measure(tmp_path)
+    figures = result["figures"]
+    assert figures["high_max"] == pytest.approx(1.15)
+    assert figures["in_use_high_max"] == pytest.approx(1.12 if higher == "dc" else 1.1)
+    assert result["in_use_high_max_at"].startswith(higher)
+    assert figures["in_use_high_min"] == pytest.approx(0.95 if higher == "hold" else 1.0)
+
+
+@pytest.mark.parametrize("order", [("000", "110"), ("110", "000")])
+def test_ramp_minimum_in_both_orders(tmp_path, order):
+    synthetic = Synthetic("reference")
+    low, high = order
+    synthetic.ramp_high[low] = 0.62
+    synthetic.ramp_high[high] = 0.9
+    result = synthetic.measure(tmp_path)
+    assert result["figures"]["ramp_high_min"] == pytest.approx(0.62)
+    assert result["figures"]["ramp_high_max"] == pytest.approx(0.9)
+    assert result["ramp_high_min_at"].startswith(f"ramp_{low}_")
+
+
+def test_ramp_misses_are_counted_apart(tmp_path):
+    synthetic = Synthetic("reference")
+    synthetic.ramp_drop = {"restore_CO": 0.5, "restore_CO_N": 0.5}
+    figures = synthetic.measure(tmp_path)["figures"]
+    assert figures["restore_misses"] == figures["next_misses"] == figures["ramp_next_misses"] == 0
+    assert figures["ramp_restore_misses"] == 2 * len(ls.vectors_of(cell_logic("fa_cvsl_1")))   # high and low rail
 
 
 @pytest.mark.parametrize("slow", [2, 19])
@@ -1522,3 +1578,56 @@ def test_latch_offsets_need_one_inner_node_per_pullup():
     text = extracted_text("fa_lscvsl_1").replace("X6 VDD CO_N x_co VDD", "X6 x_s CO_N x_co VDD")
     with pytest.raises(ls.SwingError, match="PMOS X6 between x_s and x_co, two inner nodes"):
         ls.latch_offsets(text, CONSTANTS, True)
+
+
+# SIGNOFF BENCH
+LEVELS = '[[cell]]\nname = "fa_lscvsl_1"\nlevels = {S = [0.12, 0.747], S_N = [0.12, 0.747], CO = [0.12, 0.747], ' \
+         'CO_N = [0.12, 0.747]}\n'
+
+
+def test_levels_lowest_1_of_the_configuration():
+    assert ls.levels_lowest_1() == pytest.approx(0.747)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    ("[[cell]\nname = 1\n", "oscvsl.toml: "),
+    ('[[cell]]\nname = "fa_lscvsl_1"\n', "no levels"),
+    (LEVELS.replace("CO_N = [0.12, 0.747]", "CO_N = [0.12]"), "CO_N"),
+    (LEVELS.replace(", CO_N = [0.12, 0.747]", ""), "CO_N None"),
+    (LEVELS.replace("CO = [0.12, 0.747]", 'CO = [0.12, "vdd - 0.4"]'), "not \\[highest 0"),
+    (LEVELS.replace("S_N = [0.12, 0.747]", "S_N = [0.12, 0.748]"), "different lowest 1"),
+])
+def test_missing_or_garbled_levels_fail(tmp_path, text, message):
+    config = tmp_path / "oscvsl.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(ls.SwingError, match=message):
+        ls.levels_lowest_1(config)
+
+
+def signoff_environment(monkeypatch, tmp_path, **changes):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    settings = {"CORNER": "tt", "VDD": "1.2", "HEADER": str(header), "DIR": str(tmp_path / "run"),
+                "NETLIST": str(tmp_path / "cells.spice")}
+    settings.update(changes)
+    for name, value in settings.items():
+        if value is None:
+            monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+        else:
+            monkeypatch.setenv(f"SIGNOFF_{name}", value)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"CORNER": None}, "SIGNOFF_CORNER is not set"),
+    ({"CORNER": "nokit"}, "no interval for corner 'nokit'"),
+    ({"VDD": "1.2V"}, "not a number"),
+    ({"VDD": "1.08"}, "the corner tt of the limits 1.2 V"),
+    ({"HEADER": "/nonexistent/header.spice"}, "corner header is missing"),
+    ({}, "cells.spice: netlist of fa_lscvsl_1 is missing"),
+])
+def test_signoff_bench_refuses_a_wrong_setting(monkeypatch, tmp_path, changes, message):
+    signoff_environment(monkeypatch, tmp_path, **changes)
+    with pytest.raises(ls.SwingError, match=message):
+        ls.signoff_bench()

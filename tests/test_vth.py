@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -80,7 +81,7 @@ def test_figure_names_of_every_corner_and_the_probe(tmp_path):
     names = [name for entry in runs for pair in entry[0].values() for name in pair]
     assert "vth_cc_series_tt_vs0p60" in names and "vth_gm_series_ss_vs0p90" in names
     assert names[-2:] == ["vth_probe_cc_tt27", "vth_probe_gm_tt27"]
-    assert len(names) == len(set(names)) == 2 * 2 * 2 * 4 + 2
+    assert len(names) == len(set(names)) == 2 * 2 * 2 * 5 + 2
 
 
 def test_unknown_or_unsized_device_fails(monkeypatch):
@@ -277,3 +278,19 @@ def test_threshold_rises_with_the_source_voltage(printed):
         for corner in vth.CORNERS:
             values = [printed[f"vth_{method}_probe_{corner}_{vth.source_tag(v)}"] for v in vth.source_voltages()]
             assert values == sorted(values) and values[-1] > values[0] + 0.05
+
+
+# MAXIMUM HIGH LEVEL OF THE SPECIFICATION
+def swing_maxima(config):
+    with open(config, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return {row["corners"][0]: row["max"] for row in rows if row["name"].startswith("fa_lscvsl_1_high_")}
+
+
+def test_maxima_are_vdd_minus_vthn_of_the_bench_within_10_mv():
+    figures = dict(line.split(" = ") for line in (ROOT / "build" / "vth" / "vth.txt").read_text().splitlines())
+    maxima = swing_maxima(ROOT / "signoff" / "oscvsl.toml")
+    assert sorted(maxima) == ["ss", "tt"]
+    for name, maximum in maxima.items():
+        vthn = float(figures[f"vth_cc_series_{name}_vs0p75"])
+        assert maximum == pytest.approx(vth.corner(name)["vdd"] - vthn, abs=0.010)

@@ -2,4 +2,4 @@
 
 CELLS = ("inv_1", "tap_1", "fill_1", "fa_cvsl_1", "fa_lscvsl_1")
 PHYSICAL = ("tap_1", "fill_1")  # no devices by design
-MODELLED = ("inv_1", "tap_1", "fill_1", "fa_cvsl_1")  # cells with Liberty and Verilog views; fa_lscvsl_1 is not characterised yet
+MODELLED = ("inv_1", "tap_1", "fill_1", "fa_cvsl_1", "fa_lscvsl_1")  # cells with Liberty and Verilog views
