@@ -39,10 +39,14 @@ Findings of the first review
        tried on fa_lscvsl_1 first, and where it cannot, a 'tool:' row names the
        project's bench that stands in. If the adder reaches full swing, it is characterised as
        full-swing and the study's record closes this row.
-     - Not built yet. A two-stage bench (fa_lscvsl_1 into fa_lscvsl_1, and
-       fa_lscvsl_1 into fa_cvsl_1) compares Liberty delays with ngspice at tt
-       and ss, built with fa_lscvsl_1 in step 2. The mul8 path row (within
-       10 % at both corners) comes with mul8 in step 5.
+     - Partly built. fa_lscvsl_1 is characterised within a stated swing of
+       0.67 V at tt and 0.58 V at ss. ``signoff run --only liberty,arcs`` was
+       tried on it first: liberty passes, but arcs times an output with
+       ``levels`` between 20 and 80 % of the level it reaches at the end of
+       signoff's window, so a 'tool:' row stands in signoff/pending and
+       test_fa_lscvsl_1_against_a_second_simulation stands in for it. The
+       two-stage bench is not built yet. The mul8 path row (within 10 % at
+       both corners) comes with mul8 in step 5.
    * - R2
      - The diode-connected reference can only charge its node, which idles
        near VDD and bootstraps above it while switching. A shorted reference
@@ -55,8 +59,11 @@ Findings of the first review
        the running bench. Otherwise the fault stays in the configuration and
        is listed with its measured levels. The design is not changed so that
        the fault is caught.
-     - Not built yet. ``signoff run --only faults`` with the reference_shorted
-       fault, added with fa_lscvsl_1 in step 2.
+     - Built. tests/faults/reference_shorted.patch is a [[fault]] naming
+       spec:fa_lscvsl_1_high_ss. That row fails on the clean design, so
+       ``signoff run --only faults`` reports that the fault can catch nothing,
+       and it stands in signoff/pending with the levels measured with every
+       reference tied to VDD.
    * - R3
      - buf_2 restores every product bit to full swing, so the
        restoring_row_low_swing fault leaves P intact. Its only symptom is
@@ -114,10 +121,13 @@ Findings of the first review
        next stage needs at ss. The highest high level is a ``[[spec]]``
        maximum, and leakage of fa_lscvsl_1 is measured in the idle state. The
        second review (case C3) changed how this maximum is set.
-     - Not built yet. The swing bench of the low-swing study prints the
-       reference node and the output in the running and idle states at tt and
-       ss, and a planted output held at VDD must fail the row. It is built in
-       step 2.
+     - Built. The ``levels`` lowest 1 (0.747 V) and the rows
+       fa_lscvsl_1_high_tt and fa_lscvsl_1_high_ss (0.654 and 0.531 V) are in
+       signoff/oscvsl.toml, judged by signoff's swing bench, which prints the
+       reference nodes and outputs at the operating points, after 20 toggles
+       and after the hold. tests/test_lowswing.py holds the figure to the
+       highest level in use in both orders. The clean design itself reaches
+       VDD, so the rows fail and stand in signoff/pending.
    * - R7
      - OpenROAD's tapcell staggers the middle rows at twice the given
        distance, so passing the column pitch as ``-distance`` leaves cells at
@@ -154,9 +164,10 @@ Findings of the first review
      - FO4 loads take their supply from a separate source. The static
        current of every full-swing gate fed by a reduced-swing net is printed
        per vector beside the adder's leakage.
-     - Not built yet. The swing bench (step 2) and the compare bench
-       (step 3) print these currents, and one vector is compared with a
-       subthreshold hand calculation within a factor of 2.
+     - Built for the swing study. Its load bench prints the current of the
+       inv_1 loads and the restoring fa_cvsl_1 per vector, each group on its
+       own supply, and test_bench_and_hand_figure_within_a_factor_of_2 holds
+       one vector to the hand calculation. The compare bench comes in step 3.
 
 Cases of the second review
 --------------------------

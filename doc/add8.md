@@ -1,6 +1,6 @@
 # add8, the first routed block
 
-add8 is an 8-bit ripple-carry adder built from the library's first row cells. Seventeen inv_1 make the complement rails of A[7:0], B[7:0] and the carry-in CI, and eight fa_cvsl_1 ripple the carry on both rails: bit 0 takes CI and the inverted CI, and each later bit takes CO and CO_N of the bit before it. The sums leave on their true rails. S_N of every bit and CO_N of bit 7 are left open. tap_1 and fill_1 are placed by the flow. oscvsl/add8.py writes the netlist.
+add8 is an 8-bit ripple-carry adder built from the library's row cells. Seventeen inv_1 make the complement rails of A[7:0], B[7:0] and the carry-in CI, and eight full adders ripple the carry on both rails: bit 0 takes CI and the inverted CI, and each later bit takes CO and CO_N of the bit before it. Bit 6 is fa_lscvsl_1 and the others are fa_cvsl_1, so the low-swing bit's carry rails drive the restoring fa_cvsl_1 of bit 7. The sums leave on their true rails, and S[6] leaves at the low-swing bit's reduced level. S_N of every bit and CO_N of bit 7 are left open. tap_1 and fill_1 are placed by the flow. oscvsl/add8.py writes the netlist.
 
 | port | direction | width |
 |---|---|---|
@@ -45,19 +45,19 @@ add8's rows hold interior taps, but a block can only show the staggered pattern 
 
 ## Results
 
-Our block: the clean-clone CI run of 6665ebf (run 20261221T094129Z-1285). The kit's block: `make add8-kit` on commit 6665ebf (run 20261221T094013Z-26489), the same adder (`{CO, S} = A + B + CI`) synthesised from sg13g2_stdcell by the stock platform with its defaults, on the same SDC.
+Our block: `make block` on the tree of 6479bc9 (run 20261221T135301Z-16006). The kit's block: `make add8-kit` on commit 6665ebf (run 20261221T094013Z-26489), the same adder (`{CO, S} = A + B + CI`) synthesised from sg13g2_stdcell by the stock platform with its defaults, on the same SDC.
 
 | figure | add8, oscvsl | add8, kit cells |
 |---|---|---|
-| cells | 8 fa_cvsl_1, 17 inv_1 | 106, of which 26 sg13g2_buf_1 on the ports |
-| cell area | 533.8 um2 | 1,008.8 um2 (820.1 um2 without the port buffers) |
+| cells | 7 fa_cvsl_1, 1 fa_lscvsl_1, 17 inv_1 | 106, of which 26 sg13g2_buf_1 on the ports |
+| cell area | 545.1 um2 | 1,008.8 um2 (820.1 um2 without the port buffers) |
 | taps | 16 tap_1, 77.4 um2 | none in the kit |
-| core area | 929.0 um2 | 3,861.0 um2 |
-| utilisation, cells and taps | 65.8 % | 26.1 % |
-| worst path at tt | B[0] to S[7], 4.15 ns | B[0] to CO, 0.86 ns |
-| worst path at ss | B[0] to S[7], 6.77 ns | not run |
-| leakage at tt | 4.24 nW | 13.3 nW |
-| leakage at ss | 15.9 nW | not run |
+| core area | 938.6 um2 | 3,861.0 um2 |
+| utilisation, cells and taps | 66.3 % | 26.1 % |
+| worst path at tt | B[0] to S[7], 4.06 ns | B[0] to CO, 0.86 ns |
+| worst path at ss | B[0] to S[7], 6.32 ns | not run |
+| leakage at tt | 14.5 nW | 13.3 nW |
+| leakage at ss | 49.7 nW | not run |
 | detailed-routing violations after each iteration | 3, 0 | 51, 8, 2, 0 |
 
 Notes on the comparison:
@@ -65,6 +65,7 @@ Notes on the comparison:
 - The kit block was synthesised, so yosys and ABC chose its adder structure. Ours is a fixed ripple chain, and its worst path runs through all eight carries.
 - The stock power grid stopped the flow on cores of 45 and 53 um (PDN-0185), so the kit's block runs at 20 % core utilisation, on a 64 by 60 um core. Its core area says little about the adder.
 - The stock flow also places 197 sg13g2_decap_8 and 22 sg13g2_decap_4 as fillers. They are not in the final netlist and so not in the 13.3 nW. By their Liberty values they add 164.6 nW.
-- ss misses the 5 ns virtual clock by 1.77 ns. add8 has no timing limit of its own, and the figure is reported only.
+- ss misses the 5 ns virtual clock by 1.32 ns. add8 has no timing limit of its own, and the figure is reported only.
+- The one fa_lscvsl_1 brings the leakage from 4.2 to 14.5 nW at tt (the all-fa_cvsl_1 block in the clean-clone CI run of 6665ebf). Its Liberty times its outputs to half of a stated swing of 0.67 V at tt, and OpenSTA takes the next fa_cvsl_1 as driven at full swing, so the worst path through bit 6 is optimistic. After extraction the restoring fa_cvsl_1 does not switch on that bit's carry rails at all (doc/low_swing.md), which the zero-delay Icarus run cannot see.
 
 Not covered: antennas, the timing of the path against ngspice (that bench comes with mul8), and the kit's block at the slow corner.

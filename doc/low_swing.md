@@ -21,7 +21,7 @@ oscvsl/lowswing.py writes the 30-device netlist from fa_cvsl_1's schematic netli
 - DC: the operating point at each of the 8 legal vectors. ngspice does not find these points unaided, so the deck ramps the supply with the inputs and pulls each output towards its logic level, then releases the pull.
 - Running: 20 toggles of A with B = 1 and C = 0, which switch both output pairs. The level is taken after the toggles, and the delay to half of each output's own high level.
 - Hold: 100 us with no input change after the running bench.
-- Ramp: a 1 us supply ramp from 0 V at each vector, the inputs rising with the supply, and the level 1 us after it. The fourth revision of the note of changes asks for inputs held at full swing from before the ramp; the bench does not do that yet.
+- Ramp: a 1 us supply ramp from 0 V at each vector, with the inputs held at full swing from before it, and the level 1 us after it. Only the cell under test has inputs that do not move during the ramp, so only its level is a figure of the ramp, and the next stages' misses after the ramp are counted apart.
 - Idle range: the operating point with every reference forced to VDD (upper bound) and with `rshunt` of 1e12 Ohm on every node (lower bound). A self-test shows that the shunt moves a floating node.
 
 VTHn comes from oscvsl/vth.py (the vth bench, also run in CI): the constant-current threshold at 100 nA W/L of the series device at its own size, with its source at the lowest high level of that corner. The maximum-gm threshold is printed beside it as a second method. It sits about 0.1 V higher on these devices.
@@ -38,7 +38,7 @@ In reference and reference_outputs the outputs reach VDD while running and stay 
 
 ## Results of the chosen design
 
-`python -m oscvsl.lowswing design --jobs 3` on schematics (tree of 10dd7da) and with `--netlists extracted` on the cells that `signoff extract` wrote from the drawn layouts (tree of cca0097). In the extracted run every cell of the deck is extracted: the cell under test, the next fa_lscvsl_1, the restoring fa_cvsl_1, the inv_1 loads and fa_cvsl_1 for the comparison. The run first checks that the extracted fa_lscvsl_1 has the same 30 devices as the schematic.
+`python -m oscvsl.lowswing design --jobs 3` on schematics (tree of 10dd7da) and with `--netlists extracted` on the cells that `signoff extract` wrote from the drawn layouts (tree of cca0097). The row after the supply ramp comes from the same two runs on the tree of 6479bc9 (`--jobs 2`), whose ramp holds the inputs at full swing. Their other figures agree with the earlier runs. In the extracted run every cell of the deck is extracted: the cell under test, the next fa_lscvsl_1, the restoring fa_cvsl_1, the inv_1 loads and fa_cvsl_1 for the comparison. The run first checks that the extracted fa_lscvsl_1 has the same 30 devices as the schematic.
 
 | figure | tt, schematic | tt, extracted | ss, schematic | ss, extracted |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ In reference and reference_outputs the outputs reach VDD while running and stay 
 | idle range, shunt to references at VDD | 0.823 to 0.976 V | 0.823 to 0.977 V | 0.751 to 0.859 V | 0.751 to 0.859 V |
 | high levels after 20 toggles | 1.199 to 1.200 V | 0.670 to 1.063 V | 1.079 to 1.080 V | 0.585 to 1.020 V |
 | high levels after the 100 us hold | 1.200 V | 0.973 to 1.195 V | 1.080 V | 0.836 to 1.032 V |
-| high levels 1 us after the supply ramp | 0.737 to 0.762 V | 0.684 to 0.715 V | 0.693 to 0.722 V | 0.640 to 0.677 V |
+| high levels 1 us after the supply ramp | 0.736 to 0.759 V | 0.685 to 0.715 V | 0.697 to 0.721 V | 0.640 to 0.678 V |
 | reference nodes while running | 0.60 to 2.08 V | 0.67 to 1.60 V | 0.52 to 1.94 V | 0.60 to 1.52 V |
 | VTHn of the series device, constant current | 0.545 V | 0.538 V | 0.543 V | 0.533 V |
 | VDD - VTHn | 0.655 V | 0.662 V | 0.537 V | 0.547 V |
@@ -89,7 +89,39 @@ The extracted rows come from `least --netlists extracted` on the tree of cca0097
 - The maximum high level, VDD - VTHn with no margin (note of changes, fourth revision), is 0.655 V at tt and 0.531 V at ss (VTHn 0.550 V with the source at 0.75 V). At ss it lies 0.220 V below the level that the next stage needs, so the gap is negative. By the fourth revision that means the design holds no usable reduced swing, on top of reaching VDD once running.
 - After extraction fa_lscvsl_1 does not switch as a next stage even at ss with full-swing inputs: its high outputs stall at 0.47 to 0.82 V within the interval. At the slow-NMOS, fast-PMOS corner it does not switch even on schematics. At -40 C its high outputs reach only 0.14 to 0.19 V with the 4-sigma thresholds; a trial run of the same bench on the same code without the offsets gave 0.33 to 0.45 V, and its reference nodes did not bootstrap. At 125 C they reach 0.57 to 0.92 V with the 4-sigma thresholds.
 
-Neither number is in signoff/oscvsl.toml yet. The maximum's row needs the swing bench on the extracted cell, and the `levels` of the cell's outputs need its Liberty.
+Both numbers are written into signoff/oscvsl.toml. The `levels` of S, S_N, CO and CO_N have a lowest 1 of 0.747 V and a highest 0 of 0.1 VDD. The maxima are two `[[spec]]` rows, 0.654 V at tt and 0.531 V at ss, with VTHn of the series device taken with its source at 0.75 V (0.546 and 0.549 V, from the vth bench, which now sweeps that source voltage too). A test holds each maximum to VDD minus the vth bench's VTHn within 10 mV.
+
+## In sign-off
+
+`python -m oscvsl.lowswing swing` is signoff's swing bench. It runs the design's bench at signoff's corner on signoff's extraction of fa_lscvsl_1 (both copies) and the extracted fa_cvsl_1, and prints every figure above together with VTHn at the `levels` lowest 1. Its rows in `signoff run` on the tree of 6479bc9:
+
+| row | limit | tt | ss |
+|---|---|---|---|
+| fa_lscvsl_1_high_tt, fa_lscvsl_1_high_ss: highest level at the operating points, after the toggles and after the hold | at most 0.654 V (tt), 0.531 V (ss) | 1.195 V | 1.032 V |
+| fa_lscvsl_1_after_ramp: lowest level 1 us after the ramp | at least 0.747 V | 0.685 V | 0.640 V |
+| fa_lscvsl_1_next_misses: outputs of the next fa_lscvsl_1 off their level | 0 | 10 | 10 |
+| fa_lscvsl_1_restore_misses: outputs of the restoring fa_cvsl_1 off their level | 0 | 20 | 20 |
+
+Every row fails, and each stands in signoff/pending with these values.
+
+### reference_shorted
+
+tests/faults/reference_shorted.patch makes the generator draw Metal1 across each of the four diodes, so that every reference node is shorted to VDD. Its `[[fault]]` names spec:fa_lscvsl_1_high_ss. That row already fails on the clean design, so signoff's faults check reports that the fault can catch nothing, and the fault stands in signoff/pending. `python -m oscvsl.lowswing shorted --netlists extracted` runs the swing bench with every reference of both copies tied to VDD, as the patch leaves them (tree of 6479bc9):
+
+| figure | tt, clean | tt, references at VDD | ss, clean | ss, references at VDD |
+|---|---|---|---|---|
+| highest level in use | 1.195 V | 0.977 V | 1.032 V | 0.859 V |
+| lowest level in use | 0.670 V | 0.725 V | 0.585 V | 0.652 V |
+| levels after the ramp | 0.685 to 0.715 V | 0.909 to 0.925 V | 0.640 to 0.678 V | 0.818 to 0.840 V |
+| misses of the next fa_lscvsl_1 / restoring fa_cvsl_1 | 10 / 20 | 0 / 20 | 10 / 20 | 0 / 20 |
+
+The short lowers the highest level, as finding R2 expects of a reference that bootstraps, and it raises the level after the ramp. So no maximum can catch it, and the after-ramp row would pass more easily under it. Under the patch, `signoff extract` stops at LVS, which finds the four reference nets merged into VDD. That was seen in a scratch copy and is not a gate.
+
+### Characterisation
+
+fa_lscvsl_1 is characterised like fa_cvsl_1, from the operating point of each input vector, which is its idle state. Its outputs are timed within a stated swing, as finding R1 asks: delays to half of 0.67 V at tt and 0.58 V at ss, slews between 20 and 80 % of it. These are the lowest high levels of the running bench after extraction, rounded down. A high output must start at or above the stated swing and end above 80 % of it. It is not held to settle, because it still creeps up at the end of every window (S_N at 0.825 V after 4 ns and 0.898 V after 11 ns in one sizing run at tt). The load's share of the energy is taken at the level that the output reaches. The cell's max_capacitance is 41 fF, where fa_cvsl_1 takes 152 fF. Its leakage is 10.2 to 11.3 nW at tt, against 0.41 to 0.46 nW for fa_cvsl_1.
+
+`signoff run --only liberty,arcs` was tried on it first. The Liberty passes the liberty check, and capacitance, leakage and energy pass the arcs check. The delays and slews do not: signoff times an output with `levels` between 20 and 80 % of the level that it reaches at the end of its own window (a rerun of its deck arcs3-0 at tt gives its 575.4 and 2,910 ps that way) and does not take its delays at half of a stated swing. 84 delays and 101 slews at tt and 79 and 102 at ss fall outside 5 %. A 'tool:' row in signoff/pending records this. A second simulation written by hand (tests/cases/fa_lscvsl_1_second.sp) stands in: one rise delay and one rise transition of A to S_N at tt agree with the Liberty within 3 %. The logic check fails on the cell's own levels: in its sequence S_N and CO_N reach 0.68 V at tt and 0.54 V at ss after a toggle, below the lowest 1 of 0.747 V.
 
 ## Layout
 
@@ -97,11 +129,10 @@ oscvsl/cells/fa_lscvsl_1.py draws the cell on the block router's grid, 42 sites 
 
 Three changes to the placer made this possible. A gate on the rail of its own diffusion (the diodes' gates on VDD) gets a poly contact on that diffusion's strap to the rail. Strips may stand beyond the sum tree. A device narrower than 0.30 um takes its contact pitch from the kit's PCell, which widens the diffusion under each contact. fa_cvsl_1, inv_1, tap_1 and fill_1 draw exactly as before (LayoutDiff and an XOR of every layer). Of the gaps that fa_cvsl_1 tries, only 1.44 and 2.88 um wire, so the cell is drawn from a stored net order, as fa_cvsl_1 is.
 
-In `signoff run` the cell passes drc, lvs, abutment, pex, lef and original, and the counts bench finds 30 devices in its extracted netlist. Its 8-bit chain and a 6 by 6 array with a mixed row route with no violation and pass the routed check (doc/routing.md).
+In `signoff run` on the tree of 6479bc9 the cell passes drc, lvs, abutment, pex, lef, original, liberty and rebuilt, and the counts bench finds 30 devices in its extracted netlist. Its 8-bit chain and a 6 by 6 array with a mixed row route with no violation and pass the routed check (doc/routing.md). add8 holds it as bit 6, whose carry rails drive the restoring fa_cvsl_1 of bit 7, and the routed check passes on that block (doc/add8.md).
 
 ## Not done
 
-- The swing rows in signoff and the reference_shorted fault.
 - The lane count of the 30-device netlist; the grid router's verdict stands in for it.
-- Its place in add8, which needs its Liberty and Verilog.
-- Characterisation. The cell reaches full swing once running, so by the first review (R1) it is characterised as a full-swing cell, from the reference states that the note of changes lists. The characteriser starts each edge from the operating point, where the high output sits at its idle level (0.95 V at tt), and refuses that start.
+- The running and after-ramp states of the characterisation (.ic at the reference nodes' levels) and the per-state Liberty. Only the idle state is characterised.
+- The two-stage bench of finding R1.
