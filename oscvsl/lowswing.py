@@ -3,7 +3,6 @@ import json
 import os
 import sys
 import time
-import tomllib
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
@@ -13,12 +12,12 @@ import numpy as np
 
 from oscvsl import measure, vth
 from oscvsl.cells import fa_lscvsl_1 as layout_cell
-from oscvsl.characterise import OPTIONS, ROOT, CharacteriseError, corner, run_ngspice
+from oscvsl.characterise import OPTIONS, ROOT, CharacteriseError, corner, output_levels, run_ngspice
 from oscvsl.logic import cell_logic, directions
 from oscvsl.schematic import netlist_devices
 from oscvsl.sizing import (FLIP_STRETCH, SCHEMATIC, SF_CORNERS, Mos, SizingError, as_instances, delvto_mm,
-                           device_line, interval_of, joined_lines, model_lines, mos_devices, read_cell, spice_number,
-                           with_offsets)
+                           device_line, interval_of, joined_lines, model_lines, mos_devices, read_cell, signoff_setting,
+                           spice_number, with_offsets)
 
 CELL = "fa_lscvsl_1"
 BASE = "fa_cvsl_1"
@@ -688,6 +687,9 @@ def measure_bench(folder, arrangement, vdd, interval_ns):
         {name: level for name, level in highs.items() if not name.startswith("ramp_")})
     (ramp_at, figures["ramp_high_min"]), (_, figures["ramp_high_max"]) = extremes(
         {name: level for name, level in highs.items() if name.startswith("ramp_")})
+    _, (reference_at, highest) = extremes({f"{where}_{node}": level for node, values in reference_values.items()
+                                           for where, level in values.items() if where.startswith("ramp_")})
+    figures.update(ramp_reference_max=highest, ramp_reference_headroom=vdd - highest)
     for node, values in reference_values.items():
         (_, figures[f"{node}_min"]), (_, figures[f"{node}_max"]) = extremes(values)
     for stage in STAGES:
@@ -696,7 +698,7 @@ def measure_bench(folder, arrangement, vdd, interval_ns):
         figures[f"ramp_{stage}_misses"] = sum(1 for where, net, _, _ in misses
                                               if net.startswith(f"{stage}_") and where.startswith("ramp_"))
     return {"figures": figures, "highs": highs, "high_min_at": low_at, "high_max_at": high_at,
-            "in_use_high_max_at": in_use_at, "ramp_high_min_at": ramp_at,
+            "in_use_high_max_at": in_use_at, "ramp_high_min_at": ramp_at, "ramp_reference_max_at": reference_at,
             "delay_at": running["delay_at"], "misses": misses}
 
 
@@ -911,6 +913,34 @@ def hand_lines(numbers):
 
 
 # IDLE RANGE
+def series_gate(text, output):
+    """The gate net of the series NMOS between an output and its inner node."""
+    try:
+        devices = mos_devices(joined_lines(text))
+    except SizingError as error:
+        raise SwingError(f"{CELL}: {error}") from None
+    ends = {output.lower(), inner_node(output).lower()}
+    gates = [device.nodes[1] for device in devices if {device.nodes[0].lower(), device.nodes[2].lower()} == ends]
+    if len(gates) != 1:
+        raise SwingError(f"{CELL}: {len(gates)} devices between {output} and {inner_node(output)}, expected one")
+    return gates[0]
+
+
+def aliased_references(cell_text, arrangement):
+    """The cell with each reference node that is not its series device's gate net joined to that net by a source
+    of 0 V, so that the bench reads a reference merged into another net, VDD under a short, as that net."""
+    lines = cell_text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.split() in ([".ends"], [".ends", CELL])]
+    if len(ends) != 1:
+        raise SwingError(f"{CELL}: {len(ends)} .ends lines, expected one")
+    aliases = []
+    for output in OUTPUTS:
+        node, gate = reference_node(arrangement, output), series_gate(cell_text, output)
+        if gate.lower() != node.lower() and node not in [alias.split()[1] for alias in aliases]:
+            aliases.append(f"VALIAS_{node} {node} {gate} 0")
+    return "\n".join(lines[:ends[0]] + aliases + lines[ends[0]:]) + "\n"
+
+
 def forced_references(cell_text, arrangement):
     """The cell with every reference node tied to VDD by a source of 0 V."""
     lines = cell_text.splitlines()
@@ -1265,31 +1295,15 @@ CONFIG = ROOT / "signoff" / "oscvsl.toml"
 def levels_lowest_1(config=CONFIG):
     """The `levels` lowest 1 of the design's outputs in the sign-off configuration, one number for all four."""
     try:
-        with open(config, "rb") as handle:
-            cells = tomllib.load(handle).get("cell", [])
-    except OSError as error:
-        raise SwingError(f"{config}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SwingError(f"{config}: {error}") from None
-    entry = next((entry for entry in cells if entry.get("name") == CELL), None)
-    if entry is None or "levels" not in entry:
-        raise SwingError(f"{config}: no levels of {CELL}")
-    found = {}
-    for output in OUTPUTS:
-        pair = entry["levels"].get(output)
-        if not isinstance(pair, list) or len(pair) != 2 or not isinstance(pair[1], (int, float)):
-            raise SwingError(f"{config}: levels of {CELL} give {output} {pair!r}, not [highest 0, lowest 1 in V]")
-        found[output] = float(pair[1])
-    if len(set(found.values())) != 1:
+        found = output_levels(CELL, config)
+    except CharacteriseError as error:
+        raise SwingError(str(error)) from None
+    missing = [output for output in OUTPUTS if output not in found]
+    if missing:
+        raise SwingError(f"{config}: no levels of {CELL} for {', '.join(missing)}")
+    if len({found[output] for output in OUTPUTS}) != 1:
         raise SwingError(f"{config}: levels of {CELL} give the outputs different lowest 1 levels {found}")
     return found[OUTPUTS[0]]
-
-
-def signoff_setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise SwingError(f"SIGNOFF_{name} is not set")
-    return value
 
 
 def signoff_bench():
@@ -1315,6 +1329,7 @@ def signoff_bench():
     base_text = extracted_text(BASE)
     arrangement, sizes = design()
     title = f"* {CELL} swing bench, {arrangement.name} {sizes.name()} at {corner_name}, signoff's extraction"
+    cell_text = aliased_references(cell_text, arrangement)
     lines = swing_deck(title, arrangement, corner_, cell_text, base_text, models=[f".include {header.resolve()}"])
     run_ngspice(work / "swing", lines, rawfiles(cell_logic(BASE)))
     result = measure_bench(work / "swing", arrangement, vdd, INTERVAL_NS[corner_name])
@@ -1325,7 +1340,7 @@ def signoff_bench():
     print(f"vthn_gm = {threshold['gm']:.4f}")
     print(f"vdd_minus_vthn = {vdd - threshold['cc']:.4f}")
     print(f"highest high level in use at {result['in_use_high_max_at']}, lowest after the ramp at "
-          f"{result['ramp_high_min_at']}")
+          f"{result['ramp_high_min_at']}, highest reference after the ramp at {result['ramp_reference_max_at']}")
 
 
 def timed(function, *args):

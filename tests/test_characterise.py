@@ -234,6 +234,7 @@ def arc_table(cell_group, pin_name, output, sense, table_name):
     return np.array(timing.get_group(table_name).get_array("values"))
 
 
+@pytest.mark.benches
 def test_fa_lscvsl_1_against_a_second_simulation(tmp_path):
     library = parse_liberty(built(LIBS["tt"]).read_text())
     cell = library.get_group("cell", "fa_lscvsl_1")

@@ -312,6 +312,7 @@ class Synthetic:
         self.delays_ns = [0.3] * ls.TOGGLES
         self.drop = {}          # net: level that replaces its running level from the last toggle on
         self.ramp_drop = {}     # net: level that replaces its level after every supply ramp
+        self.ramp_reference = {}   # vector: reference level after its ramp, in place of ref_ramp
 
     def levels(self, state, dut_high, next_high, ref):
         now = ls.input_levels(self.logic, {pin: state[pin] for pin in self.logic.free_inputs}, VDD)
@@ -365,7 +366,8 @@ class Synthetic:
         # supply ramps
         wait = (ls.SUPPLY_RAMP_US + ls.WAIT_US) * 1e-6
         for code, state in vectors.items():
-            end = self.point(dict(self.levels(state, self.ramp_high[code], self.ramp_high[code], self.ref_ramp),
+            reference = self.ramp_reference.get(code, self.ref_ramp)
+            end = self.point(dict(self.levels(state, self.ramp_high[code], self.ramp_high[code], reference),
                                   **self.ramp_drop))
             write_raw(folder / f"ramp_{code}.raw", dict({"time": [0, wait / 2, wait]},
                                                         **{name: [0, level, level] for name, level in end.items()}))
@@ -426,6 +428,17 @@ def test_ramp_minimum_in_both_orders(tmp_path, order):
     assert result["figures"]["ramp_high_min"] == pytest.approx(0.62)
     assert result["figures"]["ramp_high_max"] == pytest.approx(0.9)
     assert result["ramp_high_min_at"].startswith(f"ramp_{low}_")
+
+
+@pytest.mark.parametrize("order", [("011", "100"), ("100", "011")])
+def test_highest_reference_after_the_ramp_in_both_orders(tmp_path, order):
+    synthetic = Synthetic("reference")
+    higher, lower = order
+    synthetic.ramp_reference = {higher: 1.16, lower: 1.02}
+    result = synthetic.measure(tmp_path)
+    assert result["figures"]["ramp_reference_max"] == pytest.approx(1.16)
+    assert result["figures"]["ramp_reference_headroom"] == pytest.approx(VDD - 1.16)
+    assert result["ramp_reference_max_at"].startswith(f"ramp_{higher}_ref_")
 
 
 def test_ramp_misses_are_counted_apart(tmp_path):
@@ -1581,6 +1594,32 @@ def test_latch_offsets_need_one_inner_node_per_pullup():
 
 
 # SIGNOFF BENCH
+def test_series_gate_is_the_reference_of_the_design():
+    text = ls.written_design()
+    assert [ls.series_gate(text, output) for output in ls.OUTPUTS] == ["ref_S", "ref_S_N", "ref_CO", "ref_CO_N"]
+    assert ls.aliased_references(text, ls.design()[0]) == text + ("" if text.endswith("\n") else "\n")
+
+
+def test_a_reference_shorted_to_vdd_is_read_as_vdd():
+    text = ls.written_design().replace(" ref_S ", " VDD ").replace(" ref_S\n", " VDD\n")
+    aliased = ls.aliased_references(text, ls.design()[0])
+    added = [line for line in aliased.splitlines() if line.startswith("VALIAS_")]
+    assert added == ["VALIAS_ref_S ref_S VDD 0"]
+    assert aliased.splitlines().index(added[0]) == len(aliased.splitlines()) - 2
+
+
+@pytest.mark.parametrize("change, count", [(lambda line: line.startswith("MMS1 "), 0),
+                                           (lambda line: False, 2)])
+def test_a_series_device_missing_or_doubled_fails(change, count):
+    lines = ls.written_design().splitlines()
+    if count == 2:
+        series = next(line for line in lines if line.startswith("MMS1 "))
+        lines.insert(lines.index(series), series.replace("MMS1", "MMS9"))
+    text = "\n".join(line for line in lines if not change(line)) + "\n"
+    with pytest.raises(ls.SwingError, match=f"{count} devices between S and x_S"):
+        ls.series_gate(text, "S")
+
+
 LEVELS = '[[cell]]\nname = "fa_lscvsl_1"\nlevels = {S = [0.12, 0.747], S_N = [0.12, 0.747], CO = [0.12, 0.747], ' \
          'CO_N = [0.12, 0.747]}\n'
 
@@ -1592,10 +1631,10 @@ def test_levels_lowest_1_of_the_configuration():
 @pytest.mark.parametrize("text, message", [
     (None, "No such file"),
     ("[[cell]\nname = 1\n", "oscvsl.toml: "),
-    ('[[cell]]\nname = "fa_lscvsl_1"\n', "no levels"),
+    ('[[cell]]\nname = "fa_lscvsl_1"\n', "no levels of fa_lscvsl_1 for S, S_N, CO, CO_N"),
     (LEVELS.replace("CO_N = [0.12, 0.747]", "CO_N = [0.12]"), "CO_N"),
-    (LEVELS.replace(", CO_N = [0.12, 0.747]", ""), "CO_N None"),
-    (LEVELS.replace("CO = [0.12, 0.747]", 'CO = [0.12, "vdd - 0.4"]'), "not \\[highest 0"),
+    (LEVELS.replace(", CO_N = [0.12, 0.747]", ""), "no levels of fa_lscvsl_1 for CO_N$"),
+    (LEVELS.replace("CO = [0.12, 0.747]", 'CO = [0.12, "vdd - 0.4"]'), "not a number"),
     (LEVELS.replace("S_N = [0.12, 0.747]", "S_N = [0.12, 0.748]"), "different lowest 1"),
 ])
 def test_missing_or_garbled_levels_fail(tmp_path, text, message):
@@ -1621,6 +1660,7 @@ def signoff_environment(monkeypatch, tmp_path, **changes):
 
 @pytest.mark.parametrize("changes, message", [
     ({"CORNER": None}, "SIGNOFF_CORNER is not set"),
+    ({"VDD": ""}, "SIGNOFF_VDD is not set"),
     ({"CORNER": "nokit"}, "no interval for corner 'nokit'"),
     ({"VDD": "1.2V"}, "not a number"),
     ({"VDD": "1.08"}, "the corner tt of the limits 1.2 V"),
@@ -1629,5 +1669,5 @@ def signoff_environment(monkeypatch, tmp_path, **changes):
 ])
 def test_signoff_bench_refuses_a_wrong_setting(monkeypatch, tmp_path, changes, message):
     signoff_environment(monkeypatch, tmp_path, **changes)
-    with pytest.raises(ls.SwingError, match=message):
+    with pytest.raises((ls.SwingError, sz.SizingError), match=message):
         ls.signoff_bench()

@@ -39,7 +39,7 @@ C4co co4 0 {load_slew}p
 C4con con4 0 {load_slew}p
 
 .control
-tran 1p 16n 0 1p
+tran 2p 12n 0 2p
 meas tran rise_delay_1 trig v(a1) val='{vdd}/2' rise=1 targ v(sn1) val='{swing}/2' rise=1
 meas tran rise_delay_2 trig v(a1) val='{vdd}/2' rise=1 targ v(sn2) val='{swing}/2' rise=1
 meas tran slew_delay_3 trig v(a3) val='{vdd}/2' rise=1 targ v(sn3) val='{swing}/2' rise=1
