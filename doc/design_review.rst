@@ -59,11 +59,11 @@ Findings of the first review
        the running bench. Otherwise the fault stays in the configuration and
        is listed with its measured levels. The design is not changed so that
        the fault is caught.
-     - Built. tests/faults/reference_shorted.patch is a [[fault]] naming
-       spec:fa_lscvsl_1_high_ss. That row fails on the clean design, so
-       ``signoff run --only faults`` reports that the fault can catch nothing,
-       and it stands in signoff/pending with the levels measured with every
-       reference tied to VDD.
+     - Built. tests/faults/reference_shorted.patch shorts the four diodes in
+       the schematic and the layout and is a [[fault]] naming
+       spec:fa_lscvsl_1_ramp_reference (fifth revision, after finding I1 of
+       the review of the fourth revision). That row passes on the clean cell
+       and ``signoff run --only faults`` sees the fault caught.
    * - R3
      - buf_2 restores every product bit to full swing, so the
        restoring_row_low_swing fault leaves P intact. Its only symptom is
@@ -654,6 +654,152 @@ repair.
        build in parallel.
 
 
+Review of the fourth revision of C2 and C3
+------------------------------------------
+
+The fourth revision went to a fresh reviewer with the plan and the note of
+changes only. The reviewer wrote a stand-in, a dual-rail low-swing buffer
+(PMOS 0.15/0.13, series NMOS 1.0/0.13, diode 0.5/0.13, pull-down 1.0/0.13),
+and ran two-stage chains of it on the kit's models at tt (25 C, 1.2 V) and
+at ss and sf (125 C, 1.08 V), on schematics. fa_lscvsl_1 itself was not
+simulated. Six faults were found. The reviewer found the dropped gmin check,
+the source voltage of VTHn and the ss-only gap sound, and did not check the
+4-sigma rule, the characteriser's ``.ic`` rules or the kit's oxide rating.
+The fifth revision in the note of changes adopts the fix of I1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - I1
+     - With only its diode on it, the reference of every 30-device design
+       idles near VDD (1.197 V at tt) and the output at 1.019 V, above the
+       maximum of 0.667 V, so the fourth revision always sends
+       reference_shorted to the pending list. Yet after a 1 us ramp and
+       10 ns the drawn stand-in sits at 0.660 V (tt) and 0.639 V (ss) and
+       the shorted one at 0.884 and 0.812 V.
+     - high
+     - Fifth revision: the fault must fail a row on the reference nodes
+       after the ramp, every reference at least 50 mV below VDD 1 us after
+       a 1 us ramp, whatever the swing verdict. The fault shorts the diodes
+       in schematic and layout, so the faulted cell still extracts, and the
+       bench reads each reference as the gate of its series device.
+     - The row fa_lscvsl_1_ramp_reference and the fault reference_shorted
+       in ``signoff run``; the extracted clean cell has 212 mV at tt and
+       165 mV at ss (design run on 6479bc9).
+   * - I2
+     - With a margin of 0 an after-ramp row that bounds the level by
+       VDD - VTHn fails the good cell: the stand-in passes at tt by 7 mV at
+       W = 10 ns and fails by 100 ns, and at ss it is over at 10 ns.
+     - high
+     - None needed as built. The maximum rows take the operating points,
+       the running bench and the hold only, and the level after the ramp is
+       held from below by the ``levels`` lowest 1 (fa_lscvsl_1_after_ramp).
+     - signoff/oscvsl.toml; tests/test_lowswing.py holds the highest level
+       in use apart from the ramp, in both orders.
+   * - I3
+     - At ss the gap VDD - VTHn(L) - L is positive only for L below about
+       0.56 V, so a margin of 0 decides the gap before the study: a design
+       holding 0.75 V into a stage that needs 0.70 V would still be called
+       unusable. A source follower with less than about 100 nA W/L of load
+       stays above VDD - VTHn in DC.
+     - medium
+     - Not fixed. The drawn cell reaches VDD in use, so no maximum below
+       VDD changes its verdict. The maximum's definition stays open.
+     - signoff/pending, plan:check:maximum_definition.
+   * - I4
+     - rshunt of 1e12 Ohm on every node moves the output (1.019 to 0.917 V
+       at tt) and the supply current (0.61 to 10.2 nA), not only the
+       reference, and the plan does not say which end of the idle range
+       the maximum and the leakage take.
+     - medium
+     - None needed as built. Leakage in the characteriser and in the swing
+       bench is taken at the plain operating point, and so is the
+       maximum. The shunted bound is printed only.
+     - oscvsl/characterise.py and oscvsl/lowswing.py as built; no test
+       holds it.
+   * - I5
+     - Inputs "at full swing from before the ramp" could track VDD, in which
+       case no cell has unchanging inputs and the row is empty. Stage 2 of a
+       chain is in no row.
+     - medium
+     - As built: ideal DC sources at the corner's VDD from t = 0 on the
+       cell under test, an empty set of after-ramp levels raises, and the
+       next stages' misses after the ramp are counted apart. In mul8 no
+       fa_lscvsl_1 has fixed inputs during power-up; that stays with the
+       output-region bench.
+     - tests/test_lowswing.py: the ramp deck's input sources, the ramp
+       minimum in both orders and the ramp misses counted apart.
+   * - I6
+     - The running rise of the reference has no limit, and in the stand-in
+       it reaches 1.84 V at tt, gate to source on a thin-oxide device.
+     - low
+     - Not fixed: a row on the reference's maximum needs the kit's rating,
+       which is not checked.
+     - signoff/pending, plan:check:reference_voltage.
+
+Review of the fifth revision of C2 and C3
+-----------------------------------------
+
+The fifth revision went to another fresh reviewer with the plan and the note
+of changes only. The reviewer wrote a one-stage dual-rail low-swing buffer
+(PMOS 0.15/0.25, series NMOS 0.6/0.13, diode 0.5/0.13, pull-down 1.0/0.13,
+2 fF) and ran it on the kit's models at tt and ss, on schematics. The
+reviewer found that the row catches the shorted reference at both corners
+(the node reads VDD) and that the clean stand-in keeps at least 100 mV below
+VDD at ss over diode widths of 0.15 to 2 um. fa_lscvsl_1 itself, its
+extraction and the CI budget were not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J1
+     - "Inputs held at the corner's VDD" puts both rails of every pair
+       high, an illegal state in which both sides pull down: the reference
+       of the stand-in reads 220 mV below VDD at tt, against 184 mV for a
+       legal vector with the reference on the high side.
+     - medium
+     - The rule now reads: inputs at full swing from t = 0 at each of the
+       eight legal vectors, the highest reading of each node counting. The
+       bench was built that way.
+     - tests/test_lowswing.py: the ramp deck's input sources and the
+       highest reference after the ramp in both orders; the bench checks
+       each input at its vector's level after the ramp.
+   * - J2
+     - The third revision's output-level row at W still names the fault,
+       and on the stand-in both clean and faulted copies fail it. The ramp
+       and wait are stated in prose, and at ss the stand-in's reference
+       comes within 50 mV of VDD 19.2 us after the start, so a longer wait
+       would fail the clean cell.
+     - low
+     - The rule now names the reference row as the fault's only must-fail
+       row. The 1 us ramp and wait stay constants of oscvsl/lowswing.py,
+       named in the row's description, because signoff's configuration has
+       no key for a bench's settings. The plan's table of faults, in a
+       file the project does not edit, still says the fault is listed
+       where the reference is not below VDD.
+     - signoff/oscvsl.toml, row fa_lscvsl_1_ramp_reference and the
+       reference_shorted entry.
+   * - J3
+     - Four shorted diodes are parallel devices with every terminal on
+       VDD, which LVS may combine, so the faulted extraction could hold 27
+       devices.
+     - low
+     - None needed: the faulted cell's extraction by ``signoff extract``
+       in a scratch copy held 26 NMOS and 4 PMOS, and LVS passed.
+     - The faults check in ``signoff run``.
+
 Review of the block-router revision
 -----------------------------------
 
@@ -792,7 +938,7 @@ findings, T1 to T4. The rows below name what covers each of them so far.
        router's verdict for each arrangement and size, as fa_cvsl_1's does,
        and the study's choice is drawn on the grid with the template check
        clean (doc/low_swing.md, section Layout). The lane count of the
-       30-device netlist is not done (plan:cell:fa_lscvsl_1).
+       30-device netlist is not done (plan:study:lane_count).
    * - T3
      - A pin on the track at y = 1.47 um with another net's Metal3 along it
        and other nets' Metal2 stopping 0.21 um above and below each

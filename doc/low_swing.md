@@ -93,20 +93,23 @@ Both numbers are written into signoff/oscvsl.toml. The `levels` of S, S_N, CO an
 
 ## In sign-off
 
-`python -m oscvsl.lowswing swing` is signoff's swing bench. It runs the design's bench at signoff's corner on signoff's extraction of fa_lscvsl_1 (both copies) and the extracted fa_cvsl_1, and prints every figure above together with VTHn at the `levels` lowest 1. Its rows in `signoff run` on the tree of 6479bc9:
+`python -m oscvsl.lowswing swing` is signoff's swing bench. It runs the design's bench at signoff's corner on signoff's extraction of fa_lscvsl_1 (both copies) and the extracted fa_cvsl_1, and prints every figure above together with VTHn at the `levels` lowest 1. Its rows in `signoff run` on the tree of 6479bc9, and the reference row in `signoff run --only spec,faults` on the tree of 2d8df0c:
 
 | row | limit | tt | ss |
 |---|---|---|---|
 | fa_lscvsl_1_high_tt, fa_lscvsl_1_high_ss: highest level at the operating points, after the toggles and after the hold | at most 0.654 V (tt), 0.531 V (ss) | 1.195 V | 1.032 V |
 | fa_lscvsl_1_after_ramp: lowest level 1 us after the ramp | at least 0.747 V | 0.685 V | 0.640 V |
+| fa_lscvsl_1_ramp_reference: VDD less the highest reference node 1 us after the ramp | at least 0.05 V | 0.212 V | 0.165 V |
 | fa_lscvsl_1_next_misses: outputs of the next fa_lscvsl_1 off their level | 0 | 10 | 10 |
 | fa_lscvsl_1_restore_misses: outputs of the restoring fa_cvsl_1 off their level | 0 | 20 | 20 |
 
-Every row fails, and each stands in signoff/pending with these values.
+Every row but the reference row fails, and each stands in signoff/pending with its values. The bench reads each reference node as the gate net of its series device, so a reference merged into another net reads as that net.
 
 ### reference_shorted
 
-tests/faults/reference_shorted.patch makes the generator draw Metal1 across each of the four diodes, so that every reference node is shorted to VDD. Its `[[fault]]` names spec:fa_lscvsl_1_high_ss. That row already fails on the clean design, so signoff's faults check reports that the fault can catch nothing, and the fault stands in signoff/pending. `python -m oscvsl.lowswing shorted --netlists extracted` runs the swing bench with every reference of both copies tied to VDD, as the patch leaves them (tree of 6479bc9):
+tests/faults/reference_shorted.patch shorts each of the four diodes from drain to source, in the schematic (every label of a reference net becomes VDD) and in the layout (the generator draws Metal1 from the reference diffusion to the diode's VDD column). The faulted cell passes LVS and extracts, with its 30 devices. Its `[[fault]]` names spec:fa_lscvsl_1_ramp_reference, the row on the reference nodes after the ramp (note of changes, fifth revision). In `signoff run --only spec,faults` on the tree of 2d8df0c the row reads 0 V under the fault at tt and ss, so the fault is caught.
+
+`python -m oscvsl.lowswing shorted --netlists extracted` runs the swing bench with every reference of both copies tied to VDD, as the patch leaves them (tree of 6479bc9):
 
 | figure | tt, clean | tt, references at VDD | ss, clean | ss, references at VDD |
 |---|---|---|---|---|
@@ -115,11 +118,26 @@ tests/faults/reference_shorted.patch makes the generator draw Metal1 across each
 | levels after the ramp | 0.685 to 0.715 V | 0.909 to 0.925 V | 0.640 to 0.678 V | 0.818 to 0.840 V |
 | misses of the next fa_lscvsl_1 / restoring fa_cvsl_1 | 10 / 20 | 0 / 20 | 10 / 20 | 0 / 20 |
 
-The short lowers the highest level, as finding R2 expects of a reference that bootstraps, and it raises the level after the ramp. So no maximum can catch it, and the after-ramp row would pass more easily under it. Under the patch, `signoff extract` stops at LVS, which finds the four reference nets merged into VDD. That was seen in a scratch copy and is not a gate.
+The short lowers the highest level, as finding R2 expects of a reference that bootstraps, and it raises the level after the ramp. So no maximum on the outputs can catch it, and the after-ramp row passes more easily under it. Only the reference row separates the two. The same figures come from signoff's swing bench on the faulted extraction in a scratch copy (0.977 V highest in use and 0.909 V after the ramp at tt).
 
 ### Characterisation
 
-fa_lscvsl_1 is characterised like fa_cvsl_1, from the operating point of each input vector, which is its idle state. Its outputs are timed within a stated swing, as finding R1 asks: delays to half of 0.67 V at tt and 0.58 V at ss, slews between 20 and 80 % of it. These are the lowest high levels of the running bench after extraction, rounded down. A high output must start at or above the stated swing and end above 80 % of it. It is not held to settle, because it still creeps up at the end of every window (S_N at 0.825 V after 4 ns and 0.898 V after 11 ns in one sizing run at tt). The load's share of the energy is taken at the level that the output reaches. The cell's max_capacitance is 41 fF, where fa_cvsl_1 takes 152 fF. Its leakage is 10.2 to 11.3 nW at tt, against 0.41 to 0.46 nW for fa_cvsl_1.
+fa_lscvsl_1 is characterised like fa_cvsl_1, from the operating point of each input vector, which is its idle state. Its outputs are timed within a stated swing, as finding R1 asks: delays to half of 0.67 V at tt and 0.58 V at ss, slews between 20 and 80 % of it. These are the lowest high levels of the running bench after extraction, rounded down. A high output must start at or above the stated swing and end above 80 % of it. It is not held to settle, because it still creeps up at the end of every window (S_N at 0.825 V after 4 ns and 0.898 V after 11 ns in one sizing run at tt). The load's share of the energy is taken at the level that the output reaches. The cell's max_capacitance is 41 fF, where fa_cvsl_1 takes 152 fF.
+
+Leakage is taken at the operating point of each vector, the idle state, in the characteriser as in the bench. The characteriser's figures (`make` on the tree of 6479bc9), supply and input drivers together:
+
+| vector | fa_lscvsl_1, tt | fa_cvsl_1, tt | fa_lscvsl_1, ss | fa_cvsl_1, ss |
+|---|---|---|---|---|
+| !A !B !C | 10.17 nW | 0.461 nW | 33.5 nW | 1.48 nW |
+| !A !B C | 11.27 nW | 0.448 nW | 37.3 nW | 1.62 nW |
+| !A B !C | 10.16 nW | 0.461 nW | 33.5 nW | 1.48 nW |
+| !A B C | 11.24 nW | 0.410 nW | 37.2 nW | 1.59 nW |
+| A !B !C | 11.24 nW | 0.410 nW | 37.2 nW | 1.59 nW |
+| A !B C | 10.17 nW | 0.461 nW | 33.5 nW | 1.48 nW |
+| A B !C | 11.27 nW | 0.448 nW | 37.3 nW | 1.62 nW |
+| A B C | 10.17 nW | 0.461 nW | 33.5 nW | 1.48 nW |
+
+The worst vector leaks 24 times as much as fa_cvsl_1's worst at tt and 23 times at ss. The bench's worst vector at tt, 11.3 nA from the cell's own supply with its loads on theirs, is 13.6 nW, 20 % above the characteriser's 11.27 nW. In the bench the outputs drive the next stages, and in the characteriser only their load capacitors. The difference has not been traced further.
 
 `signoff run --only liberty,arcs` was tried on it first. The Liberty passes the liberty check, and capacitance, leakage and energy pass the arcs check. The delays and slews do not: signoff times an output with `levels` between 20 and 80 % of the level that it reaches at the end of its own window (a rerun of its deck arcs3-0 at tt gives its 575.4 and 2,910 ps that way) and does not take its delays at half of a stated swing. 84 delays and 101 slews at tt and 79 and 102 at ss fall outside 5 %. A 'tool:' row in signoff/pending records this. A second simulation written by hand (tests/cases/fa_lscvsl_1_second.sp) stands in: one rise delay and one rise transition of A to S_N at tt agree with the Liberty within 3 %. The logic check fails on the cell's own levels: in its sequence S_N and CO_N reach 0.68 V at tt and 0.54 V at ss after a toggle, below the lowest 1 of 0.747 V.
 

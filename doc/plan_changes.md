@@ -97,3 +97,11 @@ A review of the third revision, on a stand-in chain built from the probe's sized
 - The after-ramp bench drives every input at full swing from before the ramp, and its row is taken only on cells whose inputs do not change. Stages that switch during the ramp are printed as a state of their own.
 - The margin is 0, the reference's own equation with n = 1, so the maximum is VDD - VTHn at each corner. The first revision's test of a positive gap at every corner is removed, and the gap between the maximum and the `levels` lowest 1 is evaluated at ss only.
 - The running bench's rule on the reference applies to every copy and is printed as a figure, the reference's running rise over its idle level. No row requires that rise. Where no 30-device design holds a reduced swing, reference_shorted stays in the configuration and is listed in signoff/pending with its measured levels.
+
+## Fifth revision
+
+A review of the fourth revision, on a stand-in dual-rail buffer, found six faults (doc/design_review.rst, section "Review of the fourth revision of C2 and C3"). Two need no change to the cell as built and two are listed as open. The rule below replaces the fourth revision's rule on reference_shorted.
+
+- reference_shorted must fail a row on the reference nodes after the supply ramp, whatever the swing verdict, and this row is the only one that it must fail: 1 us after the end of a 1 us ramp, with the inputs of the cell under test at full swing from t = 0 at each of the eight legal vectors, every reference node of that cell lies at least 50 mV below VDD, the highest reading of each node over the vectors counting. The output-level row after the ramp of the third revision is not one that the fault must fail. The fault shorts the diode-connected NMOS in the schematic and in the layout, so that the faulted cell passes LVS and extracts. The bench reads each reference node as the gate net of its series NMOS, so that a reference merged into VDD reads VDD rather than failing the run. The swing row stays in signoff/pending with its measured levels where no design holds a usable reduced swing.
+
+A review of this revision on a stand-in buffer found three faults (doc/design_review.rst, section "Review of the fifth revision of C2 and C3"). The rule above was amended for the first two; the third needed no change.
