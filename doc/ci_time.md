@@ -109,3 +109,21 @@ The clean-clone CI run of fd0ada0 (run 20261221T123222Z-6341, `CI=true taskset -
 | total | 775 | | 6.5 | 60 |
 
 fa_lscvsl_1 adds its drawing (about 25 core-s) and its drawn checks in signoff, but no characterisation yet.
+
+## fa_lscvsl_1 characterised, with its swing bench and fault
+
+fa_lscvsl_1 is now characterised at tt and ss from its idle state, and `signoff run` judges its Liberty (arcs re-simulates 542 more items), runs the swing bench at tt and ss and plants reference_shorted, which rebuilds the schematic netlist and the layout. add8 holds one fa_lscvsl_1.
+
+The clean-clone CI run of 7983f6a (run 20261221T144900Z-32239, `CI=true taskset -c 0,1 bash .ci/run` on a machine where other work ran on the other cores, SIGNOFF OPEN) took 923 s from the start of `make test` to its report, 1.07 times its core-seconds over two cores, and 942 s in all.
+
+| budget row | core-s | budget core-s | two cores, min | budget on two cores, min |
+|---|---|---|---|---|
+| set-up and unit tests | 105 | 120 | 0.9 | 2 |
+| netlists, GDS, LEF, extraction | 65 | 240 | 0.5 | 2 |
+| characterisation, tt and ss | 475 | 1,440 | 4.0 | 12 |
+| benches, studies and the output-region bench | 53 | 600 | 0.4 | 5 |
+| routed block | 181 | 1,440 | 1.5 | 14 |
+| signoff run | 846 | 2,400 | 7.0 | 20 |
+| total | 1,726 | | 14.4 | 60 |
+
+fa_lscvsl_1 took 260 core-s of characterisation, in one reference state. The report projects the plan's twelve cells at 7.1 min on two cores against the 12-minute row. In `signoff run` the arcs check took 336 s, three times as long as before, and the faults check 143 s. The second simulation of fa_lscvsl_1's Liberty runs with the benches' tests, which kept the unit tests inside their row.
