@@ -37,10 +37,10 @@ SETTLE_TRANSITIONS = 3      # worst 20-80 % transitions after the ramp to the en
 SETTLED = 0.02              # share of VDD from the rail at the end of an edge's window
 STEP_SHARE = 5              # steps at least across the slower of input ramp and output transition
 STEP_LIMITS_NS = (0.001, 10.0)
-OPTIONS = "klu method=gear reltol=1e-3 trtol=1 chgtol=1e-16"
+OPTIONS = "klu method=gear reltol=1e-3 trtol=1 chgtol=1e-16"   # local-error control tighter than the default 7
 # Reduced-swing outputs are timed within one stated swing a corner: the lowest high level of fa_lscvsl_1 after
 # 20 toggles, extracted (low-swing study, `design --netlists extracted` on the tree of cca0097), rounded down.
-STATED_SWING_V = {"tt": 0.67, "ss": 0.58}   # local-error control tighter than the default 7
+STATED_SWING_V = {"tt": 0.67, "ss": 0.58}
 
 
 class CharacteriseError(RuntimeError):
