@@ -46,8 +46,12 @@ build/lef/site.lef: $(GDS) $(CELLS:%=xschem/%.sym) oscvsl/lef.py
 
 extract: build/extracted/.stamp
 
+# the kit cells of the comparison's kit-cell full adder too
+KIT_CELLS := sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_inv_1
+
 build/extracted/.stamp: $(GDS) $(NETLISTS) signoff/oscvsl.toml
 	$(STEP) extract -- signoff extract signoff/oscvsl.toml
+	$(STEP) extract -- signoff extract signoff/oscvsl.toml $(KIT_CELLS)
 	touch $@
 
 # CHARACTERISATION

@@ -41,7 +41,7 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 ### Differences from the specification's tool list
 
 - xschem on this machine is 3.4.7.
-- The kit's stdcell library (rev 0.1.4) has no sg13g2_fa_1. The kit row of the adder comparison is therefore a full adder built from kit cells, two sg13g2_xor2_1, one sg13g2_a22oi_1 and one sg13g2_inv_1, with 45.36 um2 of cell area.
+- The kit's stdcell library (rev 0.1.4) has no sg13g2_fa_1. The kit row of the adder comparison is therefore a full adder built from kit cells, two sg13g2_xor2_1, one sg13g2_a22oi_1 and one sg13g2_inv_1, with 45.36 um2 of cell area. Each of the three kit cells is extracted by `signoff extract`, as our cells are, and the compare bench (oscvsl/compare.py) wires them.
 
 ## Layout of the tree
 
