@@ -2,9 +2,9 @@
 
 PYTHON ?= python3.11
 export PYTHON
-CELLS := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1
+CELLS := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1 fa_mirror_1
 # cells with Liberty and Verilog views
-MODELLED := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1
+MODELLED := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1 fa_mirror_1
 # One name for each run of make; make's PID keeps two runs in one second apart.
 export OSCVSL_RUN := $(shell date -u +%Y%m%dT%H%M%SZ-$$PPID)
 STEP := $(PYTHON) -m oscvsl.steptime
@@ -81,7 +81,7 @@ SIZING_JOBS ?= 4
 sizing: $(NETLISTS) oscvsl/sizing.py
 	$(STEP) sizing -- $(PYTHON) -m oscvsl.sizing sweep --jobs $(SIZING_JOBS)
 
-# ROUTING PROOF, outside CI: fa_cvsl_1 and kit-cell blocks placed and routed, judged by signoff's routed check
+# ROUTING PROOF, outside CI: blocks of each adder and of kit cells placed and routed; ours judged by signoff's routed check
 routecheck: views
 	$(STEP) routecheck -- $(PYTHON) -m oscvsl.routecheck
 

@@ -1,5 +1,5 @@
 """add8, the first routed block: an 8-bit ripple adder of inv_1, fa_cvsl_1 and one fa_lscvsl_1 on both carry
-rails."""
+rails, with the parity of its three lowest sums from fa_mirror_1."""
 
 import argparse
 import json
@@ -21,7 +21,9 @@ BITS = 8
 DUAL_RAIL = {cell: (("A", "A_N"), ("B", "B_N"), ("C", "C_N")) for cell in ("fa_cvsl_1", "fa_lscvsl_1")}
 LOW_SWING_BIT = 6          # its carry rails drive the restoring fa_cvsl_1 of the last bit
 FLOW_CELLS = ("tap_1", "fill_1")
-PORTS = (("input", "A", BITS), ("input", "B", BITS), ("input", "CI", 1), ("output", "S", BITS), ("output", "CO", 1))
+PORTS = (("input", "A", BITS), ("input", "B", BITS), ("input", "CI", 1), ("output", "S", BITS), ("output", "CO", 1),
+         ("output", "PAR", 1))
+PARITY_BITS = 3            # fa_mirror_1's sum, a three-input XOR, of S[2:0]
 SIMULATION_SECONDS = 300
 FLOW_MINUTES = 30
 FLOW_FOLDERS = ("results", "logs", "objects", "reports")
@@ -53,6 +55,7 @@ def instances(bits=BITS):
         cells[f"fa{i}"] = ("fa_lscvsl_1" if i == LOW_SWING_BIT else "fa_cvsl_1", {
             "A": f"A[{i}]", "A_N": f"a_n[{i}]", "B": f"B[{i}]", "B_N": f"b_n[{i}]", "C": carry, "C_N": f"c_n[{i}]",
             "S": f"S[{i}]", "S_N": f"s_n[{i}]", "CO": carry_out, "CO_N": f"c_n[{i + 1}]"})
+    cells["par"] = ("fa_mirror_1", {"A": "S[0]", "B": "S[1]", "C": "S[2]", "S": "PAR", "CO": "par_co"})
     return cells
 
 
@@ -62,7 +65,8 @@ def verilog(bits=BITS):
              f"module add8 ({port_names});"]
     for direction, name, width in PORTS:
         lines.append(f"  {direction} {f'[{width - 1}:0] ' if width > 1 else ''}{name};")
-    lines += [f"  wire [{bits - 1}:0] a_n, b_n, s_n;", f"  wire [{bits - 1}:1] c;", f"  wire [{bits}:0] c_n;"]
+    lines += [f"  wire [{bits - 1}:0] a_n, b_n, s_n;", f"  wire [{bits - 1}:1] c;", f"  wire [{bits}:0] c_n;",
+              "  wire par_co;"]
     for name, (cell, pins) in instances(bits).items():
         lines.append(f"  {cell} {name} ({', '.join(f'.{pin}({net})' for pin, net in pins.items())});")
     lines.append("endmodule")
@@ -86,16 +90,16 @@ def bench(bits=BITS, cells=None):
         f"  reg [{bits - 1}:0] a, b;",
         "  reg ci;",
         f"  wire [{bits - 1}:0] s;",
-        "  wire co;",
+        "  wire co, par;",
         "  integer vector, checked, wrong, noncomplementary;",
-        "  add8 dut (.A(a), .B(b), .CI(ci), .S(s), .CO(co));",
+        "  add8 dut (.A(a), .B(b), .CI(ci), .S(s), .CO(co), .PAR(par));",
         "  initial begin",
         "    checked = 0; wrong = 0; noncomplementary = 0;",
         f"    for (vector = 0; vector < {1 << (2 * bits + 1)}; vector = vector + 1) begin",
         f"      {{ci, b, a}} = vector[{2 * bits}:0];",
         "      #1;",
         "      checked = checked + 1;",
-        "      if ({co, s} !== a + b + ci) wrong = wrong + 1;",
+        f"      if ({{co, s}} !== a + b + ci || par !== ^s[{PARITY_BITS - 1}:0]) wrong = wrong + 1;",
         *pair_checks,
         "    end",
         f'    $display("pairs = {len(pair_checks)}");',

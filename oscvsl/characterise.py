@@ -177,8 +177,8 @@ def ramp_ns(slew_ns):
     return measure.ramp_time(slew_ns, LOW, HIGH)
 
 
-def window_ns(slew_ns, transition_ns):
-    return 1.5 * ramp_ns(slew_ns) + SETTLE_TRANSITIONS * transition_ns + MARGIN_NS
+def window_ns(slew_ns, transition_ns, delay_ns=0.0):
+    return 1.5 * ramp_ns(slew_ns) + delay_ns + SETTLE_TRANSITIONS * transition_ns + MARGIN_NS
 
 
 def step_ns(slew_ns, transition_ns):
@@ -200,7 +200,7 @@ EDGES = (("rise", True), ("fall", False))
 def edge_deck(logic, ports, corner_, netlist, pin, points, title):
     """One deck for one moving input: every side state, slew and load, both edges, all outputs.
 
-    points: (name, side state, slew ns, load pF, transition estimate ns).  Each edge is its own
+    points: (name, side state, slew ns, load pF, transition and delay estimates ns).  Each edge is its own
     transient from the operating point, so that floating inner nodes start where they idle."""
     vdd = corner_["vdd"]
     partner = logic.complements.get(pin)
@@ -213,9 +213,9 @@ def edge_deck(logic, ports, corner_, netlist, pin, points, title):
     lines += [f"CL{output} {output} 0 1f" for output in logic.outputs]
     vectors = ["time"] + [f"v({p})" for p in logic.inputs + logic.outputs] + ["i(VDD)"] + [f"i(V{m})" for m in moving]
     lines += [".control", "set filetype=binary"]
-    for name, state, slew, load, transition in points:
+    for name, state, slew, load, transition, delay in points:
         ramp = ramp_ns(slew)
-        window = window_ns(slew, transition)
+        window = window_ns(slew, transition, delay)
         step = step_ns(slew, transition)
         for side in logic.free_inputs:
             if side not in moving:
@@ -302,9 +302,9 @@ def measure_edge(raw, logic, pin, state, rising, load, window_s, vdd, swing=None
     return {"outputs": outputs, "internal": internal, "charges": charges}
 
 
-def measure_run(folder, name, logic, pin, state, slew, load, transition, vdd, swing=None):
+def measure_run(folder, name, logic, pin, state, slew, load, transition, delay, vdd, swing=None):
     """Both edges of one grid point."""
-    window = window_ns(slew, transition) * 1e-9
+    window = window_ns(slew, transition, delay) * 1e-9
     return {edge: measure_edge(Path(folder) / f"{name}_{edge}.raw", logic, pin, state, rising, load, window, vdd,
                                swing)
             for edge, rising in EDGES}
@@ -330,40 +330,42 @@ def run_group(logic, ports, corner_, netlist, work, pin, grid, label, side):
     swing = stated_swing(logic.name, corner_["name"])
     if not states:
         raise CharacteriseError(f"{logic.name}: {pin} has no side state {side!r}")
-    points = [(f"s{side}_{i}_{j}", state, slew, load, transition)
-              for state in states for i, j, slew, load, transition in grid]
+    points = [(f"s{side}_{i}_{j}", state, slew, load, transition, delay)
+              for state in states for i, j, slew, load, transition, delay in grid]
     folder = Path(work) / f"{pin}" / f"s{side}"
     deck = edge_deck(logic, ports, corner_, netlist, pin, points, f"{logic.name} {pin} s{side} {label}")
     run_ngspice(folder, deck, [f"{name}_{edge}.raw" for name, *_ in points for edge, _ in EDGES])
     results = {}
-    for name, state, slew, load, transition in points:
+    for name, state, slew, load, transition, delay in points:
         _, i, j = name.split("_")
         results[(side_key(state, sides), int(i), int(j))] = measure_run(folder, name, logic, pin, state, slew,
-                                                                        load, transition, vdd, swing)
+                                                                        load, transition, delay, vdd, swing)
         for edge, _ in EDGES:
             (folder / f"{name}_{edge}.raw").unlink()
     return results
 
 
-def worst_transition(results):
-    worst = {}
+def worst_edges(results):
+    """Worst output transition and worst delay in s at each load index."""
+    transitions, delays = {}, {}
     for (_, _, j), edges in results.items():
         for edge in edges.values():
             for output in edge["outputs"].values():
-                worst[j] = max(worst.get(j, 0.0), output["transition"])
-    return worst
+                transitions[j] = max(transitions.get(j, 0.0), output["transition"])
+                delays[j] = max(delays.get(j, 0.0), *output["delay"].values())
+    return transitions, delays
 
 
 def worst_transitions(logic, ports, corner_, netlist, work, jobs, loads):
-    """Worst output transition in ns of each moving input at each load, at the fastest slew."""
-    grid = [(0, j, SLEWS_NS[0], load, SIZING_GUESS[0] + SIZING_GUESS[1] * load)
+    """Worst output transition and worst delay in ns of each moving input at each load, at the fastest slew."""
+    grid = [(0, j, SLEWS_NS[0], load, SIZING_GUESS[0] + SIZING_GUESS[1] * load, 0.0)
             for j, load in enumerate(loads)]
     worst = {}
     results = run_pins(logic, ports, corner_, netlist, Path(work) / "sizing", jobs,
                        {pin: grid for pin in logic.free_inputs}, f"sizing {corner_['name']}")
     for pin, found in results.items():
-        found = worst_transition(found)
-        worst[pin] = [found[j] * 1e9 for j in range(len(loads))]
+        transitions, delays = worst_edges(found)
+        worst[pin] = ([transitions[j] * 1e9 for j in range(len(loads))], [delays[j] * 1e9 for j in range(len(loads))])
     return worst
 
 
@@ -379,16 +381,20 @@ def run_pins(logic, ports, corner_, netlist, work, jobs, grids, label):
 
 
 def transition_curve(logic, ports, corner_, netlist, work, jobs, stages=SIZING_LOADS_PF):
-    """Loads and, for each moving input, the running maximum of its worst transitions, stage by stage
-    until one reaches MAX_TRANSITION_NS, so that a weak cell is not run into the largest loads."""
-    loads, worst = [], {}
+    """Loads and, for each moving input, the running maximum of its worst transitions and of its worst delays,
+    stage by stage until a transition reaches MAX_TRANSITION_NS, so that a weak cell is not run into the
+    largest loads."""
+    loads, worst, late = [], {}, {}
     for stage in stages:
         loads += list(stage)
-        for pin, values in worst_transitions(logic, ports, corner_, netlist, work, jobs, stage).items():
-            worst.setdefault(pin, []).extend(values)
+        for pin, (transitions, delays) in worst_transitions(logic, ports, corner_, netlist, work, jobs,
+                                                            stage).items():
+            worst.setdefault(pin, []).extend(transitions)
+            late.setdefault(pin, []).extend(delays)
         if max(max(values) for values in worst.values()) >= MAX_TRANSITION_NS:
             break
-    return loads, {pin: np.maximum.accumulate(values).tolist() for pin, values in worst.items()}
+    return (loads, {pin: np.maximum.accumulate(values).tolist() for pin, values in worst.items()},
+            {pin: np.maximum.accumulate(values).tolist() for pin, values in late.items()})
 
 
 def cell_curve(curves):
@@ -583,17 +589,18 @@ def characterise(cell, corner_name, extracted=ROOT / "build" / "extracted", work
 
     # the typical corner finds max_capacitance; the others only need their windows up to it
     if corner_name == "tt":
-        sizing_loads, curves = transition_curve(logic, ports, corner_, netlist, work, jobs)
+        sizing_loads, curves, delays = transition_curve(logic, ports, corner_, netlist, work, jobs)
         largest = max_capacitance(sizing_loads, cell_curve(curves))
     else:
         largest = typical_max_capacitance(typical, cell)
-        sizing_loads, curves = transition_curve(logic, ports, corner_, netlist, work, jobs,
+        sizing_loads, curves, delays = transition_curve(logic, ports, corner_, netlist, work, jobs,
                                                 [(LEAST_LOAD_PF, largest)])
     loads = loads_pf(largest)
 
-    # each moving input's windows follow its own transitions
+    # each moving input's windows follow its own transitions and delays
     def grid(pin):
-        return [(i, j, slew, load, transition_at(sizing_loads, curves[pin], load))
+        return [(i, j, slew, load, transition_at(sizing_loads, curves[pin], load),
+                 transition_at(sizing_loads, delays[pin], load))
                 for i, slew in enumerate(SLEWS_NS) for j, load in enumerate(loads)]
 
     results = run_pins(logic, ports, corner_, netlist, work, jobs, {pin: grid(pin) for pin in logic.free_inputs},
@@ -601,7 +608,7 @@ def characterise(cell, corner_name, extracted=ROOT / "build" / "extracted", work
     record.update({
         "inputs": logic.inputs, "outputs": logic.outputs, "functions": logic.functions,
         "slews": list(SLEWS_NS), "loads": loads, "max_capacitance": largest,
-        "sizing": {"loads": list(sizing_loads), "worst_transition": curves},
+        "sizing": {"loads": list(sizing_loads), "worst_transition": curves, "worst_delay": delays},
         "pins": capacitances(logic, results, corner_["vdd"]),
         "arcs": tables(logic, results, SLEWS_NS, loads),
         "internal_power": energies(logic, results, SLEWS_NS, loads),

@@ -25,6 +25,7 @@ KIT_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_s
 DUAL_PORTS = ("A", "A_N", "B", "B_N", "C", "C_N", "S", "S_N", "CO", "CO_N", "VDD", "VSS")
 SINGLE_PORTS = ("A", "B", "C", "S", "CO", "VDD", "VSS")
 KIT = "kit"
+BENCH_CELL = "fa_mirror_1"  # the bench's cell in the sign-off configuration, read from signoff's extraction
 ADDERS = {"fa_cvsl_1": DUAL_PORTS, "fa_lscvsl_1": DUAL_PORTS, "fa_mirror_1": SINGLE_PORTS, KIT: SINGLE_PORTS}
 SINGLE_FUNCTIONS = {"S": "A^B^C", "CO": "(A&B)|(A&C)|(B&C)"}
 DRIVE = CellLogic("inputs", ["A", "A_N", "B", "B_N", "C", "C_N"], [], {}, {"A": "A_N", "B": "B_N", "C": "C_N"})
@@ -64,9 +65,10 @@ def adder_logic(adder):
     return CellLogic(adder, ["A", "B", "C"], ["S", "CO"], dict(SINGLE_FUNCTIONS))
 
 
-def extracted(cell, ports, folder):
-    """A cell's extracted netlist, which must hold a subcircuit with these ports whose every line reads."""
-    path = Path(folder) / f"{cell}.spice"
+def extracted(cell, ports, folder, own=None):
+    """A cell's extracted netlist, which must hold a subcircuit with these ports whose every line reads; own maps
+    a cell to a netlist of its own, signoff's extraction of the bench's cell."""
+    path = Path((own or {}).get(cell, Path(folder) / f"{cell}.spice"))
     try:
         read_netlist(path, cell, list(ports))
         devices = netlist_devices(path, cell, parasitics=True)
@@ -88,16 +90,16 @@ def kit_subckt():
     return lines + [f".ends {KIT_SUBCKT}"]
 
 
-def netlist_lines(adders, folder=None):
+def netlist_lines(adders, folder=None, own=None):
     """Every subcircuit that the deck calls, each read and checked first, from build/extracted unless folder
-    is given."""
+    is given, and the cells of own from their own netlists."""
     folder = EXTRACTED if folder is None else folder
-    texts = [extracted(LOAD, [port for port, _ in directions(LOAD)], folder)]
+    texts = [extracted(LOAD, [port for port, _ in directions(LOAD)], folder, own)]
     for adder in adders:
         if adder == KIT:
-            texts += [extracted(cell, ports, folder) for cell, ports in KIT_CELLS.items()]
+            texts += [extracted(cell, ports, folder, own) for cell, ports in KIT_CELLS.items()]
         else:
-            texts.append(extracted(adder, ADDERS[adder], folder))
+            texts.append(extracted(adder, ADDERS[adder], folder, own))
     lines = [line for text in texts for line in as_instances(text).splitlines()]
     return lines + (kit_subckt() if KIT in adders else [])
 
@@ -379,7 +381,7 @@ def record(results, corner_name, vdd):
 
 
 # RUNS
-def run(adders, corner_name, vdd, models, work, folder=None):
+def run(adders, corner_name, vdd, models, work, folder=None, own=None):
     """Writes and runs the deck of one corner, and measures it; (results, failures, seconds)."""
     if corner_name not in INTERVAL_NS:
         raise CompareError(f"no interval for corner {corner_name!r}; known: {', '.join(INTERVAL_NS)}")
@@ -388,7 +390,7 @@ def run(adders, corner_name, vdd, models, work, folder=None):
         raise CompareError(f"adders {', '.join(unknown) or 'none'}; known: {', '.join(ADDERS)}")
     interval = INTERVAL_NS[corner_name]
     title = f"* compare bench of {', '.join(adders)} at {corner_name}"
-    lines = deck(adders, title, models, netlist_lines(adders, folder), vdd, interval)
+    lines = deck(adders, title, models, netlist_lines(adders, folder, own), vdd, interval)
     began = time.monotonic()
     run_ngspice(Path(work) / "compare", lines, rawfiles())
     results, failures = measure_run(Path(work) / "compare", adders, vdd, interval, corner_name)
@@ -412,7 +414,9 @@ def signoff_bench(adders=tuple(ADDERS)):
     if not header.is_file():
         raise CompareError(f"{header}: corner header is missing")
     work = Path(signoff_setting("DIR"))
-    results, failures, seconds = run(list(adders), corner_name, vdd, [f".include {header.resolve()}"], work)
+    own = {BENCH_CELL: Path(signoff_setting("NETLIST"))}
+    results, failures, seconds = run(list(adders), corner_name, vdd, [f".include {header.resolve()}"], work,
+                                     own=own)
     work.mkdir(parents=True, exist_ok=True)
     (work / "figures.json").write_text(json.dumps(record(results, corner_name, vdd), indent=1) + "\n")
     print("\n".join(figure_lines(results)))

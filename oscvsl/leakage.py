@@ -15,6 +15,7 @@ from oscvsl.logic import cell_logic, directions
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "leakage"
 MIRROR = "fa_mirror_1"
+BENCH_CELL = MIRROR        # the bench's cell in the sign-off configuration, read from signoff's extraction
 ADDERS = ("fa_cvsl_1", "fa_lscvsl_1", MIRROR)
 CELLS = tuple(dict.fromkeys([cell for cell in MODELLED if cell_logic(cell) is not None] + list(ADDERS)))
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -102,9 +103,9 @@ def ratio(numerator, denominator):
     return numerator / denominator
 
 
-def cell_leakage(cell, corner_name, models, out=OUT, extracted=EXTRACTED):
-    """nW at each legal vector of one cell."""
-    netlist = Path(extracted) / f"{cell}.spice"
+def cell_leakage(cell, corner_name, models, out=OUT, extracted=EXTRACTED, own=None):
+    """nW at each legal vector of one cell; own maps a cell to a netlist of its own."""
+    netlist = Path((own or {}).get(cell, Path(extracted) / f"{cell}.spice"))
     if not netlist.is_file():
         raise LeakageError(f"{netlist}: extracted netlist of {cell} is missing")
     logic = cell_logic(cell)
@@ -119,12 +120,12 @@ def cell_leakage(cell, corner_name, models, out=OUT, extracted=EXTRACTED):
     return powers(read_figures((folder / "run.log").read_text()), logic, vdd)
 
 
-def report(corner_name, models, out=OUT, extracted=EXTRACTED, cells=CELLS):
+def report(corner_name, models, out=OUT, extracted=EXTRACTED, cells=CELLS, own=None):
     """Figure lines of every cell, and the reasons of those that could not be taken."""
     lines, failures, worst_of = [], [], {}
     for cell in cells:
         try:
-            values = cell_leakage(cell, corner_name, models, out, extracted)
+            values = cell_leakage(cell, corner_name, models, out, extracted, own)
         except LeakageError as error:
             failures.append(str(error))
             continue
@@ -183,11 +184,12 @@ def signoff_bench():
     corner_name = os.environ.get("SIGNOFF_CORNER")
     header = os.environ.get("SIGNOFF_HEADER")
     work = os.environ.get("SIGNOFF_DIR")
-    if not (corner_name and header and work):
-        raise LeakageError("SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_DIR must be set")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (corner_name and header and work and netlist):
+        raise LeakageError("SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_NETLIST must be set")
     if not Path(header).is_file():
         raise LeakageError(f"{header}: corner header is missing")
-    return report(corner_name, [f".include {Path(header).resolve()}"], Path(work))
+    return report(corner_name, [f".include {Path(header).resolve()}"], Path(work), own={BENCH_CELL: Path(netlist)})
 
 
 def main(argv=None):

@@ -1,5 +1,5 @@
-"""Routing proof of fa_cvsl_1: an 8-bit ripple chain and a 6 by 6 array, placed and routed with taps and a
-power grid, beside the same blocks of kit cells on the stock platform."""
+"""Routing proof of the adders: an 8-bit ripple chain and a 6 by 6 array of each, placed and routed with taps
+and a power grid, beside the same blocks of kit cells on the stock platform."""
 
 import argparse
 import json
@@ -18,10 +18,12 @@ from oscvsl import template as tp
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "routecheck"
 SCRIPT = ROOT / "scripts" / "routecheck" / "route.tcl"
-LIBRARIES = ("oscvsl", "lscvsl", "kit")
+# our own libraries and their adders, merged and judged by the routed check
+ADDERS = {"oscvsl": "fa_cvsl_1", "lscvsl": "fa_lscvsl_1", "mirror": "fa_mirror_1"}
+LIBRARIES = (*ADDERS, "kit")
 DUAL_RAIL = ("oscvsl", "lscvsl")
 BLOCKS = {"chain8": {"utilization": 50, "aspect": 0.3}, "array6": {"utilization": 50, "aspect": 1.0}}
-ROW_CELLS = ("fa_cvsl_1", "fa_lscvsl_1", "tap_1", "fill_1")
+ROW_CELLS = (*ADDERS.values(), "tap_1", "fill_1")
 MIXED_ROW = 2              # the row of the low-swing array whose even columns are fa_cvsl_1
 # fa_lscvsl_1 is 42 sites wide, and at 50 % the row pieces between taps left one chain adder no place
 LOW_SWING_UTILIZATION = 40
@@ -74,7 +76,8 @@ def adders_of(block):
 
 
 def verilog(block, library):
-    """Structural Verilog of a block: fa_cvsl_1 with both rails, or the kit-cell adder on single rails."""
+    """Structural Verilog of a block: our dual-rail adders with both rails, fa_mirror_1 or the kit-cell adder on
+    single rails."""
     if library not in LIBRARIES:
         raise RouteCheckError(f"no library {library}")
     adders = adders_of(block)
@@ -94,6 +97,9 @@ def verilog(block, library):
             pins = [("A", a), ("A_N", f"{a}_N"), ("B", b), ("B_N", f"{b}_N"), ("C", c), ("C_N", f"{c}_N"),
                     ("S", s), ("S_N", f"{s}_N"), ("CO", co), ("CO_N", f"{co}_N")]
             lines.append(cell_line(adder_cell(block, library, instance), instance, pins))
+        elif library in ADDERS:
+            pins = [("A", a), ("B", b), ("C", c), ("S", s), ("CO", co)]
+            lines.append(cell_line(adder_cell(block, library, instance), instance, pins))
         else:
             # P = A ^ B, S = P ^ C, CO = !(A B + P C) inverted
             p, co_b = f"{instance}_p", f"{instance}_co_b"
@@ -112,14 +118,12 @@ def cell_line(cell, instance, pins):
 
 
 def adder_cell(block, library, instance):
-    """fa_cvsl_1 in the oscvsl blocks; fa_lscvsl_1 in the lscvsl blocks, but for the mixed row of the array."""
-    if library == "oscvsl":
-        return "fa_cvsl_1"
-    if block == "array6":
+    """The library's adder, but fa_cvsl_1 in the mixed row of the lscvsl array."""
+    if library == "lscvsl" and block == "array6":
         row, column = (int(part) for part in instance.split("_")[1:])
         if row == MIXED_ROW and column % 2 == 0:
             return "fa_cvsl_1"
-    return "fa_lscvsl_1"
+    return ADDERS[library]
 
 
 def utilization(block, library):
@@ -127,7 +131,7 @@ def utilization(block, library):
 
 
 def module_name(block, library):
-    return {"oscvsl": block, "lscvsl": f"ls_{block}"}.get(library, f"kit_{block}")
+    return {"oscvsl": block, "lscvsl": f"ls_{block}", "mirror": f"mi_{block}"}.get(library, f"kit_{block}")
 
 
 # LOGS AND REPORTS
@@ -182,7 +186,8 @@ def place_and_route(block, library, out):
     folder.mkdir(parents=True, exist_ok=True)
     name = module_name(block, library)
     (folder / f"{name}.v").write_text(verilog(block, library))
-    environment = dict(os.environ, ROUTE_LIBRARY=library, ROUTE_DESIGN=name, ROUTE_OUT=str(folder),
+    environment = dict(os.environ, ROUTE_ROW_CELLS=" ".join(ROW_CELLS) if library in ADDERS else "",
+                       ROUTE_DESIGN=name, ROUTE_OUT=str(folder),
                        ROUTE_UTILIZATION=str(utilization(block, library)), ROUTE_ASPECT=str(BLOCKS[block]["aspect"]),
                        ROUTE_TAP_DISTANCE=f"{tp.TAP_DISTANCE:.2f}")
     start = time.monotonic()
@@ -269,7 +274,7 @@ def main(argv=None):
                 raise RouteCheckError(f"no block {block}")
             for library in args.libraries:
                 record = place_and_route(block, library, args.out)
-                if library in DUAL_RAIL:
+                if library in ADDERS:
                     merge_gds(record["design"], Path(args.out) / record["design"])
                     record["routed"] = routed_check(record["design"], args.out)
                 records.append(record)

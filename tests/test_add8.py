@@ -17,8 +17,10 @@ CLEAN_ROUTE_LOG = ("[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0199]
 # NETLIST
 def test_netlist_holds_the_plan_cells():
     cells = [cell for cell, _ in add8.instances().values()]
-    assert cells.count("inv_1") == 17 and cells.count("fa_cvsl_1") == 7 and len(cells) == 25
+    assert cells.count("inv_1") == 17 and cells.count("fa_cvsl_1") == 7 and len(cells) == 26
     assert cells.count("fa_lscvsl_1") == 1 and add8.instances()["fa6"][0] == "fa_lscvsl_1"
+    assert add8.instances()["par"] == ("fa_mirror_1", {"A": "S[0]", "B": "S[1]", "C": "S[2]", "S": "PAR",
+                                                       "CO": "par_co"})
 
 
 def test_carry_ripples_on_both_rails():
@@ -55,6 +57,12 @@ def test_planted_wrong_sum_is_counted(tmp_path):
     # S[3] from the complement rail: every sum bit 3 is wrong
     found = planted(tmp_path, ".S(S[3]), .S_N(s_n[3])", ".S(s_n[3]), .S_N(S[3])")
     assert found["wrong"] == 131072 and found["noncomplementary"] == 0
+
+
+def test_planted_wrong_parity_input_is_counted(tmp_path):
+    # the parity adder reads S[3] for S[2]: wrong wherever the two differ, half of the vectors
+    found = planted(tmp_path, ".C(S[2]), .S(PAR)", ".C(S[3]), .S(PAR)")
+    assert found["wrong"] == 65536 and found["noncomplementary"] == 0
 
 
 def test_planted_true_rail_on_a_complement_pin_is_counted(tmp_path):

@@ -126,12 +126,14 @@ def test_sizing_stops_at_the_first_stage_that_reaches_the_limit(monkeypatch, lim
 
     def fake(logic, ports, corner, netlist, work, jobs, loads):
         stages.append(loads)
-        return {"A": [ch.MAX_TRANSITION_NS * load / limit_at for load in loads], "B": [0.0 for _ in loads]}
+        return {"A": ([ch.MAX_TRANSITION_NS * load / limit_at for load in loads], [0.1 for _ in loads]),
+                "B": ([0.0 for _ in loads], [0.2 for _ in loads])}
 
     monkeypatch.setattr(ch, "worst_transitions", fake)
-    loads, curves = ch.transition_curve(None, None, None, None, None, 1)
+    loads, curves, delays = ch.transition_curve(None, None, None, None, None, 1)
     assert len(stages) == runs and loads == LOADS[:2 * runs]
     assert curves["A"] == sorted(curves["A"]) and ch.cell_curve(curves) == curves["A"]
+    assert delays == {"A": [0.1] * len(loads), "B": [0.2] * len(loads)}
 
 
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
@@ -189,12 +191,26 @@ def test_window_too_short_to_settle_fails(tmp_path):
     netlist = ch.read_netlist(built(EXTRACTED / "inv_1.spice"), "inv_1", inv_ports())
     state = {"A": False}
     # the true transition at 0.4 pF is near 2 ns; a 0.05 ns guess ends the window early
-    points = [("short", state, ch.SLEWS_NS[0], 0.4, 0.05), ("long", state, ch.SLEWS_NS[0], 0.4, 2.5)]
+    points = [("short", state, ch.SLEWS_NS[0], 0.4, 0.05, 0.0), ("long", state, ch.SLEWS_NS[0], 0.4, 2.5, 0.0)]
     folder = ch.run_ngspice(tmp_path / "A", ch.edge_deck(logic, inv_ports(), corner, netlist, "A", points, "t"),
                             ["short_rise.raw", "long_rise.raw"])
-    ch.measure_run(folder, "long", logic, "A", state, ch.SLEWS_NS[0], 0.4, 2.5, corner["vdd"])
+    ch.measure_run(folder, "long", logic, "A", state, ch.SLEWS_NS[0], 0.4, 2.5, 0.0, corner["vdd"])
     with pytest.raises(ch.CharacteriseError, match="not settled"):
-        ch.measure_run(folder, "short", logic, "A", state, ch.SLEWS_NS[0], 0.4, 0.05, corner["vdd"])
+        ch.measure_run(folder, "short", logic, "A", state, ch.SLEWS_NS[0], 0.4, 0.05, 0.0, corner["vdd"])
+
+
+def test_window_holds_the_delay_beside_the_transitions():
+    assert ch.window_ns(0.1, 0.2, 0.45) == pytest.approx(ch.window_ns(0.1, 0.2) + 0.45)
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.1), (0.1, 0.3)])
+def test_worst_edges_take_the_later_input_and_output_in_both_orders(order):
+    first, second = order
+    results = {("0", 0, 0): {"rise": {"outputs": {"Y": {"transition": 0.2, "delay": {"A": first, "A_N": second}}}},
+                             "fall": {"outputs": {}}},
+               ("1", 0, 0): {"rise": {"outputs": {"Y": {"transition": 0.5, "delay": {"A": 0.05}}}},
+                             "fall": {"outputs": {}}}}
+    assert ch.worst_edges(results) == ({0: 0.5}, {0: 0.3})
 
 
 # SECOND SIMULATION
@@ -263,8 +279,8 @@ def test_fa_lscvsl_1_against_a_second_simulation(tmp_path):
 def test_liberty_reads_back_with_the_results(corner):
     library = parse_liberty(built(LIBS[corner]).read_text())
     cells = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
-    assert list(cells) == ["inv_1", "tap_1", "fill_1", "fa_cvsl_1", "fa_lscvsl_1"]
-    for name in ("inv_1", "fa_cvsl_1", "fa_lscvsl_1"):
+    assert list(cells) == ["inv_1", "tap_1", "fill_1", "fa_cvsl_1", "fa_lscvsl_1", "fa_mirror_1"]
+    for name in ("inv_1", "fa_cvsl_1", "fa_lscvsl_1", "fa_mirror_1"):
         record = json.loads((RESULTS / corner / f"{name}.json").read_text())
         cell = cells[name]
         assert float(cell["area"]) == pytest.approx(record["area"])
@@ -321,7 +337,7 @@ def test_models_compile_and_add(tmp_path):
         if not shutil.which(tool):
             pytest.fail(f"{tool} is not on PATH")
     models = sorted(str(p) for p in (ROOT / "build" / "verilog").glob("*.v"))
-    assert len(models) == 5
+    assert len(models) == 6
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench"), str(CASES / "fa_cvsl_1_bench.v"),
                                *models], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr

@@ -165,7 +165,8 @@ def test_all_cells_of_a_copy_read(tmp_path):
 
 # SIGNOFF SETTINGS
 def signoff_environment(monkeypatch, folder, **changes):
-    settings = {"CORNER": "tt", "VDD": "1.2", "HEADER": str(folder / "header.spice"), "DIR": str(folder / "run")}
+    settings = {"CORNER": "tt", "VDD": "1.2", "HEADER": str(folder / "header.spice"), "DIR": str(folder / "run"),
+                "NETLIST": str(ROOT / "build" / "extracted" / "fa_mirror_1.spice")}
     settings.update(changes)
     for name, value in settings.items():
         if value is None:
@@ -181,6 +182,7 @@ def signoff_environment(monkeypatch, folder, **changes):
     ({"VDD": "1.08"}, "the corner tt of the limits 1.2 V"),
     ({"CORNER": "ff"}, "no corner 'ff'"),
     ({"HEADER": "/nonexistent/header.spice"}, "corner header is missing"),
+    ({"NETLIST": None}, "SIGNOFF_NETLIST is not set"),
 ])
 def test_signoff_bench_refuses_a_wrong_setting(monkeypatch, tmp_path, changes, message):
     (tmp_path / "header.spice").write_text("* tt\n")
@@ -473,7 +475,8 @@ def signoff_folder(folder):
 def simulated(tmp_path_factory):
     folder = signoff_folder(tmp_path_factory.mktemp("compare"))
     environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.2", SIGNOFF_DIR=str(folder),
-                       SIGNOFF_HEADER=str(folder / "header.spice"))
+                       SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(ROOT / "build" / "extracted" / "fa_mirror_1.spice"))
     result = subprocess.run([sys.executable, "-m", "oscvsl.compare", "bench", "--adders", "fa_cvsl_1", "kit"],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -515,3 +518,8 @@ def test_energy_at_100_fF_is_c_v_squared_and_the_cell_own_share(simulated):
     assert energy == pytest.approx(expected, rel=ENERGY_TOLERANCE)
     assert 2 * energy != pytest.approx(expected, rel=ENERGY_TOLERANCE)
     assert energy / 2 != pytest.approx(expected, rel=ENERGY_TOLERANCE)
+
+
+def test_own_netlist_of_a_cell_is_read_in_place_of_the_folder(tmp_path):
+    with pytest.raises(cp.CompareError, match="own.spice"):
+        cp.extracted("inv_1", ["A", "Y", "VDD", "VSS"], ROOT / "build" / "extracted", {"inv_1": tmp_path / "own.spice"})

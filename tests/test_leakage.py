@@ -16,7 +16,7 @@ pytestmark = pytest.mark.benches
 
 LIBS = {"tt": ROOT / "build" / "lib" / "oscvsl_tt_1p20V_25C.lib",
         "ss": ROOT / "build" / "lib" / "oscvsl_ss_1p08V_125C.lib"}
-MEASURED = ("inv_1", "fa_cvsl_1", "fa_lscvsl_1")
+MEASURED = ("inv_1", "fa_cvsl_1", "fa_lscvsl_1", "fa_mirror_1")
 
 
 def own_models(corner_name):
@@ -152,3 +152,21 @@ def test_command_fails_while_a_cell_is_missing(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == (0 if (ROOT / "build" / "extracted" / "fa_mirror_1.spice").exists() else 1)
     assert "fa_cvsl_1_worst = " in result.stdout
+
+
+def test_own_netlist_of_a_cell_is_read_in_place_of_the_folder(tmp_path):
+    with pytest.raises(lk.LeakageError, match="own.spice: extracted netlist of inv_1 is missing"):
+        lk.cell_leakage("inv_1", "tt", own_models("tt"), tmp_path, own={"inv_1": tmp_path / "own.spice"})
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_NETLIST"])
+def test_signoff_bench_without_a_setting_fails(monkeypatch, tmp_path, name):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    settings = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(tmp_path),
+                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    for key, value in settings.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.delenv(name)
+    with pytest.raises(lk.LeakageError, match="must be set"):
+        lk.signoff_bench()

@@ -36,6 +36,7 @@ def test_array_has_36_adders_fed_from_above():
 
 
 @pytest.mark.parametrize("library, cells", [("oscvsl", {"fa_cvsl_1": 8}), ("lscvsl", {"fa_lscvsl_1": 8}),
+                                            ("mirror", {"fa_mirror_1": 8}),
                                             ("kit", {"sg13g2_xor2_1": 16, "sg13g2_a22oi_1": 8,
                                                      "sg13g2_inv_1": 8})])
 def test_chain_netlist_counts_its_cells(library, cells):
@@ -54,6 +55,19 @@ def test_low_swing_array_mixes_one_row():
     assert mixed == ["fa_cvsl_1", "fa_lscvsl_1"] * 3
     assert sum(cell == "fa_lscvsl_1" for cell in placed.values()) == 33 and len(placed) == 36
     assert rc.module_name("array6", "lscvsl") == "ls_array6"
+
+
+@pytest.mark.parametrize("block, module", [("chain8", "mi_chain8"), ("array6", "mi_array6")])
+def test_mirror_adders_sit_on_the_block_nets(block, module):
+    text = rc.verilog(block, "mirror")
+    placed = {instance: (cell, dict(re.findall(r"\.(\w+)\((\w+)\)", pins)))
+              for cell, instance, pins in re.findall(r"^  (\w+) (\w+) \((.*)\);$", text, re.M)}
+    adders = rc.adders_of(block)
+    assert placed == {instance: ("fa_mirror_1", {"A": a, "B": b, "C": c, "S": s, "CO": co})
+                      for instance, a, b, c, s, co in adders}
+    inputs, outputs = rc.ports(adders)
+    assert f"module {module} ({', '.join(inputs + outputs)});" in text
+    assert f"  input {', '.join(inputs)};" in text and f"  output {', '.join(outputs)};" in text
 
 
 def test_unknown_block_or_library_fails():

@@ -7,7 +7,7 @@ module inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A -=> Y) = (0.1846, 0.1674);
+    (A -=> Y) = (0.1847, 0.1674);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
-# Place and route one block for `make routecheck`: ROUTE_LIBRARY is oscvsl, lscvsl or kit.
-set library $::env(ROUTE_LIBRARY)
+# Place and route one block for `make routecheck`: ROUTE_ROW_CELLS lists our own row cells, empty for kit cells.
+set row_cells $::env(ROUTE_ROW_CELLS)
 set design $::env(ROUTE_DESIGN)
 set out $::env(ROUTE_OUT)
 set stock $::env(FLOW_HOME)/platforms/ihp-sg13g2
@@ -8,9 +8,9 @@ set_thread_count 1
 
 # VIEWS
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-if {$library in {oscvsl lscvsl}} {
+if {[llength $row_cells]} {
     read_lef lef/site.lef
-    foreach cell {fa_cvsl_1 fa_lscvsl_1 tap_1 fill_1} { read_lef lef/$cell.lef }
+    foreach cell $row_cells { read_lef lef/$cell.lef }
     read_liberty lib/oscvsl_tt_1p20V_25C.lib
     set site oscvsl_site
 } else {
@@ -24,7 +24,7 @@ link_design $design
 # FLOORPLAN
 initialize_floorplan -site $site -utilization $::env(ROUTE_UTILIZATION) -aspect_ratio $::env(ROUTE_ASPECT) \
     -core_space 6.72
-if {$library in {oscvsl lscvsl}} {
+if {[llength $row_cells]} {
     foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
         make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
     }
