@@ -1,6 +1,6 @@
 # Routing proof of the adders
 
-A cell counts once a block router reaches it in a real block, with taps and a power grid, and the routed block is clean in the kit's DRC and LVS. `make routecheck` (outside CI) gives that proof for fa_cvsl_1 before the adder enters the routed block, and routes the same blocks of kit cells on the stock platform beside it.
+A cell counts once a block router reaches it in a real block, with taps and a power grid, and the routed block is clean in the kit's DRC and LVS. `make routecheck` (outside CI) gives that proof for each adder (fa_cvsl_1, fa_lscvsl_1 and fa_mirror_1) before it enters the routed block, and routes the same blocks of kit cells on the stock platform beside it.
 
 ## Blocks
 
@@ -9,7 +9,7 @@ oscvsl/routecheck.py writes the structural Verilog of two blocks:
 - chain8, an 8-bit ripple chain: the carry of each adder feeds the next, CI enters the first and CO leaves the last.
 - array6, a 6 by 6 carry-save array: each adder takes B from the sum of the adder above and to the right and C from the carry of the adder above; the top row and the right-hand column take theirs from the ports.
 
-Our blocks use fa_cvsl_1 with both rails of every signal. The kit's blocks have the same adders on single rails, each built as the kit-cell full adder of the comparison: two sg13g2_xor2_1 (P = A ^ B, S = P ^ C), sg13g2_a22oi_1 and sg13g2_inv_1 (CO = A B + P C). tests/test_routecheck.py adds 40 seeded vectors on both chains with Icarus, on our Verilog models and on the kit's.
+Our blocks of fa_cvsl_1 and fa_lscvsl_1 carry both rails of every signal, and those of fa_mirror_1 single rails. The kit's blocks have the same adders on single rails, each built as the kit-cell full adder of the comparison: two sg13g2_xor2_1 (P = A ^ B, S = P ^ C), sg13g2_a22oi_1 and sg13g2_inv_1 (CO = A B + P C). tests/test_routecheck.py adds 40 seeded vectors on both chains with Icarus, on our Verilog models and on the kit's.
 
 ## Flow
 
@@ -52,3 +52,16 @@ The same flow routes an 8-bit chain of fa_lscvsl_1 and a 6 by 6 array of it whos
 | array6 | lscvsl | 2132 | 73, 31, 65, 0 | pass | 0 | 73 | 74 |
 
 chain8 holds 8 fa_lscvsl_1, 16 tap_1 and 456 fill_1, array6 33 fa_lscvsl_1, 3 fa_cvsl_1, 58 tap_1 and 2,038 fill_1. In the routed check lvs matched 240 devices in chain8 and 1,056 in array6, and the kit's DRC found no violation in either. Both blocks route with no violation and pass the routed check with the mixed row, so fa_lscvsl_1 may enter the routed block once it has Liberty and Verilog views.
+
+## fa_mirror_1
+
+fa_mirror_1 is a single-rail adder, so its blocks (mi_chain8 and mi_array6) have the nets of the kit's blocks with one fa_mirror_1 for each adder. It is 21 sites wide, and both blocks are floorplanned at 50 %. Each has a configuration of its own for the routed check (signoff/routecheck_mi_chain8.toml and signoff/routecheck_mi_array6.toml).
+
+`python -m oscvsl.routecheck --libraries mirror` on the working tree of commit dbc4dec, before fa_mirror_1 was committed (76 s of wall time on two cores):
+
+| block | cells | instances | violations after each detailed-routing iteration | routed check | DRC markers | detailed route s | OpenROAD s |
+|---|---|---|---|---|---|---|---|
+| chain8 | mirror | 88 | 4, 3, 2, 0 | pass | 0 | 21 | 21 |
+| array6 | mirror | 636 | 61, 9, 3, 0 | pass | 0 | 28 | 29 |
+
+chain8 holds 8 fa_mirror_1, 8 tap_1 and 72 fill_1, array6 36 fa_mirror_1, 36 tap_1 and 564 fill_1. In the routed check lvs matched 224 devices in chain8 and 1,008 in array6, and the kit's DRC found no violation in either. Pin access took 19 of the 21 s of detailed routing in chain8 and 24 of the 28 s in array6. lib/oscvsl_tt_1p20V_25C.lib did not yet hold fa_mirror_1 in that run, so OpenROAD linked the cell from its LEF alone (ORD-2011), which placement and routing here do not need. Both blocks route with no violation and pass the routed check.

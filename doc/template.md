@@ -20,7 +20,7 @@ Every oscvsl cell stands on one row template, held in oscvsl/template.py and che
 The NWell and pSD edge sits on the middle track, y = 1.89, and is frozen for every cell. It was chosen by drawing fa_cvsl_1 and by placing fa_mirror_1 on paper.
 
 - fa_cvsl_1 has 18 NMOS (0.5/0.13) and 4 PMOS (0.3/0.13). The NMOS stand at y = 0.33 to 0.83 and the PMOS at 2.73 to 3.03, so the adder needs little of either region. What it does need is horizontal tracks for its six input rails, and these run on Metal1 at y = 1.05, 1.47, 1.89, 2.31 and 2.73. The upper two cross the NWell wherever no PMOS stands, so the edge may sit anywhere from 1.14 (NMOS top plus NW.d) to 2.42 (PMOS bottom less NW.c) for this cell.
-- fa_mirror_1 has 14 NMOS and 14 PMOS, each input on one poly line from NMOS to PMOS as in inv_1. With NMOS of 0.5 um, its PMOS want 0.8 um or more. The edge at 1.89 leaves PMOS up to 0.83 um (2.20 to 3.03, NW.c and pSD.i met) and NMOS up to 1.25 um (pSD.j met). An edge at 2.31 would cap the PMOS at 0.41 um, and one at 1.47 would cap the NMOS at 0.83 um while gaining PMOS width that the mirror adder does not need.
+- fa_mirror_1 has 14 NMOS and 14 PMOS, each input on one poly line from NMOS to PMOS as in inv_1. With NMOS of 0.5 um, its PMOS want 0.8 um or more. The edge at 1.89 leaves PMOS up to 0.83 um (2.20 to 3.03, NW.c and pSD.i met) and NMOS up to 1.25 um (pSD.j met). An edge at 2.31 would cap the PMOS at 0.41 um, and one at 1.47 would cap the NMOS at 0.83 um while gaining PMOS width that the mirror adder does not need. As drawn, fa_mirror_1 has PMOS of 0.8 um, and NMOS of 0.5 um in parallel and 0.64 um in its series stacks and output inverters. 0.64 um is the narrowest NMOS that the kit's PCell contacts twice, and at 0.5 um the stacks' inner nodes, contacted once and wired to nothing, stay under the Metal1 minimum area.
 
 inv_1 (NMOS 0.5, PMOS 0.8) is drawn on the same edge.
 
