@@ -370,6 +370,30 @@ def note_lines(results, corner_name):
     return lines
 
 
+# The reference's Table 1, its low-swing CVSL adder against its plain one at 3.3 V in 0.35 um, in %
+REFERENCE_TABLE_1 = {"area": 14.2, "power": -13.1, "delay": -1.6, "power-delay product": -14.3}
+
+
+def reference_lines(results):
+    """fa_lscvsl_1 against fa_cvsl_1 at each load beside the reference's Table 1, printed and never gated."""
+    if not {"fa_cvsl_1", "fa_lscvsl_1"} <= set(results):
+        return []
+    low, plain = results["fa_lscvsl_1"], results["fa_cvsl_1"]
+
+    def change(ours, theirs):
+        return f"{100 * (ours / theirs - 1):+.1f} %"
+
+    reference = ", ".join(f"{name} {value:+.1f} %" for name, value in REFERENCE_TABLE_1.items())
+    lines = [f"reference Table 1, low-swing against plain CVSL: {reference}"]
+    for load in LOADS:
+        energy = low[load]["energy_fJ"] / plain[load]["energy_fJ"]
+        delay = low[load]["worst"]["delay_ns"] / plain[load]["worst"]["delay_ns"]
+        lines.append(f"ours at {load}, fa_lscvsl_1 against fa_cvsl_1: area {change(low['area_um2'], plain['area_um2'])}, "
+                     f"energy {100 * (energy - 1):+.1f} %, delay {100 * (delay - 1):+.1f} %, "
+                     f"energy-delay product {100 * (energy * delay - 1):+.1f} %")
+    return lines
+
+
 def record(results, corner_name, vdd):
     """The figures of a run for the table command."""
     return {"corner": corner_name, "vdd": vdd,
@@ -420,7 +444,7 @@ def signoff_bench(adders=tuple(ADDERS)):
     work.mkdir(parents=True, exist_ok=True)
     (work / "figures.json").write_text(json.dumps(record(results, corner_name, vdd), indent=1) + "\n")
     print("\n".join(figure_lines(results)))
-    print("\n".join(note_lines(results, corner_name)))
+    print("\n".join(note_lines(results, corner_name) + reference_lines(results)))
     print(f"compare: {corner_name} run and measure in {seconds:.0f} s", file=sys.stderr)
     if failures:
         raise CompareError("; ".join(failures))

@@ -523,3 +523,14 @@ def test_energy_at_100_fF_is_c_v_squared_and_the_cell_own_share(simulated):
 def test_own_netlist_of_a_cell_is_read_in_place_of_the_folder(tmp_path):
     with pytest.raises(cp.CompareError, match="own.spice"):
         cp.extracted("inv_1", ["A", "Y", "VDD", "VSS"], ROOT / "build" / "extracted", {"inv_1": tmp_path / "own.spice"})
+
+
+def test_reference_lines_beside_ours():
+    def adder(area, energy, delay):
+        return {"area_um2": area, **{load: {"energy_fJ": energy, "worst": {"delay_ns": delay}} for load in cp.LOADS}}
+
+    lines = cp.reference_lines({"fa_cvsl_1": adder(50.0, 100.0, 1.0), "fa_lscvsl_1": adder(60.0, 80.0, 0.5)})
+    assert lines[0].startswith("reference Table 1, low-swing against plain CVSL: area +14.2 %")
+    assert lines[1] == ("ours at fo4, fa_lscvsl_1 against fa_cvsl_1: area +20.0 %, energy -20.0 %, delay -50.0 %, "
+                        "energy-delay product -60.0 %")
+    assert cp.reference_lines({"fa_cvsl_1": adder(50.0, 100.0, 1.0)}) == []
