@@ -2,9 +2,9 @@
 
 PYTHON ?= python3.11
 export PYTHON
-CELLS := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1 fa_mirror_1
+CELLS := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1 fa_mirror_1 buf_2 tiehi_1 tielo_1
 # cells with Liberty and Verilog views
-MODELLED := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1 fa_mirror_1
+MODELLED := inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1 fa_mirror_1 buf_2 tiehi_1 tielo_1
 # One name for each run of make; make's PID keeps two runs in one second apart.
 export OSCVSL_RUN := $(shell date -u +%Y%m%dT%H%M%SZ-$$PPID)
 STEP := $(PYTHON) -m oscvsl.steptime

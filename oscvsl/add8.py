@@ -1,5 +1,6 @@
 """add8, the first routed block: an 8-bit ripple adder of inv_1, fa_cvsl_1 and one fa_lscvsl_1 on both carry
-rails, with the parity of its three lowest sums from fa_mirror_1."""
+rails, its outputs through buf_2, with the parity of its three lowest sums from fa_mirror_1 and the complement of
+S[3] from a second fa_mirror_1 whose other inputs are tied to 1 and 0."""
 
 import argparse
 import json
@@ -22,7 +23,8 @@ DUAL_RAIL = {cell: (("A", "A_N"), ("B", "B_N"), ("C", "C_N")) for cell in ("fa_c
 LOW_SWING_BIT = 6          # its carry rails drive the restoring fa_cvsl_1 of the last bit
 FLOW_CELLS = ("tap_1", "fill_1")
 PORTS = (("input", "A", BITS), ("input", "B", BITS), ("input", "CI", 1), ("output", "S", BITS), ("output", "CO", 1),
-         ("output", "PAR", 1))
+         ("output", "PAR", 1), ("output", "S3_N", 1))
+TIED_BIT = 3               # S3_N = s[3] ^ 1 ^ 0 from fa_mirror_1 with tiehi_1 and tielo_1 on B and C
 PARITY_BITS = 3            # fa_mirror_1's sum, a three-input XOR, of S[2:0]
 SIMULATION_SECONDS = 300
 FLOW_MINUTES = 30
@@ -51,11 +53,17 @@ def instances(bits=BITS):
     cells["inv_ci"] = ("inv_1", {"A": "CI", "Y": "c_n[0]"})
     for i in range(bits):
         carry = "CI" if i == 0 else f"c[{i}]"
-        carry_out = "CO" if i == bits - 1 else f"c[{i + 1}]"
+        carry_out = "cout" if i == bits - 1 else f"c[{i + 1}]"
         cells[f"fa{i}"] = ("fa_lscvsl_1" if i == LOW_SWING_BIT else "fa_cvsl_1", {
             "A": f"A[{i}]", "A_N": f"a_n[{i}]", "B": f"B[{i}]", "B_N": f"b_n[{i}]", "C": carry, "C_N": f"c_n[{i}]",
-            "S": f"S[{i}]", "S_N": f"s_n[{i}]", "CO": carry_out, "CO_N": f"c_n[{i + 1}]"})
-    cells["par"] = ("fa_mirror_1", {"A": "S[0]", "B": "S[1]", "C": "S[2]", "S": "PAR", "CO": "par_co"})
+            "S": f"sum[{i}]", "S_N": f"s_n[{i}]", "CO": carry_out, "CO_N": f"c_n[{i + 1}]"})
+    for i in range(bits):
+        cells[f"buf_s{i}"] = ("buf_2", {"A": f"sum[{i}]", "X": f"S[{i}]"})
+    cells["buf_co"] = ("buf_2", {"A": "cout", "X": "CO"})
+    cells["par"] = ("fa_mirror_1", {"A": "sum[0]", "B": "sum[1]", "C": "sum[2]", "S": "PAR", "CO": "par_co"})
+    cells["tie_one"] = ("tiehi_1", {"H": "one"})
+    cells["tie_zero"] = ("tielo_1", {"L": "zero"})
+    cells["tied"] = ("fa_mirror_1", {"A": f"sum[{TIED_BIT}]", "B": "one", "C": "zero", "S": "S3_N", "CO": "tied_co"})
     return cells
 
 
@@ -65,8 +73,9 @@ def verilog(bits=BITS):
              f"module add8 ({port_names});"]
     for direction, name, width in PORTS:
         lines.append(f"  {direction} {f'[{width - 1}:0] ' if width > 1 else ''}{name};")
-    lines += [f"  wire [{bits - 1}:0] a_n, b_n, s_n;", f"  wire [{bits - 1}:1] c;", f"  wire [{bits}:0] c_n;",
-              "  wire par_co;"]
+    # internal nets differ from every port in more than case, which SPICE and LVS do not tell apart
+    lines += [f"  wire [{bits - 1}:0] a_n, b_n, sum, s_n;", f"  wire [{bits - 1}:1] c;", f"  wire [{bits}:0] c_n;",
+              "  wire cout, par_co, one, zero, tied_co;"]
     for name, (cell, pins) in instances(bits).items():
         lines.append(f"  {cell} {name} ({', '.join(f'.{pin}({net})' for pin, net in pins.items())});")
     lines.append("endmodule")
@@ -90,16 +99,17 @@ def bench(bits=BITS, cells=None):
         f"  reg [{bits - 1}:0] a, b;",
         "  reg ci;",
         f"  wire [{bits - 1}:0] s;",
-        "  wire co, par;",
+        "  wire co, par, s3_n;",
         "  integer vector, checked, wrong, noncomplementary;",
-        "  add8 dut (.A(a), .B(b), .CI(ci), .S(s), .CO(co), .PAR(par));",
+        "  add8 dut (.A(a), .B(b), .CI(ci), .S(s), .CO(co), .PAR(par), .S3_N(s3_n));",
         "  initial begin",
         "    checked = 0; wrong = 0; noncomplementary = 0;",
         f"    for (vector = 0; vector < {1 << (2 * bits + 1)}; vector = vector + 1) begin",
         f"      {{ci, b, a}} = vector[{2 * bits}:0];",
         "      #1;",
         "      checked = checked + 1;",
-        f"      if ({{co, s}} !== a + b + ci || par !== ^s[{PARITY_BITS - 1}:0]) wrong = wrong + 1;",
+        f"      if ({{co, s}} !== a + b + ci || par !== ^s[{PARITY_BITS - 1}:0] || s3_n !== ~s[{TIED_BIT}]) "
+        "wrong = wrong + 1;",
         *pair_checks,
         "    end",
         f'    $display("pairs = {len(pair_checks)}");',

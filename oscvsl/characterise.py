@@ -25,6 +25,7 @@ CONFIG = ROOT / "signoff" / "oscvsl.toml"
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)   # the kit's slew index
 LOAD_SHARES = (0.078, 0.13, 0.216, 0.36, 0.6, 1.0)                  # the kit's load index over its largest load
 LEAST_LOAD_PF = 0.001
+TIE_MAX_CAPACITANCE_PF = 0.3       # the largest load of the default index
 LOW, HIGH = 0.2, 0.8
 MAX_TRANSITION_NS = SLEWS_NS[-1]   # worst output transition at max_capacitance and the fastest slew
 SIZING_LOADS_PF = ((0.002, 0.008), (0.032, 0.128), (0.512, 2.048))   # stages, run until one reaches the limit
@@ -586,6 +587,15 @@ def characterise(cell, corner_name, extracted=ROOT / "build" / "extracted", work
     ports = [port for port, _ in directions(cell)]
     netlist = read_netlist(Path(extracted) / f"{cell}.spice", cell, ports)
     work = Path(work) / corner_name / cell
+
+    # a tie cell has no arc: its output level and leakage only, and the widest load of the index
+    if not logic.free_inputs:
+        record.update({
+            "inputs": [], "outputs": logic.outputs, "functions": logic.functions, "slews": list(SLEWS_NS),
+            "loads": [LEAST_LOAD_PF], "max_capacitance": TIE_MAX_CAPACITANCE_PF, "pins": {}, "arcs": [],
+            "internal_power": {}, "leakage": leakage(logic, ports, corner_, netlist, work),
+        })
+        return record
 
     # the typical corner finds max_capacitance; the others only need their windows up to it
     if corner_name == "tt":

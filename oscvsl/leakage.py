@@ -129,10 +129,10 @@ def report(corner_name, models, out=OUT, extracted=EXTRACTED, cells=CELLS, own=N
         except LeakageError as error:
             failures.append(str(error))
             continue
-        lines += [f"{cell}_{code} = {value:.6g}" for code, value in values.items()]
+        lines += [f"{cell}_{code or 'constant'} = {value:.6g}" for code, value in values.items()]
         vector, value = worst(values)
         worst_of[cell] = value
-        lines += [f"{cell}_worst = {value:.6g}", f"{cell} leaks most at vector {vector}"]
+        lines += [f"{cell}_worst = {value:.6g}", f"{cell} leaks most at vector {vector or 'of no input'}"]
     for adder in ADDERS[:2]:
         if adder in worst_of and MIRROR in worst_of:
             lines.append(f"{adder}_to_mirror = {ratio(worst_of[adder], worst_of[MIRROR]):.4f}")

@@ -17,9 +17,11 @@ CLEAN_ROUTE_LOG = ("[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0199]
 # NETLIST
 def test_netlist_holds_the_plan_cells():
     cells = [cell for cell, _ in add8.instances().values()]
-    assert cells.count("inv_1") == 17 and cells.count("fa_cvsl_1") == 7 and len(cells) == 26
+    assert cells.count("inv_1") == 17 and cells.count("fa_cvsl_1") == 7 and len(cells) == 38
+    assert cells.count("buf_2") == 9 and cells.count("fa_mirror_1") == 2
+    assert cells.count("tiehi_1") == cells.count("tielo_1") == 1
     assert cells.count("fa_lscvsl_1") == 1 and add8.instances()["fa6"][0] == "fa_lscvsl_1"
-    assert add8.instances()["par"] == ("fa_mirror_1", {"A": "S[0]", "B": "S[1]", "C": "S[2]", "S": "PAR",
+    assert add8.instances()["par"] == ("fa_mirror_1", {"A": "sum[0]", "B": "sum[1]", "C": "sum[2]", "S": "PAR",
                                                        "CO": "par_co"})
 
 
@@ -30,7 +32,7 @@ def test_carry_ripples_on_both_rails():
     for i in range(1, 8):
         assert cells[f"fa{i}"][1]["C"] == cells[f"fa{i - 1}"][1]["CO"]
         assert cells[f"fa{i}"][1]["C_N"] == cells[f"fa{i - 1}"][1]["CO_N"]
-    assert cells["fa7"][1]["CO"] == "CO"
+    assert cells["fa7"][1]["CO"] == "cout" and cells["buf_co"] == ("buf_2", {"A": "cout", "X": "CO"})
 
 
 def test_written_netlist_reads_back():
@@ -55,14 +57,26 @@ def planted(tmp_path, old, new):
 
 def test_planted_wrong_sum_is_counted(tmp_path):
     # S[3] from the complement rail: every sum bit 3 is wrong
-    found = planted(tmp_path, ".S(S[3]), .S_N(s_n[3])", ".S(s_n[3]), .S_N(S[3])")
+    found = planted(tmp_path, ".S(sum[3]), .S_N(s_n[3])", ".S(s_n[3]), .S_N(sum[3])")
     assert found["wrong"] == 131072 and found["noncomplementary"] == 0
 
 
+def test_no_internal_net_differs_from_a_port_in_case_only():
+    ports = {name.lower() for _, name, _ in add8.PORTS}
+    nets = {net.split("[")[0] for _, pins in add8.instances().values() for net in pins.values()}
+    assert not {net for net in nets if net.lower() in ports and net not in {name for _, name, _ in add8.PORTS}}
+
+
 def test_planted_wrong_parity_input_is_counted(tmp_path):
-    # the parity adder reads S[3] for S[2]: wrong wherever the two differ, half of the vectors
-    found = planted(tmp_path, ".C(S[2]), .S(PAR)", ".C(S[3]), .S(PAR)")
+    # the parity adder reads sum[3] for sum[2]: wrong wherever the two differ, half of the vectors
+    found = planted(tmp_path, ".C(sum[2]), .S(PAR)", ".C(sum[3]), .S(PAR)")
     assert found["wrong"] == 65536 and found["noncomplementary"] == 0
+
+
+def test_planted_tie_swap_is_counted(tmp_path):
+    # 1 and 0 exchanged on the tied adder leave its sum alone, so only a tie on the tied bit's own input shows
+    found = planted(tmp_path, ".A(sum[3]), .B(one)", ".A(zero), .B(one)")
+    assert found["wrong"] == 65536
 
 
 def test_planted_true_rail_on_a_complement_pin_is_counted(tmp_path):

@@ -199,6 +199,13 @@ def test_window_too_short_to_settle_fails(tmp_path):
         ch.measure_run(folder, "short", logic, "A", state, ch.SLEWS_NS[0], 0.4, 0.05, 0.0, corner["vdd"])
 
 
+@pytest.mark.parametrize("cell, output", [("tiehi_1", "H"), ("tielo_1", "L")])
+def test_tie_cell_has_its_level_and_leakage_and_no_arc(cell, output):
+    record = json.loads((RESULTS / "tt" / f"{cell}.json").read_text())
+    assert record["arcs"] == [] and record["pins"] == {} and record["outputs"] == [output]
+    assert len(record["leakage"]) == 1 and record["leakage"][0]["when"] == "" and record["leakage"][0]["value"] > 0
+
+
 def test_window_holds_the_delay_beside_the_transitions():
     assert ch.window_ns(0.1, 0.2, 0.45) == pytest.approx(ch.window_ns(0.1, 0.2) + 0.45)
 
@@ -279,8 +286,9 @@ def test_fa_lscvsl_1_against_a_second_simulation(tmp_path):
 def test_liberty_reads_back_with_the_results(corner):
     library = parse_liberty(built(LIBS[corner]).read_text())
     cells = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
-    assert list(cells) == ["inv_1", "tap_1", "fill_1", "fa_cvsl_1", "fa_lscvsl_1", "fa_mirror_1"]
-    for name in ("inv_1", "fa_cvsl_1", "fa_lscvsl_1", "fa_mirror_1"):
+    assert list(cells) == ["inv_1", "tap_1", "fill_1", "fa_cvsl_1", "fa_lscvsl_1", "fa_mirror_1", "buf_2", "tiehi_1",
+                           "tielo_1"]
+    for name in ("inv_1", "fa_cvsl_1", "fa_lscvsl_1", "fa_mirror_1", "buf_2", "tiehi_1", "tielo_1"):
         record = json.loads((RESULTS / corner / f"{name}.json").read_text())
         cell = cells[name]
         assert float(cell["area"]) == pytest.approx(record["area"])
@@ -296,7 +304,8 @@ def test_liberty_reads_back_with_the_results(corner):
                 assert values.shape == (7, 7)
                 assert values == pytest.approx(np.array(arc[name_]), rel=1e-5)
         for state in record["leakage"]:
-            found = [g for g in cell.get_groups("leakage_power") if str(g["when"]).strip('"') == state["when"]]
+            found = [g for g in cell.get_groups("leakage_power")
+                     if (str(g["when"]).strip('"') if g["when"] is not None else "") == state["when"]]
             assert float(found[0]["value"]) == pytest.approx(state["value"], rel=1e-5)
 
 
@@ -337,7 +346,7 @@ def test_models_compile_and_add(tmp_path):
         if not shutil.which(tool):
             pytest.fail(f"{tool} is not on PATH")
     models = sorted(str(p) for p in (ROOT / "build" / "verilog").glob("*.v"))
-    assert len(models) == 6
+    assert len(models) == 9
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench"), str(CASES / "fa_cvsl_1_bench.v"),
                                *models], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr

@@ -5,7 +5,7 @@ STOCK_DIR := $(FLOW_HOME)/platforms/ihp-sg13g2
 
 # VIEWS
 export TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-export OSCVSL_CELLS = inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1 fa_mirror_1
+export OSCVSL_CELLS = inv_1 tap_1 fill_1 fa_cvsl_1 fa_lscvsl_1 fa_mirror_1 buf_2 tiehi_1 tielo_1
 # the flow reads one SC_LEF: the site, with every cell an additional LEF
 export SC_LEF = $(OSCVSL_ROOT)/lef/site.lef
 export ADDITIONAL_LEFS = $(OSCVSL_CELLS:%=$(OSCVSL_ROOT)/lef/%.lef)

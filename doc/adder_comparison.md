@@ -86,3 +86,16 @@ The reference's Table 1 compares its low-swing CVSL adder with its plain CVSL ad
 - fa_lscvsl_1 fails the function row of the compare bench and the leakage ratio (signoff/pending), besides the rows of the low-swing study.
 - The compare bench's fa_lscvsl_1 energy depends on its interval length, and its delays are taken to half the stated swing.
 - The kit row is timed with our inv_1 as its FO4 load.
+
+## The other cells beside the kit's
+
+Areas from the LEF SIZE of each cell (ours 3.36 um high, the kit's 3.78 um):
+
+| cell | area um2 | kit's nearest cell | area um2 |
+|---|---|---|---|
+| inv_1 | 4.84 | sg13g2_inv_1 | 5.44 |
+| buf_2 | 9.68 | sg13g2_buf_2 | 9.07 |
+| tiehi_1 | 4.84 | sg13g2_tiehi | 7.26 |
+| tielo_1 | 4.84 | sg13g2_tielo | 7.26 |
+
+buf_2 is an inverter of inv_1's size driving one of twice its width, in two fingers, on 6 sites. tiehi_1 and tielo_1 hold the gate of their output device with a diode-connected device of the other type, so no gate sits on a rail. and2_cvsl_1, xor2_cvsl_1 and dr_1 are not built yet.
