@@ -24,7 +24,7 @@ LOW_SWING_BIT = 6          # its carry rails drive the restoring fa_cvsl_1 of th
 FLOW_CELLS = ("tap_1", "fill_1")
 PORTS = (("input", "A", BITS), ("input", "B", BITS), ("input", "CI", 1), ("output", "S", BITS), ("output", "CO", 1),
          ("output", "PAR", 1), ("output", "S3_N", 1))
-TIED_BIT = 3               # S3_N = s[3] ^ 1 ^ 0 from fa_mirror_1 with tiehi_1 and tielo_1 on B and C
+TIED_BIT = 3               # S3_N = S[3] ^ 1 ^ 0 from fa_mirror_1 with tiehi_1 and tielo_1 on B and C
 PARITY_BITS = 3            # fa_mirror_1's sum, a three-input XOR, of S[2:0]
 SIMULATION_SECONDS = 300
 FLOW_MINUTES = 30

@@ -24,16 +24,31 @@ ATTEMPTS = 1
 ORDER = ("H", "n1")
 
 
-def grid_plan():
-    """The NMOS diode at the left edge, the PMOS pull-up over it."""
-    nmos = Strip("n", W_N, [Device("MN1", "n1", "n1", "VSS")], x=round(tp.PMOS_SIDE_MARGIN - GATE_SHIFT, 4))
-    pmos = Strip("p", W_P, [Device("MP1", "n1", "VDD", "H")], over=(0, 0, GATE_SHIFT))
+def tie_plan(name, output, nmos, pmos):
+    """A tie cell: its NMOS at the left edge, its PMOS over it on the same poly line."""
     return CellPlan(
-        name="tiehi_1",
-        strips=[nmos, pmos],
-        pins=[Pin("H", None, None)],
+        name=name,
+        strips=[Strip("n", W_N, [nmos], x=round(tp.PMOS_SIDE_MARGIN - GATE_SHIFT, 4)),
+                Strip("p", W_P, [pmos], over=(0, 0, GATE_SHIFT))],
+        pins=[Pin(output, None, None)],
         layers=("GatPoly", "Metal1", "Metal2", "Metal3"),
     )
+
+
+def draw_tie(plan, order, out_dir):
+    # A plan change that the order no longer wires at the first attempt fails the build here.
+    builder, _ = grid.wire(plan, attempts=ATTEMPTS, order=order)
+    # The router is given Metal3 because its pin landings need that layer, but a tie cell must draw none.
+    tracks = grid.metal3_tracks(builder)
+    if tracks:
+        raise grid.WiringError(f"{plan.name}: wired on Metal3 at y = {tracks}")
+    builder.write(os.path.join(out_dir, f"{plan.name}.gds"))
+    return builder
+
+
+def grid_plan():
+    """The NMOS diode at the left edge, the PMOS pull-up over it."""
+    return tie_plan("tiehi_1", "H", Device("MN1", "n1", "n1", "VSS"), Device("MP1", "n1", "VDD", "H"))
 
 
 def devices(plan):
@@ -41,11 +56,4 @@ def devices(plan):
 
 
 def draw(out_dir):
-    # A plan change that ORDER no longer wires at the first attempt fails the build here.
-    builder, _ = grid.wire(grid_plan(), attempts=ATTEMPTS, order=ORDER)
-    # The router is given Metal3 because its pin landings need that layer, but this cell must draw none.
-    tracks = grid.metal3_tracks(builder)
-    if tracks:
-        raise grid.WiringError(f"tiehi_1: wired on Metal3 at y = {tracks}")
-    builder.write(os.path.join(out_dir, "tiehi_1.gds"))
-    return builder
+    return draw_tie(grid_plan(), ORDER, out_dir)
