@@ -127,3 +127,19 @@ The clean-clone CI run of 7983f6a (run 20261221T144900Z-32239, `CI=true taskset 
 | total | 1,726 | | 14.4 | 60 |
 
 fa_lscvsl_1 took 260 core-s of characterisation, in one reference state. The report projects the plan's twelve cells at 7.1 min on two cores against the 12-minute row. In `signoff run` the arcs check took 336 s, three times as long as before, and the faults check 143 s. The second simulation of fa_lscvsl_1's Liberty runs with the benches' tests, which kept the unit tests inside their row.
+
+## fa_mirror_1, buf_2 and the tie cells
+
+The clean-clone CI run of 73d0139 (run of `make test` as above, `CI=true taskset -c 0,1 bash .ci/run` on a machine where helpers ran on the other cores, SIGNOFF OPEN) took 1,336 s from the start of `make test` to its report, 1.05 times its core-seconds over two cores, and 22 min 34 s in all. Characterisation windows now also hold each input's worst delay, and the compare and leakage benches run in `signoff run`.
+
+| budget row | core-s | budget core-s | two cores, min | budget on two cores, min |
+|---|---|---|---|---|
+| set-up and unit tests | 108 | 120 | 0.9 | 2 |
+| netlists, GDS, LEF, extraction | 78 | 240 | 0.7 | 2 |
+| characterisation, tt and ss | 842 | 1,440 | 7.0 | 12 |
+| benches, studies and the output-region bench | 105 | 600 | 0.9 | 5 |
+| routed block | 210 | 1,440 | 1.7 | 14 |
+| signoff run | 1,203 | 2,400 | 10.0 | 20 |
+| total | 2,546 | | 21.2 | 60 |
+
+Nine cells are measured (fa_mirror_1 takes 291 core-s), and the report projects the plan's twelve at 8.4 min on two cores against 12.
