@@ -62,4 +62,4 @@ The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is sig
 
 ## Status
 
-The cells built so far are inv_1, tap_1, fill_1, fa_cvsl_1, fa_lscvsl_1, fa_mirror_1, buf_2, tiehi_1 and tielo_1. All but fa_lscvsl_1 pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`, and the template check of the block router's grid. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 is drawn on the block router's grid by oscvsl/grid.py at the size that the sizing study chose (NMOS 1.0/0.13 um, PMOS 0.3/0.13 um), with a 3.36 um gap between its two NMOS trees; doc/sizing.md gives the study and doc/template.md the generator. After extraction its worst arc at tt is 0.480 ns against the goal of 0.50 ns, it draws 55.6 fJ per transition, and it flips at ss with every threshold 4 sigma worse (figures of the CI run named in doc/sizing.md). It takes 56.45 um2, more than the 45.36 um2 of the kit-cell full adder and twice the goal of 27 um2. An 8-bit chain and a 6 by 6 array of it, placed and routed with taps and a power grid, pass signoff's routed check (doc/routing.md). add8, the library's routed block, is placed and routed in CI through the own platform and passes the routed check, the tap-distance test and the LU.a check. With seven fa_cvsl_1, one fa_lscvsl_1, buf_2 on its outputs and two fa_mirror_1 its worst path at tt is 4.06 ns, against 0.86 ns for the same adder synthesised from kit cells, with 710 um2 of cells against 1,009 um2 (820 um2 without the kit block's port buffers) and 16.3 nW of leakage against 13.3 nW (doc/add8.md). The low-swing study (doc/low_swing.md) found on schematics that no 30-transistor low-swing adder holds a reduced swing once it has switched: its reference nodes bootstrap to about 2 V and its outputs reach VDD. After extraction of the drawn cell its high levels spread from 0.59 to 1.06 V with the history of each rail, and a restoring fa_cvsl_1 behind it misses every toggle of the bench at tt and ss. It saves 4 to 11 % of fa_cvsl_1's energy per transition and leaks 21 to 28 times as much at its operating point. fa_lscvsl_1 is drawn as the study chose it and passes the kit's DRC and LVS, abutment, the LEF checks and the liberty check. It is characterised from its idle state with its outputs timed within a stated swing (0.67 V at tt, 0.58 V at ss). signoff's arcs check times such outputs to the level they reach at the end of its own window, so its delays and slews stand open with a 'tool:' row and a second simulation in their place. The logic check and the swing bench's rows fail on the cell's own levels and stand in signoff/pending. The reference_shorted fault is caught by the row on the reference nodes after a supply ramp. fa_mirror_1, the single-rail mirror adder, is the smallest and most frugal adder of the library: 33.87 um2, 0.328 ns into FO4 and 25.2 fJ per transition at tt, and 0.358 nW of supply leakage at its worst vector, against 45.36 um2, 0.248 ns, 27.2 fJ and 0.53 nW for the kit-cell full adder in the same bench (doc/adder_comparison.md, which also gives the compare and leakage benches). The row template, the choice of the well edge and the tap distance are in doc/template.md. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.
+The cells built so far are inv_1, tap_1, fill_1, fa_cvsl_1, fa_lscvsl_1, fa_mirror_1, buf_2, tiehi_1 and tielo_1. All but fa_lscvsl_1 pass the kit's DRC and LVS, abutment, extraction, the LEF and originality checks and the models checks (logic, liberty and arcs at tt and ss) of `signoff run`, and the template check of the block router's grid. doc/characterisation.md describes the characteriser and the Liberty form of the dual-rail pins. fa_cvsl_1 is drawn on the block router's grid by oscvsl/grid.py at the size that the sizing study chose (NMOS 1.0/0.13 um, PMOS 0.3/0.13 um), with a 3.36 um gap between its two NMOS trees; doc/sizing.md gives the study and doc/template.md the generator. After extraction its worst arc at tt is 0.480 ns against the goal of 0.50 ns, it draws 55.6 fJ per transition, and it flips at ss with every threshold 4 sigma worse (figures of the CI run named in doc/sizing.md). It takes 56.45 um2, more than the 45.36 um2 of the kit-cell full adder and twice the goal of 27 um2. An 8-bit chain and a 6 by 6 array of it, placed and routed with taps and a power grid, pass signoff's routed check (doc/routing.md). add8, the library's routed block, is placed and routed in CI through the own platform and passes the routed check, the tap-distance test and the LU.a check. After extraction add8 does not add correctly, because the restoring fa_cvsl_1 of bit 7 does not switch on the reduced carry rails of bit 6 (signoff/pending). Its worst path and leakage are OpenSTA figures from the Liberty files. With seven fa_cvsl_1, one fa_lscvsl_1, buf_2 on its outputs and two fa_mirror_1 its worst path at tt is 4.06 ns, against 0.86 ns for the same adder synthesised from kit cells, with 710 um2 of cells against 1,009 um2 (820 um2 without the kit block's port buffers). Its leakage, 16.3 nW against 13.3 nW, is the sum of the cells' Liberty leakage and leaves out the static current of the buf_2 on bit 6's reduced-swing sum, which is not measured yet (signoff/pending, doc/add8.md). The low-swing study (doc/low_swing.md) found on schematics that no 30-transistor low-swing adder holds a reduced swing once it has switched: its reference nodes bootstrap to about 2 V and its outputs reach VDD. After extraction of the drawn cell its high levels spread from 0.59 to 1.06 V with the history of each rail, and a restoring fa_cvsl_1 behind it misses every toggle of the bench at tt and ss. It saves 4 to 11 % of fa_cvsl_1's energy per transition and leaks 21 to 28 times as much at its operating point. fa_lscvsl_1 is drawn as the study chose it and passes the kit's DRC and LVS, abutment, the LEF checks and the liberty check. It is characterised from its idle state with its outputs timed within a stated swing (0.67 V at tt, 0.58 V at ss). signoff's arcs check times such outputs to the level they reach at the end of its own window, so its delays and slews stand open with a 'tool:' row and a second simulation in their place. The logic check and the swing bench's rows fail on the cell's own levels and stand in signoff/pending. The reference_shorted fault is caught by the row on the reference nodes after a supply ramp. fa_mirror_1, the single-rail mirror adder, is the smallest and most frugal adder of the library: 33.87 um2, 0.328 ns into FO4 and 25.2 fJ per transition at tt, and 0.358 nW of supply leakage at its worst vector, against 45.36 um2, 0.248 ns, 27.2 fJ and 0.53 nW for the kit-cell full adder in the same bench (doc/adder_comparison.md, which also gives the compare and leakage benches). The row template, the choice of the well edge and the tap distance are in doc/template.md. Every figure, cell, bench, fault or study that is not met yet stands in signoff/pending, one row each, and .ci/run prints that list before the tests. Results tables will be added with the runs that produce them.

@@ -1,6 +1,6 @@
 # add8, the first routed block
 
-add8 is an 8-bit ripple-carry adder built from the library's row cells. Seventeen inv_1 make the complement rails of A[7:0], B[7:0] and the carry-in CI, and eight full adders ripple the carry on both rails: bit 0 takes CI and the inverted CI, and each later bit takes CO and CO_N of the bit before it. Bit 6 is fa_lscvsl_1 and the others are fa_cvsl_1, so the low-swing bit's carry rails drive the restoring fa_cvsl_1 of bit 7. The sums and the carry out leave on their true rails through buf_2, and bit 6's sum reaches its buf_2 at the low-swing bit's reduced level. S_N of every bit and CO_N of bit 7 are left open. One fa_mirror_1, used as a three-input XOR, gives PAR, the parity of S[2:0]. A second fa_mirror_1 takes S[3] and the constants of tiehi_1 and tielo_1 and gives S3_N, the complement of S[3]. The CO of both is left open. tap_1 and fill_1 are placed by the flow. oscvsl/add8.py writes the netlist.
+add8 is an 8-bit ripple-carry adder built from the library's row cells. Seventeen inv_1 make the complement rails of A[7:0], B[7:0] and the carry-in CI, and eight full adders ripple the carry on both rails: bit 0 takes CI and the inverted CI, and each later bit takes CO and CO_N of the bit before it. Bit 6 is fa_lscvsl_1 and the others are fa_cvsl_1, so the low-swing bit's carry rails drive the restoring fa_cvsl_1 of bit 7. The sums and the carry out leave on their true rails through buf_2, and bit 6's sum reaches its buf_2 at the low-swing bit's reduced level. S_N of every bit and CO_N of bit 7 are left open. One fa_mirror_1, used as a three-input XOR, gives PAR, the parity of S[2:0]. A second fa_mirror_1 takes S[3] and the constants of tiehi_1 and tielo_1 and gives S3_N, the complement of S[3]. The CO of both is left open. tap_1 and fill_1 are placed by the flow. oscvsl/add8.py writes the netlist. After extraction add8 does not add correctly, because the restoring fa_cvsl_1 of bit 7 does not switch on the reduced carry rails of bit 6 (signoff/pending). Its worst path and leakage below are OpenSTA figures from the Liberty files.
 
 | port | direction | width |
 |---|---|---|
@@ -56,10 +56,9 @@ Our block: `make block` on the tree of the commit that added buf_2, tiehi_1 and 
 | taps | 18 tap_1, 87.1 um2 | none in the kit |
 | core area | 1,241.9 um2 | 3,861.0 um2 |
 | utilisation, cells and taps | 64.2 % | 26.1 % |
-| worst path at tt | B[0] to S[7], 4.06 ns | B[0] to CO, 0.86 ns |
-| worst path at ss | B[0] to S[7], 6.44 ns | not run |
-| leakage at tt | 16.3 nW | 13.3 nW |
-| leakage at ss | 58.2 nW | not run |
+| worst path at tt, OpenSTA | B[0] to S[7], 4.06 ns | B[0] to CO, 0.86 ns |
+| worst path at ss, OpenSTA | B[0] to S[7], 6.44 ns | not run |
+| leakage, the cells' Liberty leakage summed by OpenSTA | 16.3 nW at tt and 58.2 nW at ss, without the static current of the buf_2 on bit 6's reduced-swing sum, which is not measured (signoff/pending) | 13.3 nW at tt, ss not run |
 | detailed-routing violations after each iteration | 8, 0 | 51, 8, 2, 0 |
 
 Notes on the comparison:
@@ -68,6 +67,6 @@ Notes on the comparison:
 - The stock power grid stopped the flow on cores of 45 and 53 um (PDN-0185), so the kit's block runs at 20 % core utilisation, on a 64 by 60 um core. Its core area says little about the adder.
 - The stock flow also places 197 sg13g2_decap_8 and 22 sg13g2_decap_4 as fillers. They are not in the final netlist and so not in the 13.3 nW. By their Liberty values they add 164.6 nW.
 - ss misses the 5 ns virtual clock by 1.44 ns. The kit's block has no parity or complement output and no output buffers of ours, but its flow put sg13g2_buf_1 on its ports. add8 has no timing limit of its own, and the figure is reported only.
-- The one fa_lscvsl_1 brought the leakage from 4.2 to 14.5 nW at tt (the all-fa_cvsl_1 block in the clean-clone CI run of 6665ebf, and `make block` on the tree of 6479bc9), and fa_mirror_1, buf_2 and the tie cells add 1.8 nW. Its Liberty times its outputs to half of a stated swing of 0.67 V at tt, and OpenSTA takes the next fa_cvsl_1 as driven at full swing, so the worst path through bit 6 is optimistic. After extraction the restoring fa_cvsl_1 does not switch on that bit's carry rails at all (doc/low_swing.md), which the zero-delay Icarus run cannot see.
+- The one fa_lscvsl_1 brought the leakage from 4.2 to 14.5 nW at tt (the all-fa_cvsl_1 block in the clean-clone CI run of 6665ebf, and `make block` on the tree of 6479bc9), and fa_mirror_1, buf_2 and the tie cells add 1.8 nW. Neither the zero-delay Icarus run nor OpenSTA sees the reduced levels of bit 6. The Liberty of fa_lscvsl_1 times its outputs to half of a stated swing of 0.67 V at tt, and OpenSTA takes the next fa_cvsl_1 as driven at full swing (doc/low_swing.md).
 
 Not covered: antennas, the timing of the path against ngspice (that bench comes with mul8), and the kit's block at the slow corner.

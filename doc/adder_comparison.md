@@ -79,7 +79,9 @@ The reference's Table 1 compares its low-swing CVSL adder with its plain CVSL ad
 | layout area | +14 % | +20 % | +20 % |
 | power, or energy per transition | -13.1 % | +33 % | -18 % |
 | delay | -1.6 % | -10 % (to half the stated swing) | -20 % (to half the stated swing) |
-| power-delay product | -14.3 % | +20 % | -34 % |
+| power-delay product | -14.3 % | +20 % (to half the stated swing) | -34 % (to half the stated swing) |
+
+These delays do not give the time at which a full-swing gate behind fa_lscvsl_1 switches, and into 100 fF some of its outputs do not reach VDD/2 within the interval.
 
 ## Misses
 

@@ -34,22 +34,24 @@ Every rail is a pin of its own, and every arc has a timing group of its own, one
 
 This form was settled with `signoff run --only liberty,logic,arcs`. In the whole `signoff run` of the clean-clone CI run of ce71942 (doc/ci_time.md), liberty (whose items include OpenSTA and Yosys reading both files) passed 42 of 42 items, logic 21 of 21 and arcs 633 of 633, at tt and ss.
 
+Every output rail carries the table's load in each run. A rail rises only once its complement has fallen, so the tables hold where the two rails of a pair are loaded alike, and a rail whose complement carries more load is slower than its table.
+
 ## Verilog
 
 oscvsl/verilog.py reads the tt Liberty file back with liberty-parser and writes one module a cell, without supply ports, as the kit's models are. Each output is a continuous assignment of its Liberty function, and each timing group becomes one module path with its polarity and its condition, for example `if ((B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)) (A +=> CO) = (rise, fall);`. The rise and fall delays are the cell_rise and cell_fall entries at the second slew (96.6 ps) and the second load of the typical tables.
 
 ## Results
 
-From the Liberty files of the clean-clone CI run of ce71942, which equal the committed ones:
+From the committed Liberty files, whose inv_1 and fa_cvsl_1 entries came in with commit ed8ca54 and have not changed since. In the clean-clone CI run of 73d0139 (doc/ci_time.md) signoff's rebuilt check held them within 1 % of the files that the run rebuilt.
 
 | cell | corner | max_capacitance | input capacitance | worst delay at 96.6 ps and the second load | leakage, least to greatest state |
 |---|---|---|---|---|---|
-| inv_1 | tt | 443 fF | 2.44 fF | 185 ps (A to Y) | 24 to 56 pW |
-| inv_1 | ss | 443 fF | 2.35 fF | 269 ps | 78 to 339 pW |
-| fa_cvsl_1 | tt | 42 fF | 4.1 to 6.8 fF | 1.37 ns (C to S) | 190 to 211 pW |
-| fa_cvsl_1 | ss | 42 fF | 4.0 to 6.7 fF | 4.54 ns (C to S_N) | 709 to 764 pW |
+| inv_1 | tt | 442 fF | 2.28 fF | 185 ps (A to Y) | 24 to 56 pW |
+| inv_1 | ss | 442 fF | 2.20 fF | 268 ps | 78 to 339 pW |
+| fa_cvsl_1 | tt | 152 fF | 6.4 to 8.7 fF | 0.60 ns (C to S) | 410 to 461 pW |
+| fa_cvsl_1 | ss | 152 fF | 6.2 to 8.5 fF | 0.98 ns (C to S) | 1,481 to 1,620 pW |
 
-fa_cvsl_1 at its first sizes is slow from its C inputs, which sit at the foot of both trees, and at ss its worst output transition is 5.9 ns even into 1 fF. That is more than twice the top of the slew index, so a timer extrapolates the tables of whatever it drives. The sizing study that comes next is listed in signoff/pending until it is done.
+ss takes the typical max_capacitance, so at the greatest load the worst output transition at ss is 3.98 ns for fa_cvsl_1 and 3.86 ns for inv_1, beyond the top of the slew index. A timer extrapolates the tables of whatever such a load drives.
 
 ## Cost
 
